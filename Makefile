@@ -1,0 +1,50 @@
+PYTHON ?= python3
+CORNER ?= tt
+CELLS_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+.PHONY: build gmid logic sim test signoff pending unit logic-sim wake-fast wake-pulse clean
+
+build: gmid logic
+
+gmid:
+	$(PYTHON) scripts/gmid.py
+
+# trim logic as kit-cell transistors
+logic: build/logic/weat_ctrl.spice
+
+build/logic/weat_ctrl.spice: rtl/weat_ctrl.sv scripts/synth.ys scripts/logic_netlist.py
+	mkdir -p build/logic
+	cp $(CELLS_LIB) build/logic/cells.lib
+	TMPDIR=/tmp yosys -q -l build/logic/synth.log -s scripts/synth.ys
+	$(PYTHON) scripts/logic_netlist.py build/logic/weat_ctrl.json $@
+
+sim: build
+	signoff sim signoff/weat.toml wake --corner $(CORNER)
+
+signoff: build
+	@set -e; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config | tee build/$$(basename $$config .toml).verdict; \
+	  tail -n 1 build/$$(basename $$config .toml).verdict | grep -Eq '^SIGNOFF (PASS|OPEN)$$'; \
+	done
+
+pending:
+	@echo "--- signoff/pending ---"; cat signoff/pending
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+logic-sim:
+	mkdir -p build/logic
+	iverilog -g2012 -o build/logic/tb rtl/weat_ctrl.sv tests/logic/weat_ctrl_tb.sv
+	vvp -n build/logic/tb | tee build/logic/tb.log
+	iverilog -g2012 -o build/logic/tb_fast -Pweat_ctrl_tb.CLOCKS_PER_BIT=1 -Pweat_ctrl_tb.WAIT_CLOCKS=4 \
+	  -Pweat_ctrl_tb.SETTLE_CLOCKS=4 rtl/weat_ctrl.sv tests/logic/weat_ctrl_tb.sv
+	vvp -n build/logic/tb_fast | tee build/logic/tb_fast.log
+	grep -Eq '^[0-9]+ passed, 0 failed$$' build/logic/tb.log
+	grep -Eq '^[0-9]+ passed, 0 failed$$' build/logic/tb_fast.log
+
+test: build signoff pending unit logic-sim
+
+clean:
+	rm -rf build

@@ -1,0 +1,97 @@
+module weat_ctrl #(
+    parameter int CLOCKS_PER_BIT = 2,
+    parameter int WAIT_CLOCKS = 8,
+    parameter int SETTLE_CLOCKS = 6
+) (
+    input  logic       clk,
+    input  logic       en,
+    input  logic       sign,
+    output logic       en_analog,
+    output logic       cal,
+    output logic [6:0] trim,
+    output logic       ready
+);
+
+  typedef enum logic [1:0] {
+    WAIT,
+    SEARCH,
+    SETTLE,
+    DONE
+  } phase_t;
+
+  localparam int COUNT_WIDTH = 5;
+
+  // en low clears at once; the release waits for two clock edges
+  logic enable_meta;
+  logic enable_sync;
+
+  always_ff @(posedge clk or negedge en) begin
+    if (!en) begin
+      enable_meta <= 1'b0;
+      enable_sync <= 1'b0;
+    end else begin
+      enable_meta <= 1'b1;
+      enable_sync <= enable_meta;
+    end
+  end
+
+  assign en_analog = enable_sync;
+
+  // wake sequence
+  phase_t phase;
+  logic [COUNT_WIDTH-1:0] count;
+  logic [2:0] bit_index;
+  logic last_clock;
+
+  assign last_clock = (count == '0);
+
+  always_ff @(posedge clk or negedge enable_sync) begin
+    if (!enable_sync) begin
+      phase     <= WAIT;
+      count     <= COUNT_WIDTH'(WAIT_CLOCKS - 1);
+      bit_index <= 3'd6;
+      trim      <= '0;
+      cal       <= 1'b0;
+      ready     <= 1'b0;
+    end else begin
+      count <= count - 1'b1;
+
+      case (phase)
+        WAIT: begin
+          if (last_clock) begin
+            phase <= SEARCH;
+            count <= COUNT_WIDTH'(CLOCKS_PER_BIT - 1);
+            trim  <= 7'b1000000;
+            cal   <= 1'b1;
+          end
+        end
+
+        // sign high: the buffer output sits below the inverter threshold, so the trial code is still low
+        SEARCH: begin
+          if (last_clock) begin
+            trim[bit_index] <= sign;
+            count <= COUNT_WIDTH'(CLOCKS_PER_BIT - 1);
+            if (bit_index == 3'd0) begin
+              phase <= SETTLE;
+              count <= COUNT_WIDTH'(SETTLE_CLOCKS - 1);
+              cal   <= 1'b0;
+            end else begin
+              trim[bit_index-1] <= 1'b1;
+              bit_index <= bit_index - 1'b1;
+            end
+          end
+        end
+
+        SETTLE: begin
+          if (last_clock) begin
+            phase <= DONE;
+            ready <= 1'b1;
+          end
+        end
+
+        default: count <= count;
+      endcase
+    end
+  end
+
+endmodule
