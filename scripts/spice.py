@@ -60,3 +60,27 @@ def last(text, name):
     if not found or not math.isfinite(found[-1]):
         raise SimulationError(f"ngspice printed no value for {name}")
     return found[-1]
+
+
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+def kit_cells(text, path=KIT_CELLS):
+    """Definitions of the kit logic cells that text instantiates and does not define itself."""
+    used = set(re.findall(r"\b(sky130_fd_sc_hd__\w+)\s*$", text, re.MULTILINE | re.IGNORECASE))
+    defined = set(re.findall(r"^\s*\.subckt\s+(sky130_fd_sc_hd__\w+)", text, re.MULTILINE | re.IGNORECASE))
+    wanted = used - defined
+    found, keep, block = {}, None, []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            keep, block = words[1] if words[1] in wanted else None, []
+        if keep:
+            block.append(line)
+            if words and words[0].lower() == ".ends":
+                found[keep] = "\n".join(block)
+                keep = None
+    missing = wanted - set(found)
+    if missing:
+        raise SimulationError(f"not cells of the kit: {', '.join(sorted(missing))}")
+    return "\n".join(found[name] for name in sorted(found)) + "\n"

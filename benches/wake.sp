@@ -1,0 +1,72 @@
+WEAT wake-up, whole circuit with the trim logic as kit cells
+.include ../circuit/weat_top.spice
+.include ../circuit/bias.spice
+.include ../circuit/vtx.spice
+.include ../circuit/vtx_core.spice
+.include ../circuit/buffer.spice
+.include ../circuit/trim_dac.spice
+.include ../build/logic/weat_ctrl.spice
+
+* supplies; the bench drivers have their own so that VDDD carries the IP alone
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vbench vbench 0 {vddd}
+
+* enable at 1 us and a 2 MHz clock, through kit buffers
+ven en_source 0 pulse(0 {vddd} 1u 5n 5n 1 2)
+vclk clk_source 0 pulse(0 {vddd} 0 5n 5n 245n 500n)
+xen_driver en_source 0 0 vbench vbench en sky130_fd_sc_hd__buf_2
+xclk_driver clk_source 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
+
+xtop vdda vddd 0 en clk vout ready weat_top
+
+* adc sample capacitor, 2 pF
+xsample vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+
+.tran 10n 41u
+.save v(vout) v(ready) v(en) v(xtop.vt) i(vdda) i(vddd)
++ v(xtop.t0) v(xtop.t1) v(xtop.t2) v(xtop.t3) v(xtop.t4) v(xtop.t5) v(xtop.t6)
+
+.control
+run
+let half = {vddd} / 2
+meas tran t_enable when v(en)=half rise=1
+meas tran t_ready when v(ready)=half rise=1
+meas tran v_final find v(vout) at=41u
+meas tran vt_final find v(xtop.vt) at=41u
+let error = abs(v(vout) - v_final)
+meas tran t_settled when error=2e-4 fall=last
+let settle_us = (t_settled - t_enable) * 1e6
+let ready_us = (t_ready - t_enable) * 1e6
+print settle_us ready_us
+
+* output against the extractor from ready on, and the error at the moment ready rises
+let difference = abs(v(vout) - v(xtop.vt))
+meas tran worst_error max difference from=$&t_ready to=41u
+meas tran v_at_ready find v(vout) at=$&t_ready
+let vout_error_mv = worst_error * 1e3
+let ready_error_mv = abs(v_at_ready - v_final) * 1e3
+print vout_error_mv ready_error_mv
+
+* supply currents
+let t_average_end = t_enable + 20u
+meas tran idda_average avg i(vdda) from=$&t_enable to=$&t_average_end
+let iavg_ua = -idda_average * 1e6
+let t_ready_window = t_ready + 2u
+meas tran iddd_ready avg i(vddd) from=$&t_ready_window to=41u
+let iddd_ready_ua = -iddd_ready * 1e6
+print iavg_ua iddd_ready_ua
+
+* trim code at the end
+let code = 0
+let weight = 1
+foreach bit 0 1 2 3 4 5 6
+  meas tran level_$bit find v(xtop.t$bit) at=41u
+  if level_$bit > half
+    let code = code + weight
+  end
+  let weight = weight * 2
+end
+print code vt_final v_final
+.endc
+.end
