@@ -44,7 +44,15 @@ logic-sim:
 	grep -Eq '^[0-9]+ passed, 0 failed$$' build/logic/tb.log
 	grep -Eq '^[0-9]+ passed, 0 failed$$' build/logic/tb_fast.log
 
-test: build signoff pending unit logic-sim
+# every part runs; the target fails at the end if any part failed
+test: build
+	@status=0; \
+	$(MAKE) --no-print-directory pending || status=1; \
+	$(MAKE) --no-print-directory unit || status=1; \
+	$(MAKE) --no-print-directory logic-sim || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -32,8 +32,11 @@ def environment():
     }
 
 
-def circuit(netlist):
-    """The analog blocks of weat_top with the trim code on bench sources in place of the logic."""
+def circuit(netlist, injected=False):
+    """The analog blocks of weat_top with the trim code on bench sources in place of the logic.
+
+    With injected, a test current sunk from LA adds a known offset, as a mismatch of the input pair would.
+    """
     wrapper = (ROOT / "circuit/vtx.spice").read_text()
     trims = " ".join(f"t{bit}" for bit in range(BITS))
     lines = [netlist, wrapper,
@@ -42,6 +45,7 @@ def circuit(netlist):
              "xbias vdda 0 en pbias nbias ndac weat_bias",
              "xvtx vdda 0 en vt weat_vtx",
              "xbuf vdda 0 en cal vt vout sense pbias la lb weat_buf",
+             *(["iinjected la 0 dc 0"] if injected else []),
              f"xdac vdda 0 en cal ndac {trims} la lb weat_dac",
              "xsign sense 0 0 vddd vddd sign sky130_fd_sc_hd__inv_1",
              "xload vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6"]
@@ -53,10 +57,11 @@ def set_code(code, vdd):
     return [f"alter vt{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(BITS)]
 
 
-def point(index, temp, vdd, codes=()):
+def point(index, temp, vdd, codes=(), injected=None):
     """Control lines of one search at temp and vdd, then the closed loop at the found code and at codes."""
     tag = f"p{index}"
-    lines = [f"option temp={temp}", f"alter vdda dc={vdd}", f"alter vddd dc={vdd}", f"alter ven dc={vdd}",
+    lines = [f"alter iinjected dc={injected}"] if injected is not None else []
+    lines += [f"option temp={temp}", f"alter vdda dc={vdd}", f"alter vddd dc={vdd}", f"alter ven dc={vdd}",
              f"alter vcal dc={vdd}", *set_code(0, vdd)]
     for bit in reversed(range(BITS)):
         lines += [f"alter vt{bit} dc={vdd}", "op",
@@ -69,11 +74,11 @@ def point(index, temp, vdd, codes=()):
     return lines
 
 
-def deck(header, netlist, points, codes=()):
+def deck(header, netlist, points, codes=(), injected=None):
     control = []
     for index, (temp, vdd) in enumerate(points):
-        control += point(index, temp, vdd, codes)
-    return ("* weat trim search at dc\n" + header + "\n" + circuit(netlist)
+        control += point(index, temp, vdd, codes, None if injected is None else injected[index])
+    return ("* weat trim search at dc\n" + header + "\n" + circuit(netlist, injected is not None)
             + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
 
 

@@ -20,6 +20,7 @@ xclk_driver clk_source 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
 xtop vdda vddd 0 en clk vout ready weat_top
 xsample vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
+.options method=gear
 .tran 20n 20u
 .save i(vdda) i(vddd) v(vout)
 

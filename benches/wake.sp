@@ -12,8 +12,8 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vbench vbench 0 {vddd}
 
-* enable at 1 us and a 2 MHz clock, through kit buffers
-ven en_source 0 pulse(0 {vddd} 1u 5n 5n 1 2)
+* enable at 1.1 us, clear of the clock edges, and a 2 MHz clock, through kit buffers
+ven en_source 0 pulse(0 {vddd} 1.1u 5n 5n 1 2)
 vclk clk_source 0 pulse(0 {vddd} 0 5n 5n 245n 500n)
 xen_driver en_source 0 0 vbench vbench en sky130_fd_sc_hd__buf_2
 xclk_driver clk_source 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
@@ -23,13 +23,18 @@ xtop vdda vddd 0 en clk vout ready weat_top
 * adc sample capacitor, 2 pF
 xsample vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
-.tran 10n 41u
-.save v(vout) v(ready) v(en) v(xtop.vt) i(vdda) i(vddd)
+* The kit's flop netlists carry no junction areas, so some inner nodes hold almost no charge.
+* Gear integration with a 0.5 ns step limit is needed for them; trapezoidal or longer steps lose state bits.
+.options method=gear
+.tran 0.5n 41u 0 0.5n
+.save v(vout) v(ready) v(en) v(vddd) v(xtop.vt) i(vdda) i(vddd)
++ @m.xtop.xvtx.xcore.xr1.msky130_fd_pr__nfet_01v8[vth]
 + v(xtop.t0) v(xtop.t1) v(xtop.t2) v(xtop.t3) v(xtop.t4) v(xtop.t5) v(xtop.t6)
 
 .control
 run
-let half = {vddd} / 2
+meas tran logic_supply find v(vddd) at=1u
+let half = logic_supply / 2
 meas tran t_enable when v(en)=half rise=1
 meas tran t_ready when v(ready)=half rise=1
 meas tran v_final find v(vout) at=41u
@@ -68,5 +73,14 @@ foreach bit 0 1 2 3 4 5 6
   let weight = weight * 2
 end
 print code vt_final v_final
+
+* the extractor must end in its wanted state, near the threshold of its reference device
+meas tran vth_reference find @m.xtop.xvtx.xcore.xr1.msky130_fd_pr__nfet_01v8[vth] at=41u
+let vt_below_vth_mv = (vth_reference - vt_final) * 1e3
+let state_ok = 0
+if abs(vt_below_vth_mv) < 60
+  let state_ok = 1
+end
+print vt_below_vth_mv state_ok
 .endc
 .end

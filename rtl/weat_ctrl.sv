@@ -45,8 +45,17 @@ module weat_ctrl #(
 
   assign last_clock = (count == '0);
 
-  always_ff @(posedge clk or negedge enable_sync) begin
-    if (!enable_sync) begin
+  // en low clears at once, and the flops stay cleared until the synchroniser lets go on a clock edge.
+  // A rise of en inside a flop's removal window can therefore only load the cleared state again.
+  always_ff @(posedge clk or negedge en) begin
+    if (!en) begin
+      phase     <= WAIT;
+      count     <= COUNT_WIDTH'(WAIT_CLOCKS - 1);
+      bit_index <= 3'd6;
+      trim      <= '0;
+      cal       <= 1'b0;
+      ready     <= 1'b0;
+    end else if (!enable_sync) begin
       phase     <= WAIT;
       count     <= COUNT_WIDTH'(WAIT_CLOCKS - 1);
       bit_index <= 3'd6;

@@ -22,6 +22,7 @@ def kit_header(process="tt", res="nom", cap="nom", temp=27):
              f".include {folder}/parameters_res_{res}.spice",
              f".include {folder}/parameters_cap_{cap}.spice"]
     lines += [f".include {folder}/models_{part}.spice" for part in ("global", "fet", "resistors", "capacitors", "diodes")]
+    lines += [f".include {COMBINED}/corners/{process}.spice", f".include {COMBINED}/corners/{process}/specialized_cells.spice"]
     lines.append(f".temp {temp}")
     return "\n".join(lines) + "\n"
 

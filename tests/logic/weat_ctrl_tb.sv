@@ -19,6 +19,24 @@ module weat_ctrl_tb;
   int checks = 0;
   real codes[10] = '{63.0, 63.45, 63.55, 64.2, 0.2, 126.7, 127.0, 86.9, 40.49, 40.51};
 
+`ifdef GATE_LEVEL
+  // the synthesised netlist, ports split by bit
+  weat_ctrl dut (
+      .clk(clk),
+      .en(en),
+      .sign(sign),
+      .en_analog(en_analog),
+      .cal(cal),
+      .\trim[0] (trim[0]),
+      .\trim[1] (trim[1]),
+      .\trim[2] (trim[2]),
+      .\trim[3] (trim[3]),
+      .\trim[4] (trim[4]),
+      .\trim[5] (trim[5]),
+      .\trim[6] (trim[6]),
+      .ready(ready)
+  );
+`else
   weat_ctrl #(
       .CLOCKS_PER_BIT(CLOCKS_PER_BIT),
       .WAIT_CLOCKS(WAIT_CLOCKS),
@@ -32,6 +50,7 @@ module weat_ctrl_tb;
       .trim(trim),
       .ready(ready)
   );
+`endif
 
   always #(HALF_PERIOD) if (clock_on) clk = ~clk;
 

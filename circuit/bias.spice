@@ -1,0 +1,74 @@
+* weat bias: beta multiplier, start-up, power-down and dac reference
+.subckt weat_bias VDDA VSS EN PBIAS NBIAS NDAC
+
+* enable complement
+xinv EN VSS VSS VDDA VDDA ENB sky130_fd_sc_hd__inv_1
+
+* pmos mirror, gm/id 10 at 1 uA
+xmp1 NBIAS PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp2 PBIAS PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* nmos pair 1 to 4, gm/id 14 at 1 uA
+xmn1 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn2a PBIAS NBIAS NR VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn2b PBIAS NBIAS NR VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn2c PBIAS NBIAS NR VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn2d PBIAS NBIAS NR VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* source resistor, about 70 kohm
+xr1 NR R1 VSS sky130_fd_pr__res_high_po w=0.69 l=35.5
+xr2 R1 R2 VSS sky130_fd_pr__res_high_po w=0.69 l=35.5
+xr3 R2 R3 VSS sky130_fd_pr__res_high_po w=0.69 l=35.5
+xr4 R3 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=35.5
+
+* start-up
+* The long pull-up has its gate on NBIAS, so it is nearly off once the core runs.
+xmsu1 SU1 ENB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsu2 SU2 NBIAS SU1 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsu3 S NBIAS SU2 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsd S NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsk PBIAS S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmso S ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* power-down
+xmop PBIAS EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmon NBIAS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmod NDAC ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* dac reference, 1 uA into 100 units for 10 nA a unit
+* The number of rows sets the unit current.
+xmpd NDAC PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xref0 NDAC VSS weat_dac_reference_row
+xref1 NDAC VSS weat_dac_reference_row
+xref2 NDAC VSS weat_dac_reference_row
+xref3 NDAC VSS weat_dac_reference_row
+xref4 NDAC VSS weat_dac_reference_row
+xref5 NDAC VSS weat_dac_reference_row
+xref6 NDAC VSS weat_dac_reference_row
+xref7 NDAC VSS weat_dac_reference_row
+xref8 NDAC VSS weat_dac_reference_row
+xref9 NDAC VSS weat_dac_reference_row
+
+* fast charge of the dac gates
+* The follower charges the unit gates until the detector, set about 50 mV below the final NDAC,
+* pulls G low. Only the detector's current, about a tenth of the reference, remains after that.
+xmfp G PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmfd G NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmfc VDDA G NDAC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmfo G ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+.ends weat_bias
+
+* ten dac units as diodes, the same device as in weat_dac
+.subckt weat_dac_reference_row NDAC VSS
+xu0 NDAC NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xu1 NDAC NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xu2 NDAC NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xu3 NDAC NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xu4 NDAC NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xu5 NDAC NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xu6 NDAC NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xu7 NDAC NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xu8 NDAC NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xu9 NDAC NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends weat_dac_reference_row
