@@ -38,10 +38,19 @@ wrdata table.dat {inner}[id] {inner}[gm] {inner}[gds] {inner}[vth]
 .end
 """
     spice.run(deck, folder, f"{device}_{length}")
-    data = numpy.loadtxt(folder / "table.dat")
+    return table(numpy.loadtxt(folder / "table.dat"))
+
+
+def table(data, width=WIDTH):
+    """Rows of |vgs|, id per um, gm/id, gm/gds and |vth| from wrdata's columns (each vector after its sweep)."""
+    data = numpy.atleast_2d(data)
+    if data.shape[1] != 8:
+        raise ValueError(f"expected 8 columns from wrdata, got {data.shape[1]}")
+    data = data[numpy.abs(data[:, 1]) > 1e-12]
+    if not len(data):
+        raise ValueError("the sweep carried no current")
     vgs, current, gm, gds, vth = data[:, 0], numpy.abs(data[:, 1]), data[:, 3], data[:, 5], data[:, 7]
-    keep = current > 1e-12
-    return numpy.column_stack([numpy.abs(vgs), current / WIDTH, gm / current, gm / gds, numpy.abs(vth)])[keep]
+    return numpy.column_stack([numpy.abs(vgs), current / width, gm / current, gm / gds, numpy.abs(vth)])
 
 
 def main():

@@ -1,0 +1,81 @@
+import json
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import gmid  # noqa: E402
+import logic_netlist  # noqa: E402
+
+
+def sweep_rows(vgs, current, gm, gds, vth):
+    return numpy.column_stack([vgs, current, vgs, gm, vgs, gds, vgs, vth])
+
+
+def test_gmid_known_answer_for_a_pmos_sweep():
+    rows = sweep_rows([-0.6, -0.8], [-1e-6, -4e-6], [2e-5, 5e-5], [1e-7, 1e-6], [-0.45, -0.45])
+    table = gmid.table(rows, width=4.0)
+    assert table[:, 0] == pytest.approx([0.6, 0.8])
+    assert table[:, 1] == pytest.approx([0.25e-6, 1e-6])
+    assert table[:, 2] == pytest.approx([20.0, 12.5])
+    assert table[:, 3] == pytest.approx([200.0, 50.0])
+    assert table[:, 4] == pytest.approx([0.45, 0.45])
+
+
+def test_gmid_drops_points_without_current():
+    rows = sweep_rows([0.0, 0.7], [0.0, 2e-6], [0.0, 2e-5], [1e-9, 1e-7], [0.5, 0.5])
+    assert gmid.table(rows).shape == (1, 5)
+
+
+@pytest.mark.parametrize("rows", [numpy.zeros((3, 6)), sweep_rows([0.1], [0.0], [0.0], [1e-9], [0.5])])
+def test_gmid_refuses_garbled_sweeps(rows):
+    with pytest.raises(ValueError):
+        gmid.table(rows)
+
+
+PINS = {"sky130_fd_sc_hd__inv_1": ["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
+        "sky130_fd_sc_hd__dfrtp_1": ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"]}
+
+
+def design(cells):
+    return {"modules": {"top": {
+        "ports": {"clk": {"direction": "input", "bits": [2]}, "en": {"direction": "input", "bits": [3]},
+                  "q": {"direction": "output", "bits": [4, 5]}},
+        "netnames": {"q": {"bits": [4, 5]}, "state": {"bits": [6], "hide_name": 0}},
+        "cells": cells}}}
+
+
+def flop(data, out):
+    return {"type": "sky130_fd_sc_hd__dfrtp_1", "port_directions": {"CLK": "input", "D": "input", "RESET_B": "input", "Q": "output"},
+            "connections": {"CLK": [2], "D": [data], "RESET_B": [3], "Q": [out]}}
+
+
+def test_logic_netlist_orders_pins_as_the_kit_does():
+    cells = {"a": {"type": "sky130_fd_sc_hd__inv_1", "port_directions": {"A": "input", "Y": "output"},
+                   "connections": {"A": [4], "Y": [6]}},
+             "b": flop(6, 4), "c": flop(4, 5)}
+    order, lines = logic_netlist.netlist(design(cells), "top", PINS)
+    assert order == ["clk", "en", "q0", "q1"]
+    assert lines[0] == "x0 q0 VSS VSS VDDD VDDD state sky130_fd_sc_hd__inv_1"
+    assert lines[1] == "x1 clk state en VSS VSS VDDD VDDD q0 sky130_fd_sc_hd__dfrtp_1"
+
+
+@pytest.mark.parametrize("cell", [
+    {"type": "sky130_fd_sc_hd__nosuch_1", "port_directions": {}, "connections": {}},
+    {"type": "sky130_fd_sc_hd__inv_1", "port_directions": {"A": "input", "Y": "output"}, "connections": {"A": ["1"], "Y": [6]}},
+    {"type": "sky130_fd_sc_hd__inv_1", "port_directions": {"A": "input", "Y": "output"}, "connections": {"Y": [6]}},
+])
+def test_logic_netlist_refuses_what_it_cannot_type_out(cell):
+    with pytest.raises(ValueError):
+        logic_netlist.netlist(design({"a": cell}), "top", PINS)
+
+
+def test_logic_netlist_refuses_garbled_json(tmp_path):
+    broken = tmp_path / "broken.json"
+    broken.write_text(json.dumps({"modules": {}}))
+    with pytest.raises(KeyError):
+        logic_netlist.netlist(json.loads(broken.read_text()), "top", PINS)

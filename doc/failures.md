@@ -54,3 +54,35 @@ The first wake-up runs never raised READY. The transistor netlist of the logic w
 
 The bench first raised EN exactly on a rising clock edge, which leaves the first synchroniser flop metastable in a noiseless simulation. EN now rises 100 ns after a clock edge. The core flops are also held cleared synchronously until the synchroniser releases them, so a rise of EN inside their removal window can only load the cleared state.
 
+## Extractor devices in different model bins
+
+The K and 4K devices of the extractor were first drawn with different widths, which fall into different model bins, and the square-law identity was off by tens of millivolts. The 4K devices are now four repeated K units.
+
+## Extractor start-up kick left on
+
+A single pfet pull-up (0.42/8) outran its detector, so the kick stayed on, forced 8 uA into each column and pinned the top node near the rail. Three 0.42/20 pfets in series and a detector made of four copies of the reference device fixed it.
+
+## Extractor bias collapsing when hot
+
+Self-bias from a device held at VGS = VT had a loop gain near one at low current density, and the current collapsed at 125 C with a 21 mV error. The current is now set by the offset-generator voltage across a poly resistor.
+
+## Bent extractor output
+
+A bias current rising as T^0.8 bent the output by 1.5 to 2.2 mV over temperature. The resistor-set current falls about as T^-0.5, which gives the straightest output.
+
+## Power-down switch leakage into the extractor
+
+Minimum-length power-down pfets leaked into the amplifier output node at 125 C and gave a 1 mV amplifier offset at the hot end. The switches on that node and on VT are 1 um long.
+
+## Extractor supply shift
+
+An L = 2 lvt mirror moved the column current by 5 % from 1.62 to 1.98 V, a 1.6 mV shift of VT. An L = 8 mirror halves it.
+
+## Extractor phase margin
+
+Without a nulling resistor the extractor loop had 51 degrees of phase margin. A 75 kohm poly resistor in series with the Miller capacitor gives 63 degrees with the buffer's input as load.
+
+## Search blind to an offset in series with the input
+
+The first rounding test put its offset in series with the buffer input. In the search both buffer inputs sit on that node, so the search could not see it, and the code stayed put while the closed-loop error grew. The test now sinks its current from LA, as a mismatch of the input pair would.
+
