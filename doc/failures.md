@@ -86,3 +86,7 @@ Without a nulling resistor the extractor loop had 51 degrees of phase margin. A 
 
 The first rounding test put its offset in series with the buffer input. In the search both buffer inputs sit on that node, so the search could not see it, and the code stayed put while the closed-loop error grew. The test now sinks its current from LA, as a mismatch of the input pair would.
 
+## Search stopping after the first trial
+
+The whole-circuit wake-up still fails at the typical and fast corners. A run of the first 9.5 us at typical shows the logic entering the search correctly (CAL and T6 rise, the sign reads a clean zero), after which every flop holds: the counter stops at one and READY never rises. Earlier runs showed the phase register leaving the wait state into an unused encoding, which the case default holds. The same netlist runs correctly in Icarus with the kit's Verilog models, and at the slow corner the whole wake-up completes (READY 14.9 us after EN, VOUT within 0.048 mV of VT). The cause is not found yet, and the wake rows stand in signoff/pending.
+
