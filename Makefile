@@ -25,7 +25,7 @@ signoff: build
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config | tee build/$$(basename $$config .toml).verdict; \
-	  tail -n 1 build/$$(basename $$config .toml).verdict | grep -Eq '^SIGNOFF (PASS|OPEN)$$'; \
+	  tail -n 1 build/$$(basename $$config .toml).verdict | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'; \
 	done
 
 pending:

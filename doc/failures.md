@@ -90,3 +90,7 @@ The first rounding test put its offset in series with the buffer input. In the s
 
 The whole-circuit wake-up still fails at the typical and fast corners. A run of the first 9.5 us at typical shows the logic entering the search correctly (CAL and T6 rise, the sign reads a clean zero), after which every flop holds: the counter stops at one and READY never rises. Earlier runs showed the phase register leaving the wait state into an unused encoding, which the case default holds. The same netlist runs correctly in Icarus with the kit's Verilog models, and at the slow corner the whole wake-up completes (READY 14.9 us after EN, VOUT within 0.048 mV of VT). The cause is not found yet, and the wake rows stand in signoff/pending.
 
+## Verdict check too strict
+
+The test target first required the last line of the sign-off run to be exactly SIGNOFF OPEN or SIGNOFF PASS, while the command adds the configuration's name and a summary after the verdict. A clean-clone run ended in SIGNOFF OPEN and the target still failed. The check now accepts the verdict followed by a space.
+
