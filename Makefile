@@ -1,6 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 CELLS_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CELLS_VERILOG = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
 .PHONY: build gmid logic sim test signoff pending unit logic-sim wake-fast wake-pulse clean
 
@@ -9,14 +10,31 @@ build: gmid logic
 gmid:
 	$(PYTHON) scripts/gmid.py
 
-# trim logic as kit-cell transistors
-logic: build/logic/weat_ctrl.spice
+# trim logic: kit-cell transistors for the static benches, and the gate-level netlist in Icarus for transients
+logic: build/logic/weat_ctrl.spice build/logic/weat_ctrl_cosim.spice build/logic/weat_ctrl.vvp build/logic/weat_ctrl_params.spice
 
-build/logic/weat_ctrl.spice: rtl/weat_ctrl.sv scripts/synth.ys scripts/logic_netlist.py
+build/logic/weat_ctrl.json: rtl/weat_ctrl.sv scripts/synth.ys
 	mkdir -p build/logic
 	cp $(CELLS_LIB) build/logic/cells.lib
 	TMPDIR=/tmp yosys -q -l build/logic/synth.log -s scripts/synth.ys
-	$(PYTHON) scripts/logic_netlist.py build/logic/weat_ctrl.json $@
+
+# the phase register must stay binary, two flops
+build/logic/weat_ctrl.spice: build/logic/weat_ctrl.json scripts/logic_netlist.py
+	$(PYTHON) scripts/logic_netlist.py build/logic/weat_ctrl.json $@ --flops phase=2
+
+build/logic/weat_ctrl_cosim.spice: build/logic/weat_ctrl.json scripts/logic_netlist.py
+	$(PYTHON) scripts/logic_netlist.py build/logic/weat_ctrl.json $@ --flops phase=2 \
+	  --cosim '$$ROOT/build/logic/weat_ctrl.vvp'
+
+build/logic/weat_ctrl_params.spice: rtl/weat_ctrl.sv scripts/logic_params.py
+	mkdir -p build/logic
+	$(PYTHON) scripts/logic_params.py rtl/weat_ctrl.sv $@
+
+# Icarus counts in seconds without a timescale, so one is compiled first
+build/logic/weat_ctrl.vvp: build/logic/weat_ctrl.json Makefile
+	printf '`timescale 1ns/1ps\n' > build/logic/timescale.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s weat_ctrl -o $@ build/logic/timescale.v \
+	  $(CELLS_VERILOG)/primitives.v $(CELLS_VERILOG)/sky130_fd_sc_hd.v build/logic/weat_ctrl.v
 
 sim: build
 	signoff sim signoff/weat.toml wake --corner $(CORNER)

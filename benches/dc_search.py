@@ -33,21 +33,18 @@ def environment():
 
 
 def circuit(netlist, injected=False):
-    """The analog blocks of weat_top with the trim code on bench sources in place of the logic.
+    """weat_analog with the trim code, CAL and EN_ANALOG on bench sources in place of the logic.
 
-    With injected, a test current sunk from LA adds a known offset, as a mismatch of the input pair would.
+    With injected, a test current sunk from the buffer's LA adds a known offset, as a mismatch of the input
+    pair would. Its source reaches LA by the node's flattened name.
     """
-    wrapper = (ROOT / "circuit/vtx.spice").read_text()
+    wrappers = "\n".join((ROOT / "circuit" / name).read_text() for name in ("vtx.spice", "weat_analog.spice"))
     trims = " ".join(f"t{bit}" for bit in range(BITS))
-    lines = [netlist, wrapper,
+    lines = [netlist, wrappers,
              "vdda vdda 0 1.8", "vddd vddd 0 1.8", "ven en 0 1.8", "vcal cal 0 1.8",
              *[f"vt{bit} t{bit} 0 0" for bit in range(BITS)],
-             "xbias vdda 0 en pbias nbias ndac weat_bias",
-             "xvtx vdda 0 en vt weat_vtx",
-             "xbuf vdda 0 en cal vt vout sense pbias la lb weat_buf",
-             *(["iinjected la 0 dc 0"] if injected else []),
-             f"xdac vdda 0 en cal ndac {trims} la lb weat_dac",
-             "xsign sense 0 0 vddd vddd sign sky130_fd_sc_hd__inv_1",
+             f"xanalog vdda vddd 0 en en cal {trims} vout sign weat_analog",
+             *(["iinjected xanalog.la 0 dc 0"] if injected else []),
              "xload vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6"]
     text = "\n".join(lines) + "\n"
     return text + spice.kit_cells(text)
@@ -67,10 +64,10 @@ def point(index, temp, vdd, codes=(), injected=None):
         lines += [f"alter vt{bit} dc={vdd}", "op",
                   f"if v(sign) < {vdd / 2}", f"alter vt{bit} dc=0", f"echo {tag}_b{bit} = 0",
                   "else", f"echo {tag}_b{bit} = 1", "end"]
-    lines += ["alter vcal dc=0", "op", f"let {tag}_vout = v(vout)", f"let {tag}_vt = v(vt)",
+    lines += ["alter vcal dc=0", "op", f"let {tag}_vout = v(vout)", f"let {tag}_vt = v(xanalog.vt)",
               f"print {tag}_vout", f"print {tag}_vt"]
     for code in codes:
-        lines += [*set_code(code, vdd), "op", f"let {tag}_vout_{code} = v(vout) - v(vt)", f"print {tag}_vout_{code}"]
+        lines += [*set_code(code, vdd), "op", f"let {tag}_vout_{code} = v(vout) - v(xanalog.vt)", f"print {tag}_vout_{code}"]
     return lines
 
 

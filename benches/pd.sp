@@ -1,5 +1,6 @@
 WEAT power-down, whole circuit with EN low
 .include ../circuit/weat_top.spice
+.include ../circuit/weat_analog.spice
 .include ../circuit/bias.spice
 .include ../circuit/vtx.spice
 .include ../circuit/vtx_core.spice

@@ -1,11 +1,12 @@
-WEAT wake-up, whole circuit with the trim logic as kit cells
+WEAT wake-up, whole circuit with the trim logic co-simulated in Icarus
 .include ../circuit/weat_top.spice
+.include ../circuit/weat_analog.spice
 .include ../circuit/bias.spice
 .include ../circuit/vtx.spice
 .include ../circuit/vtx_core.spice
 .include ../circuit/buffer.spice
 .include ../circuit/trim_dac.spice
-.include ../build/logic/weat_ctrl.spice
+.include ../build/logic/weat_ctrl_cosim.spice
 
 * supplies; the bench drivers have their own so that VDDD carries the IP alone
 vdda vdda 0 {vdd}
@@ -23,12 +24,9 @@ xtop vdda vddd 0 en clk vout ready weat_top
 * adc sample capacitor, 2 pF
 xsample vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
-* The kit's flop netlists carry no junction areas, so some inner nodes hold almost no charge.
-* Gear integration with a 0.5 ns step limit is needed for them; trapezoidal or longer steps lose state bits.
-.options method=gear
-.tran 0.5n 41u 0 0.5n
-.save v(vout) v(ready) v(en) v(vddd) v(xtop.vt) i(vdda) i(vddd)
-+ @m.xtop.xvtx.xcore.xr1.msky130_fd_pr__nfet_01v8[vth]
+.tran 1n 41u
+.save v(vout) v(ready) v(en) v(vddd) v(xtop.xanalog.vt) i(vdda) i(vddd)
++ @m.xtop.xanalog.xvtx.xcore.xr1.msky130_fd_pr__nfet_01v8[vth]
 + v(xtop.t0) v(xtop.t1) v(xtop.t2) v(xtop.t3) v(xtop.t4) v(xtop.t5) v(xtop.t6)
 
 .control
@@ -38,7 +36,7 @@ let half = logic_supply / 2
 meas tran t_enable when v(en)=half rise=1
 meas tran t_ready when v(ready)=half rise=1
 meas tran v_final find v(vout) at=41u
-meas tran vt_final find v(xtop.vt) at=41u
+meas tran vt_final find v(xtop.xanalog.vt) at=41u
 let error = abs(v(vout) - v_final)
 meas tran t_settled when error=2e-4 fall=last
 let settle_us = (t_settled - t_enable) * 1e6
@@ -46,7 +44,7 @@ let ready_us = (t_ready - t_enable) * 1e6
 print settle_us ready_us
 
 * output against the extractor from ready on, and the error at the moment ready rises
-let difference = abs(v(vout) - v(xtop.vt))
+let difference = abs(v(vout) - v(xtop.xanalog.vt))
 meas tran worst_error max difference from=$&t_ready to=41u
 meas tran v_at_ready find v(vout) at=$&t_ready
 let vout_error_mv = worst_error * 1e3
@@ -75,7 +73,7 @@ end
 print code vt_final v_final
 
 * the extractor must end in its wanted state, near the threshold of its reference device
-meas tran vth_reference find @m.xtop.xvtx.xcore.xr1.msky130_fd_pr__nfet_01v8[vth] at=41u
+meas tran vth_reference find @m.xtop.xanalog.xvtx.xcore.xr1.msky130_fd_pr__nfet_01v8[vth] at=41u
 let vt_below_vth_mv = (vth_reference - vt_final) * 1e3
 let state_ok = 0
 if abs(vt_below_vth_mv) < 60

@@ -1,5 +1,5 @@
 * weat_buf: two-stage Miller buffer and search preamplifier
-.subckt weat_buf VDDA VSS EN CAL INP VOUT SENSE PBIAS LA LB
+.subckt weat_buf VDDA VSS EN CAL INP FB VOUT SENSE PBIAS LA LB
 
 * control complements
 xinven EN VSS VSS VDDA VDDA ENB sky130_fd_sc_hd__inv_1
@@ -76,8 +76,8 @@ xrnull MILLA MILLR VSS sky130_fd_pr__res_high_po w=0.69 l=8
 xcmiller MILLR MILLB sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 xmmillb MILLB CALB LA VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* inverting input
-xminfb INN CALB VOUT VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* inverting input, fed from the sense of VOUT
+xminfb INN CALB FB VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmincal INN CAL INP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output switch
@@ -101,5 +101,32 @@ xmclamphi VSS VCP AMP VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=
 * pull-downs in off
 xmampoff AMP ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmvoutoff VOUT ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire loads
+* estimated from a floorplan of about 80 by 60 um at 0.1 fF/um
+cw_vdda VDDA VSS 16f
+cw_en EN VSS 3f
+cw_enb ENB VSS 6f
+cw_cal CAL VSS 6f
+cw_calb CALB VSS 10f
+cw_pbias PBIAS VSS 2f
+cw_pgate PGATE VSS 10f
+cw_tail TAIL VSS 4f
+cw_inp INP VSS 3f
+cw_inn INN VSS 3f
+cw_fb FB VSS 5f
+cw_la LA VSS 6f
+cw_lb LB VSS 4f
+cw_casc CASC VSS 1f
+cw_amp AMP VSS 8f
+cw_pcasc PCASC VSS 4f
+cw_ncasc NCASC VSS 3f
+cw_vcp VCP VSS 3f
+cw_milla MILLA VSS 1f
+cw_millr MILLR VSS 1f
+cw_millb MILLB VSS 4f
+cw_vout VOUT VSS 3f
+cw_sense SENSE VSS 1f
+cw_clampd CLAMPD VSS 1f
 
 .ends weat_buf

@@ -1,14 +1,20 @@
-* weat top level: analog blocks, sign inverter and trim logic
+* weat top level: analog blocks, trim logic and the buffers between them
 .subckt weat_top VDDA VDDD VSS EN CLK VOUT READY
 
-xbias VDDA VSS EN PBIAS NBIAS NDAC weat_bias
-xvtx VDDA VSS EN VT weat_vtx
-xbuf VDDA VSS EN_ANALOG CAL VT VOUT SENSE PBIAS LA LB weat_buf
-xdac VDDA VSS EN_ANALOG CAL NDAC T0 T1 T2 T3 T4 T5 T6 LA LB weat_dac
+xanalog VDDA VDDD VSS EN EN_ANALOG CAL T0 T1 T2 T3 T4 T5 T6 VOUT SIGN weat_analog
 
-* sign of the preamplifier, on the logic supply
-xsign SENSE VSS VSS VDDD VDDD SIGN sky130_fd_sc_hd__inv_1
+* logic outputs that enter an analog block
+xbuf_en_analog EN_ANALOG_LOGIC VSS VSS VDDD VDDD EN_ANALOG sky130_fd_sc_hd__buf_1
+xbuf_cal CAL_LOGIC VSS VSS VDDD VDDD CAL sky130_fd_sc_hd__buf_1
+xbuf_t0 T0_LOGIC VSS VSS VDDD VDDD T0 sky130_fd_sc_hd__buf_1
+xbuf_t1 T1_LOGIC VSS VSS VDDD VDDD T1 sky130_fd_sc_hd__buf_1
+xbuf_t2 T2_LOGIC VSS VSS VDDD VDDD T2 sky130_fd_sc_hd__buf_1
+xbuf_t3 T3_LOGIC VSS VSS VDDD VDDD T3 sky130_fd_sc_hd__buf_1
+xbuf_t4 T4_LOGIC VSS VSS VDDD VDDD T4 sky130_fd_sc_hd__buf_1
+xbuf_t5 T5_LOGIC VSS VSS VDDD VDDD T5 sky130_fd_sc_hd__buf_1
+xbuf_t6 T6_LOGIC VSS VSS VDDD VDDD T6 sky130_fd_sc_hd__buf_1
 
-xctrl VDDD VSS CLK EN SIGN EN_ANALOG CAL T0 T1 T2 T3 T4 T5 T6 READY weat_ctrl
+xctrl VDDD VSS CLK EN SIGN EN_ANALOG_LOGIC CAL_LOGIC T0_LOGIC T1_LOGIC T2_LOGIC T3_LOGIC T4_LOGIC T5_LOGIC T6_LOGIC
++ READY weat_ctrl
 
 .ends weat_top

@@ -98,7 +98,17 @@ module weat_ctrl #(
           end
         end
 
-        default: count <= count;
+        DONE: count <= count;
+
+        // an illegal count or bit index restarts the wake sequence rather than holding
+        default: begin
+          phase     <= WAIT;
+          count     <= COUNT_WIDTH'(WAIT_CLOCKS - 1);
+          bit_index <= 3'd6;
+          trim      <= '0;
+          cal       <= 1'b0;
+          ready     <= 1'b0;
+        end
       endcase
     end
   end
