@@ -14,18 +14,29 @@ vddd vddd 0 {vddd}
 vbench vbench 0 {vddd}
 
 * enable at 1.1 us, clear of the clock edges, and a 2 MHz clock, through kit buffers
-ven en_source 0 pulse(0 {vddd} 1.1u 5n 5n 1 2)
+* With pulse=1, EN also drops for 300 ns in the middle of the search.
+.param pulse=0
+ven en_source 0 pwl(0 0 1.1u 0 1.105u {vddd} 8.1u {vddd} 8.105u {vddd*(1-pulse)} 8.4u {vddd*(1-pulse)} 8.405u {vddd})
 vclk clk_source 0 pulse(0 {vddd} 0 5n 5n 245n 500n)
 xen_driver en_source 0 0 vbench vbench en sky130_fd_sc_hd__buf_2
 xclk_driver clk_source 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
 
 xtop vdda vddd 0 en clk vout ready weat_top
 
+* test offset, offset_share of the trim range
+* A bench copy of the DAC unit on NDAC measures the unit current of this run, and a controlled source
+* sinks offset_share times the full range (127 units) from LA, as a mismatch of the input pair would.
+.param offset_share=0
+xunit_copy unit_drain xtop.xanalog.ndac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vunit_copy unit_supply unit_drain 0
+vunit_supply unit_supply 0 0.6
+ftest xtop.xanalog.la 0 vunit_copy {127*offset_share}
+
 * adc sample capacitor, 2 pF
 xsample vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
-.tran 1n 41u
-.save v(vout) v(ready) v(en) v(vddd) v(xtop.xanalog.vt) i(vdda) i(vddd)
+.tran 10n 41u
+.save v(vout) v(ready) v(en) v(vddd) v(xtop.xanalog.vt) i(vdda) i(vddd) i(vunit_copy)
 + @m.xtop.xanalog.xvtx.xcore.xr1.msky130_fd_pr__nfet_01v8[vth]
 + v(xtop.t0) v(xtop.t1) v(xtop.t2) v(xtop.t3) v(xtop.t4) v(xtop.t5) v(xtop.t6)
 
@@ -33,7 +44,7 @@ xsample vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 run
 meas tran logic_supply find v(vddd) at=1u
 let half = logic_supply / 2
-meas tran t_enable when v(en)=half rise=1
+meas tran t_enable when v(en)=half rise=last
 meas tran t_ready when v(ready)=half rise=1
 meas tran v_final find v(vout) at=41u
 meas tran vt_final find v(xtop.xanalog.vt) at=41u
@@ -71,6 +82,11 @@ foreach bit 0 1 2 3 4 5 6
   let weight = weight * 2
 end
 print code vt_final v_final
+
+* unit current at the end
+meas tran unit_current find i(vunit_copy) at=41u
+let unit_na = unit_current * 1e9
+print unit_na
 
 * the extractor must end in its wanted state, near the threshold of its reference device
 meas tran vth_reference find @m.xtop.xanalog.xvtx.xcore.xr1.msky130_fd_pr__nfet_01v8[vth] at=41u
