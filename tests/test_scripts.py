@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import gmid  # noqa: E402
 import logic_netlist  # noqa: E402
+import logic_params  # noqa: E402
 
 
 def sweep_rows(vgs, current, gm, gds, vth):
@@ -79,3 +80,42 @@ def test_logic_netlist_refuses_garbled_json(tmp_path):
     broken.write_text(json.dumps({"modules": {}}))
     with pytest.raises(KeyError):
         logic_netlist.netlist(json.loads(broken.read_text()), "top", PINS)
+
+
+def test_register_flops_counts_the_flops_of_one_register():
+    one_flop = design({"b": flop(6, 4), "c": flop(4, 6)})
+    assert logic_netlist.register_flops(one_flop, "top", "state") == 1
+    assert logic_netlist.register_flops(one_flop, "top", "q") == 1
+    two_flops = design({"b": flop(6, 4), "c": flop(4, 5)})
+    assert logic_netlist.register_flops(two_flops, "top", "q") == 2
+
+
+def test_register_flops_refuses_an_unknown_register():
+    with pytest.raises(ValueError):
+        logic_netlist.register_flops(design({"b": flop(6, 4)}), "top", "phase")
+
+
+def test_cosim_view_keeps_inputs_then_outputs_in_port_order():
+    lines = logic_netlist.cosim(design({}), "top", "$ROOT/top.vvp")
+    assert lines[0] == ".subckt top VDDD VSS clk en q0 q1"
+    assert lines[1] == "ain [clk en] [d_clk d_en] to_logic"
+    assert lines[2] == "alogic [d_clk d_en] [d_q0 d_q1] logic"
+    assert lines[3] == "aout [d_q0 d_q1] [q0 q1] from_logic"
+    assert 'sim_args=["$ROOT/top.vvp"]' in lines[6]
+
+
+def test_logic_params_reads_the_defaults():
+    text = """module m #(
+    parameter int CLOCKS_PER_BIT = 1,
+    parameter int WAIT_CLOCKS = 4,
+    parameter int SETTLE_CLOCKS = 12
+) ();"""
+    assert logic_params.defaults(text) == {"CLOCKS_PER_BIT": 1, "WAIT_CLOCKS": 4, "SETTLE_CLOCKS": 12}
+
+
+@pytest.mark.parametrize("text", ["parameter int CLOCKS_PER_BIT = 2, parameter int WAIT_CLOCKS = 8",
+                                  "parameter int CLOCKS_PER_BIT = 2 parameter int CLOCKS_PER_BIT = 1 "
+                                  "parameter int WAIT_CLOCKS = 8 parameter int SETTLE_CLOCKS = 6", ""])
+def test_logic_params_refuses_missing_or_repeated_parameters(text):
+    with pytest.raises(ValueError):
+        logic_params.defaults(text)
