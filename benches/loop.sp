@@ -1,102 +1,107 @@
-* weat loop: buffer loop gain with the 2 pF sample capacitor
-.include ../circuit/buffer.spice
+WEAT loop gains of the buffer, broken at FB, and of the extractor
+.include ../circuit/bias.spice
 .include ../circuit/vtx.spice
 .include ../circuit/vtx_core.spice
+.include ../circuit/buffer.spice
+.include ../circuit/trim_dac.spice
 
-* extractor output at the window end of each corner
-.param vt = {vdd < 1.7 ? 0.65 : vdd > 1.9 ? 0.40 : 0.55}
-
-* supplies and stand-in bias
+* supplies
 vdda vdda 0 {vdd}
-vbias vbias 0 {vdd}
-xmref pbias pbias vbias vbias sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-iref pbias 0 1u
-vt vtsrc 0 dc {vt} ac 1
-rt vtsrc vt 10k
+vddd vddd 0 {vddd}
+vbench vbench 0 {vddd}
 
-* closed loop
-ven en 0 {vdd}
-vcal cal 0 0
+* enable high, cal low, trim code 64
+xen_driver vbench 0 0 vbench vbench en sky130_fd_sc_hd__buf_2
+xcal_driver 0 0 0 vddd vddd cal sky130_fd_sc_hd__buf_1
+xt0_driver 0 0 0 vddd vddd t0 sky130_fd_sc_hd__buf_1
+xt1_driver 0 0 0 vddd vddd t1 sky130_fd_sc_hd__buf_1
+xt2_driver 0 0 0 vddd vddd t2 sky130_fd_sc_hd__buf_1
+xt3_driver 0 0 0 vddd vddd t3 sky130_fd_sc_hd__buf_1
+xt4_driver 0 0 0 vddd vddd t4 sky130_fd_sc_hd__buf_1
+xt5_driver 0 0 0 vddd vddd t5 sky130_fd_sc_hd__buf_1
+xt6_driver vbench 0 0 vddd vddd t6 sky130_fd_sc_hd__buf_1
 
-xbuf vdda 0 en cal vt vout sense pbias la lb weat_buf
+* analog blocks
+xbias vdda 0 en pbias nbias ndac weat_bias
+xvtx vdda 0 en vt weat_vtx
+xbuf vdda 0 en cal vt fb vout sense pbias la lb weat_buf
+xdac vdda 0 en cal ndac t0 t1 t2 t3 t4 t5 t6 la lb weat_dac
+xsign sense 0 0 vddd vddd sign sky130_fd_sc_hd__inv_1
+xsample vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
-* trim dac stand-in at mid-code
-xcla la 0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xclb lb 0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-idaca la 0 0.635u
-idacb lb 0 0.635u
+* buffer loop broken at fb
+lbreak vout fb 1e12
+cbreak fb inject 1
+vinject inject 0 dc 0 ac 1
 
-* sample capacitor and output probe
-xcload vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-iprobe 0 vout dc 0 ac 0
-
-* extractor loop, opened at the error amplifier's feedback input and closed at dc through the inductor
-vloop vloop 0 {vdd}
-xen_loop vloop 0 0 vloop vloop en_loop sky130_fd_sc_hd__buf_2
-xcore_loop vloop 0 vt_loop h2_loop fb_loop x_loop pg_loop gon_loop v2_loop weat_vtx_core
-xdrive_loop vloop 0 en_loop vt_loop h2_loop x_loop pg_loop gon_loop v2_loop weat_vtx_drive
-* the buffer input pair gate, about 0.35 pF
-xbuffer_gate vt_loop 0 sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-lbreak h2_loop fb_loop 1g
-cbreak fb_loop probe 1
-vprobe probe 0 dc 0 ac 1
+* second extractor, opened at its error amplifier input
+* It drives a second buffer in the closed loop, so that VT carries the real input load. The two share
+* PBIAS and NDAC, which only add gate load at the operating point.
+xcore_open vdda 0 vt_open h2_open fb_open x_open pg_open gon_open v2_open weat_vtx_core
+xdrive_open vdda 0 en vt_open h2_open x_open pg_open gon_open v2_open weat_vtx_drive
+lbreak_open h2_open fb_open 1e12
+cbreak_open fb_open inject_open 1
+vinject_open inject_open 0 dc 0 ac 0
+xbuf_load vdda 0 en cal vt_open vout_load vout_load sense_load pbias la_load lb_load weat_buf
+xdac_load vdda 0 en cal ndac t0 t1 t2 t3 t4 t5 t6 la_load lb_load weat_dac
+xsample_load vout_load 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 .control
-save v(vt) v(vout) v(h2_loop) v(fb_loop) v(la) v(lb) v(xbuf.amp) v(xbuf.tail) @m.xbuf.xmpairp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xbuf.xmpairn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save v(vout) v(fb) v(h2_open) v(fb_open) v(vt) v(la) v(lb) v(xbuf.tail)
++ @m.xbuf.xmpairp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xbuf.xmpairn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
 * pair saturation margin
 op
-let satp = v(xbuf.tail) - v(la) - @m.xbuf.xmpairp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let satn = v(xbuf.tail) - v(lb) - @m.xbuf.xmpairn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let pair_sat_mv = 1000 * min(satp, satn)
-print pair_sat_mv
+let sd_p = v(xbuf.tail) - v(la)
+let sd_n = v(xbuf.tail) - v(lb)
+let sat_p = sd_p - abs(@m.xbuf.xmpairp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let sat_n = sd_n - abs(@m.xbuf.xmpairn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let pair_sat_mv = 1000 * min(sat_p, sat_n)
+let vt_mv = 1000 * v(vt)
+print vt_mv pair_sat_mv
 
-* loop gain from the follower's response to its input, T = H / (1 - H)
-* the common-mode gain spoils T below about 1 MHz, so only margins and the crossover are read from it
-ac dec 50 1 10g
-let t = v(vout) / v(vt) / (1 - v(vout) / v(vt))
-let tdb = db(t)
-let tph = 180 / pi * cph(t)
-let fugb = -1
-meas ac fugb when tdb=0 fall=last
-if fugb < 0
-  echo "no unity-gain crossing"
+* buffer loop gain
+ac dec 40 10m 10g
+let t = -v(vout) / v(fb)
+let t_db = db(t)
+let t_deg = 180 / pi * cph(t)
+let start_deg = t_deg[0]
+if abs(start_deg) > 10
+  echo "buffer loop gain does not start near 0 degrees"
   quit 1
 end
-meas ac phugb find tph at=fugb
-let phase = phugb - 360 * floor((phugb + 180) / 360)
-let buffer_pm_deg = 180 + phase
-let buffer_ugb_mhz = fugb / 1e6
+let buffer_a0_db = t_db[0]
 
-* gain margin at the -180 degree crossing above crossover, else at the largest lag
-let tphn = tph - phugb + phase
-meas ac lagmax min tphn from=$&fugb to=10g
-let lagnear = lagmax + 0.01
-if lagmax < -180
-  let lagnear = -180
+* every margin as read, from the first and the last unity crossing
+meas ac unity_first when t_db=0 fall=1
+meas ac unity_last when t_db=0 fall=last
+meas ac phase_first find t_deg at=unity_first
+meas ac phase_last find t_deg at=unity_last
+let buffer_pm_deg = 180 + min(phase_first, phase_last)
+let buffer_ugb_mhz = unity_first / 1e6
+meas ac f180 when t_deg=-180 cross=1
+meas ac gain180 find t_db at=f180
+let buffer_gm_db = -gain180
+print buffer_a0_db buffer_ugb_mhz buffer_pm_deg buffer_gm_db
+
+* extractor loop gain
+alter @vinject[acmag]=0
+alter @vinject_open[acmag]=1
+ac dec 40 10m 10g
+let g = -v(h2_open) / v(fb_open)
+let g_db = db(g)
+let g_deg = 180 / pi * cph(g)
+let start_deg = g_deg[0]
+if abs(start_deg) > 10
+  echo "extractor loop gain does not start near 0 degrees"
+  quit 1
 end
-meas ac f180 when tphn=lagnear fall=1 from=$&fugb
-meas ac g180 find tdb at=f180
-let buffer_gm_db = -g180
-print buffer_ugb_mhz buffer_pm_deg buffer_gm_db
-
-* extractor loop gain, from the same sweep
-let vtx_gain = -v(h2_loop) / v(fb_loop)
-let vtx_db = db(vtx_gain)
-let vtx_deg = 180 / pi * cph(vtx_gain)
-meas ac vtx_unity when vtx_db=0 fall=1
-meas ac vtx_unity_deg find vtx_deg at=vtx_unity
-let vtx_pm_deg = 180 + vtx_unity_deg
-print vtx_pm_deg
-
-* dc gain as the product of the stages, the first driven from the output
-let a2 = mag(v(xbuf.amp)[0] / v(la)[0])
-set stage2 = "$&a2"
-alter @vt[acmag] = 0
-alter @iprobe[acmag] = 1u
-ac lin 1 1 1
-let a1 = mag(v(la) / v(vout))
-let buffer_a0_db = db(a1 * $stage2)
-print buffer_a0_db
+meas ac vtx_unity_first when g_db=0 fall=1
+meas ac vtx_unity_last when g_db=0 fall=last
+meas ac vtx_phase_first find g_deg at=vtx_unity_first
+meas ac vtx_phase_last find g_deg at=vtx_unity_last
+let vtx_pm_deg = 180 + min(vtx_phase_first, vtx_phase_last)
+let vtx_ugb_mhz = vtx_unity_first / 1e6
+print vtx_ugb_mhz vtx_pm_deg
 .endc
 .end

@@ -1,79 +1,110 @@
-* weat preamp: search-mode decision on a quarter step after a full-scale overdrive
+WEAT preamplifier decision on a quarter step after a full-scale overdrive
+.include ../circuit/bias.spice
+.include ../circuit/vtx.spice
+.include ../circuit/vtx_core.spice
 .include ../circuit/buffer.spice
+.include ../circuit/trim_dac.spice
+.include ../build/logic/weat_ctrl_params.spice
 
-* extractor output at the window end of each corner
-.param vt = {vdd < 1.7 ? 0.65 : vdd > 1.9 ? 0.40 : 0.55}
-.param unit = 10n
-.param overdrive = {127 * unit}
-.param quarter = {0.5 * unit}
-
-* supplies and stand-in bias
+* supplies
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
-vbias vbias 0 {vdd}
-xmref pbias pbias vbias vbias sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-iref pbias 0 1u
-vt vtsrc 0 {vt}
-rt vtsrc vt 10k
+vbench vbench 0 {vddd}
+vclocks clocks 0 {clocks_per_bit}
 
-* search mode
-ven en 0 {vdd}
-vcal cal 0 {vdd}
+* enable and cal high
+xen_driver vbench 0 0 vbench vbench en sky130_fd_sc_hd__buf_2
+xcal_driver vbench 0 0 vddd vddd cal sky130_fd_sc_hd__buf_1
 
-xbuf vdda 0 en cal vt vout sense pbias la lb weat_buf
-xcload vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* trim code 64 for the dc analyses, then 0, 64, 127 and 64 in the transient
+vmsb msb_source 0 dc {vddd} pwl(0 0 1u 0 1.002u {vddd})
+vlow low_source 0 dc 0 pwl(0 0 3u 0 3.002u {vddd} 5u {vddd} 5.002u 0)
+xt0_driver low_source 0 0 vddd vddd t0 sky130_fd_sc_hd__buf_1
+xt1_driver low_source 0 0 vddd vddd t1 sky130_fd_sc_hd__buf_1
+xt2_driver low_source 0 0 vddd vddd t2 sky130_fd_sc_hd__buf_1
+xt3_driver low_source 0 0 vddd vddd t3 sky130_fd_sc_hd__buf_1
+xt4_driver low_source 0 0 vddd vddd t4 sky130_fd_sc_hd__buf_1
+xt5_driver low_source 0 0 vddd vddd t5 sky130_fd_sc_hd__buf_1
+xt6_driver msb_source 0 0 vddd vddd t6 sky130_fd_sc_hd__buf_1
 
-* sign inverter on the logic supply, loaded like a flop input
+* analog blocks in search mode
+xbias vdda 0 en pbias nbias ndac weat_bias
+xvtx vdda 0 en vt weat_vtx
+xbuf vdda 0 en cal vt vout vout sense pbias la lb weat_buf
+xdac vdda 0 en cal ndac t0 t1 t2 t3 t4 t5 t6 la lb weat_dac
+xsample vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+
+* sign inverter on the logic supply, with a flop-sized load
 xsign sense 0 0 vddd vddd sign sky130_fd_sc_hd__inv_1
-xsignload sign 0 0 vddd vddd signload sky130_fd_sc_hd__inv_1
+xsign_load sign 0 0 vddd vddd sign_load sky130_fd_sc_hd__inv_1
 
-* trim dac stand-in: mid-code, trip offset and a differential step (volts read as amperes)
-xcla la 0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xclb lb 0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-vtrip trip 0 0
-vstep step 0 pwl(0 {-overdrive} 1u {-overdrive} 1.001u {quarter} 3u {quarter} 3.001u {overdrive}
-+ 4u {overdrive} 4.001u {-quarter} 6u {-quarter})
-bdaca la 0 i = 0.635u + (v(trip) + v(step)) / 2
-bdacb lb 0 i = 0.635u - (v(trip) + v(step)) / 2
+* unit current, from a bench copy of the dac unit on NDAC; half of one unit is a quarter step
+xunit_copy unit_drain ndac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vunit_copy unit_supply unit_drain 0
+vunit_supply unit_supply 0 0.6
+
+* test currents into LA: the offset that puts code 64 on the trip, and the quarter step
+itrip la 0 dc 0
+iquarter la 0 dc 0 pwl(0 0 1 0)
 
 .control
-save v(sign) v(sense) v(vddd) v(xbuf.amp) v(la) v(lb) v(xbuf.tail) @m.xbuf.xmpairp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xbuf.xmpairn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-alter vstep dc = 0
+save v(sign) v(vddd) v(vt) v(la) v(lb) v(xbuf.tail) i(vunit_copy) v(clocks)
++ @m.xbuf.xmpairp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xbuf.xmpairn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
-* operating point at the trip
+* unit current and bit period
 op
-let satp = v(xbuf.tail) - v(la) - @m.xbuf.xmpairp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let satn = v(xbuf.tail) - v(lb) - @m.xbuf.xmpairn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let pair_sat_mv = 1000 * min(satp, satn)
-print pair_sat_mv
+let unit = i(vunit_copy)
+let unit_na = 1e9 * unit
+let bit_ns = 500 * v(clocks)
+print unit_na bit_ns
+set unit = "$&unit"
+set bit_ns = "$&bit_ns"
 
-* trip current, coarse then fine
-dc vtrip -3u 3u 5n
-let sgn = v(sign) - v(vddd) / 2
-meas dc coarse when sgn=0 fall=1
-let low = coarse - 20n
-let high = coarse + 20n
-dc vtrip $&low $&high 10p
-let sgn = v(sign) - v(vddd) / 2
-meas dc fine when sgn=0 fall=1
-alter vtrip dc = $&fine
-let trip_na = fine * 1e9
-print trip_na
-
-* quarter step after each overdrive
-tran 1n 6u
-let sgn = v(sign) - v(vddd) / 2
-let rise = -1
-let fall = -1
-meas tran fall when sgn=0 fall=1 from=1u to=3u
-meas tran rise when sgn=0 rise=1 from=4u to=6u
-let decision_ns = 2000
-if fall > 0
-  if rise > 0
-    let decision_ns = 1e9 * max(fall - 1u, rise - 4u)
+* trip by bisection, to 6 pA
+set low = -3e-6
+set high = 3e-6
+repeat 20
+  let middle = ($low + $high) / 2
+  set middle = "$&middle"
+  alter itrip dc = $middle
+  op
+  let above = v(sign) - v(vddd) / 2
+  if above > 0
+    set low = $middle
+  else
+    set high = $middle
   end
 end
-let decision_slack_ns = 1000 - decision_ns
-print decision_ns decision_slack_ns
+let trip = ($low + $high) / 2
+alter itrip dc = $&trip
+let trip_na = 1e9 * trip
+print trip_na
+
+* pair saturation margin at the trip
+op
+let sat_p = v(xbuf.tail) - v(la) - abs(@m.xbuf.xmpairp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let sat_n = v(xbuf.tail) - v(lb) - abs(@m.xbuf.xmpairn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let pair_sat_mv = 1000 * min(sat_p, sat_n)
+let vt_mv = 1000 * v(vt)
+print vt_mv pair_sat_mv
+
+* quarter step of each sign, each after the full-scale code of the other
+let step = $unit / 2
+let step_back = -step
+alter @iquarter[pwl] = [ 0 0 1u 0 1.002u $&step 3u $&step 3.002u 0 5u 0 5.002u $&step_back 7u $&step_back ]
+tran 1n 7u
+let sgn = v(sign) - v(vddd) / 2
+meas tran settled_low find sgn at=2.99u
+meas tran settled_high find sgn at=6.99u
+if settled_low > 0 | settled_high < 0
+  echo "no decision within 2 us of a quarter step"
+  quit 1
+end
+meas tran fall_at when sgn=0 fall=last from=1u to=3u
+meas tran rise_at when sgn=0 rise=last from=5u to=7u
+let decision_ns = 1e9 * max(fall_at - 1u, rise_at - 5u)
+let decision_slack_ns = $bit_ns - decision_ns
+let decision_slack_1clk_ns = 500 - decision_ns
+print decision_ns decision_slack_ns decision_slack_1clk_ns
 .endc
 .end
