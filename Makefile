@@ -3,7 +3,7 @@ CORNER ?= tt
 CELLS_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELLS_VERILOG = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
-.PHONY: build gmid logic sim test signoff pending unit logic-sim wake-fast wake-pulse clean
+.PHONY: build gmid logic sim test signoff pending unit logic-sim crossings clean
 
 build: gmid logic
 
@@ -71,6 +71,10 @@ test: build
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending || status=1; \
 	exit $$status
+
+# the specification's crossings, once and outside CI; the table lands in build/crossings/table.md
+crossings: build
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build

@@ -4,43 +4,74 @@ WEAT analog start-up with real loads, enable step and supply ramp
 .include ../circuit/vtx_core.spice
 .include ../circuit/buffer.spice
 .include ../circuit/trim_dac.spice
+.include ../circuit/weat_analog.spice
 
-* the analog blocks as in weat_top, closed loop at code 0, with a probe copy of the reference current
-.subckt analog vdda en vt vout ibias_probe
-xbias vdda 0 en pbias nbias ndac weat_bias
-xvtx vdda 0 en vt weat_vtx
-xbuf vdda 0 en 0 vt vout sense pbias la lb weat_buf
-xdac vdda 0 en 0 ndac 0 0 0 0 0 0 0 la lb weat_dac
-xsample vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xprobe probe_drain pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vprobe probe_drain ibias_probe 0
-.ends analog
-
-* enable step at 1 us
+* enable step at 1 us, closed loop at code 64
 vdda vdda 0 {vdd}
-vbench vbench 0 {vdd}
-ven en_source 0 pulse(0 {vdd} 1u 5n 5n 1 2)
-xen_driver en_source 0 0 vbench vbench en sky130_fd_sc_hd__buf_2
-xstep vdda en vt vout probe_step analog
-vsink_step probe_step 0 0.9
+vddd vddd 0 {vddd}
+ven en_source 0 pulse(0 {vddd} 1u 5n 5n 1 2)
+xen_step en_source 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
+xen_analog_step en_source 0 0 vddd vddd en_analog sky130_fd_sc_hd__buf_1
+xcal_step 0 0 0 vddd vddd cal sky130_fd_sc_hd__buf_1
+xt0_step 0 0 0 vddd vddd t0 sky130_fd_sc_hd__buf_1
+xt1_step 0 0 0 vddd vddd t1 sky130_fd_sc_hd__buf_1
+xt2_step 0 0 0 vddd vddd t2 sky130_fd_sc_hd__buf_1
+xt3_step 0 0 0 vddd vddd t3 sky130_fd_sc_hd__buf_1
+xt4_step 0 0 0 vddd vddd t4 sky130_fd_sc_hd__buf_1
+xt5_step 0 0 0 vddd vddd t5 sky130_fd_sc_hd__buf_1
+xt6_step vddd 0 0 vddd vddd t6 sky130_fd_sc_hd__buf_1
+xstep vdda vddd 0 en en_analog cal t0 t1 t2 t3 t4 t5 t6 vout sign weat_analog
+xsample vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * supply ramp from 0 in 10 us with enable high
-vramp vramp 0 pwl(0 0 10u {vdd})
-xen_ramp vramp 0 0 vramp vramp en_ramp sky130_fd_sc_hd__buf_2
-xramp vramp en_ramp vt_ramp vout_ramp probe_ramp analog
+vdda_ramp vdda_ramp 0 pwl(0 0 10u {vdd})
+vddd_ramp vddd_ramp 0 pwl(0 0 10u {vddd})
+xen_ramp vddd_ramp 0 0 vddd_ramp vddd_ramp en_ramp sky130_fd_sc_hd__buf_2
+xen_analog_ramp vddd_ramp 0 0 vddd_ramp vddd_ramp en_analog_ramp sky130_fd_sc_hd__buf_1
+xcal_ramp 0 0 0 vddd_ramp vddd_ramp cal_ramp sky130_fd_sc_hd__buf_1
+xt0_ramp 0 0 0 vddd_ramp vddd_ramp t0_ramp sky130_fd_sc_hd__buf_1
+xt1_ramp 0 0 0 vddd_ramp vddd_ramp t1_ramp sky130_fd_sc_hd__buf_1
+xt2_ramp 0 0 0 vddd_ramp vddd_ramp t2_ramp sky130_fd_sc_hd__buf_1
+xt3_ramp 0 0 0 vddd_ramp vddd_ramp t3_ramp sky130_fd_sc_hd__buf_1
+xt4_ramp 0 0 0 vddd_ramp vddd_ramp t4_ramp sky130_fd_sc_hd__buf_1
+xt5_ramp 0 0 0 vddd_ramp vddd_ramp t5_ramp sky130_fd_sc_hd__buf_1
+xt6_ramp vddd_ramp 0 0 vddd_ramp vddd_ramp t6_ramp sky130_fd_sc_hd__buf_1
+xramp vdda_ramp vddd_ramp 0 en_ramp en_analog_ramp cal_ramp t0_ramp t1_ramp t2_ramp t3_ramp t4_ramp
++ t5_ramp t6_ramp vout_ramp sign_ramp weat_analog
+xsample_ramp vout_ramp 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+
+* reference current probes
+* Each probe copies the bias diode (xmp2) with its gate on the inner PBIAS net. That net is a port of
+* weat_bias, so its flattened name is the one in weat_analog (xstep.pbias), not xstep.xbias.pbias,
+* which would make a new floating node.
+xprobe_step probe_step xstep.pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vsink_step probe_step 0 0.9
+xprobe_ramp probe_ramp xramp.pbias vdda_ramp vdda_ramp sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vsink_ramp probe_ramp 0 0.9
 
 * gear integration, as in the bias bench
 .options method=gear
 .tran 5n 30u
-.save v(en) v(vbench) v(vt) v(vt_ramp) v(vout) i(vsink_step) i(vsink_ramp)
-+ @m.xstep.xvtx.xcore.xr1.msky130_fd_pr__nfet_01v8[vth]
+.save v(en) v(vddd) v(xstep.vt) v(xramp.vt) v(vout) v(xstep.pbias) i(vsink_step) i(vsink_ramp)
++ @m.xstep.xvtx.xcore.xr1.msky130_fd_pr__nfet_01v8[vth] @m.xstep.xbias.xmp2.msky130_fd_pr__pfet_01v8[id]
 
 .control
+set num_threads=1
 run
-meas tran supply find v(vbench) at=0.5u
+meas tran supply find v(vddd) at=0.5u
 let half = supply / 2
 meas tran t_enable when v(en)=half rise=1
+
+* probe against the bias diode
+* A probe gate left on a node of its own would read some other current, so the run stops there.
+meas tran iprobe_end avg i(vsink_step) from=29u to=30u
+meas tran idiode_end avg @m.xstep.xbias.xmp2.msky130_fd_pr__pfet_01v8[id] from=29u to=30u
+let probe_ratio = iprobe_end / idiode_end
+print probe_ratio
+if abs(probe_ratio - 1) > 0.1
+  echo "bias probe is not on PBIAS"
+  quit 1
+end
 
 * reference current to 1 %
 let ibias = i(vsink_step)
@@ -50,15 +81,15 @@ meas tran t_bias when bias_error=0.01 fall=last
 let bias_us = (t_bias - t_enable) * 1e6
 
 * extractor output to 1 mV with the buffer on it
-meas tran vt_final avg v(vt) from=29u to=30u
-let vt_error = abs(v(vt) - vt_final)
+meas tran vt_final avg v(xstep.vt) from=29u to=30u
+let vt_error = abs(v(xstep.vt) - vt_final)
 meas tran t_vt when vt_error=1m fall=last
 let vtx_us = (t_vt - t_enable) * 1e6
 print bias_us vtx_us
 
 * the ramp must end in the state that the step reaches, and that state must be the wanted one
 meas tran iramp_final avg i(vsink_ramp) from=29u to=30u
-meas tran vt_ramp_final avg v(vt_ramp) from=29u to=30u
+meas tran vt_ramp_final avg v(xramp.vt) from=29u to=30u
 meas tran vth_ref avg @m.xstep.xvtx.xcore.xr1.msky130_fd_pr__nfet_01v8[vth] from=29u to=30u
 let ibias_ua = ibias_final * 1e6
 let ramp_bias_pct = (iramp_final / ibias_final - 1) * 100

@@ -31,6 +31,8 @@ vprobe probe 0 dc 0 ac 1
 .save v(vt_loop) v(h2_loop) v(fb_loop)
 
 .control
+set num_threads=1
+
 * dc solution of the loop copy, the reference for the step and the ramp
 op
 let vt_dc = v(vt_loop)

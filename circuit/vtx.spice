@@ -42,4 +42,19 @@ xoffgon GON ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 p
 xoffv2 V2 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoffvt VT ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* wire loads, 0.1 fF/um of span in an 80 x 25 um strip beside the core
+cw_vdda VDDA VSS 8f
+cw_en EN VSS 5f
+cw_enb ENB VSS 7f
+cw_vt VT VSS 3f
+cw_h2 H2 VSS 4f
+cw_x X VSS 6f
+cw_cz CZ VSS 1f
+cw_pg PG VSS 3f
+cw_gon GON VSS 2f
+cw_v2 V2 VSS 3f
+cw_su SU VSS 2.5f
+cw_su1 SU1 VSS 1f
+cw_su2 SU2 VSS 1f
+
 .ends weat_vtx_drive

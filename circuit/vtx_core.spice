@@ -62,4 +62,25 @@ xfm2 PG PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58
 xfm3 PG PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfm4 PG PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* wire loads, 0.1 fF/um of span in an 80 x 45 um floorplan
+* The group goes when the core is drawn, because its extraction holds the real wiring.
+cw_vdda VDDA VSS 8f
+cw_h1 H1 VSS 6f
+cw_v2 V2 VSS 5f
+cw_vt VT VSS 4f
+cw_h2 H2 VSS 3f
+cw_fb FB VSS 2f
+cw_x X VSS 2f
+cw_xd XD VSS 1.5f
+cw_tail TAIL VSS 1f
+cw_pg PG VSS 6f
+cw_gon GON VSS 4f
+* The feedback strips lie side by side, so each tap is a short jumper at a strip end.
+cw_rf1 RF1 VSS 1f
+cw_rf2 RF2 VSS 1f
+cw_rf3 RF3 VSS 1f
+cw_rf4 RF4 VSS 1f
+cw_rf5 RF5 VSS 1f
+cw_rf6 RF6 VSS 1f
+
 .ends weat_vtx_core
