@@ -17,4 +17,17 @@ xbuf_t6 T6_LOGIC VSS VSS VDDD VDDD T6 sky130_fd_sc_hd__buf_1
 xctrl VDDD VSS CLK EN SIGN EN_ANALOG_LOGIC CAL_LOGIC T0_LOGIC T1_LOGIC T2_LOGIC T3_LOGIC T4_LOGIC T5_LOGIC T6_LOGIC
 + READY weat_ctrl
 
+* wire loads from the logic to its buffers, and of the clock and READY across the logic
+cw_en_analog_logic EN_ANALOG_LOGIC VSS 2f
+cw_cal_logic CAL_LOGIC VSS 2f
+cw_t0_logic T0_LOGIC VSS 2f
+cw_t1_logic T1_LOGIC VSS 2f
+cw_t2_logic T2_LOGIC VSS 2f
+cw_t3_logic T3_LOGIC VSS 2f
+cw_t4_logic T4_LOGIC VSS 2f
+cw_t5_logic T5_LOGIC VSS 2f
+cw_t6_logic T6_LOGIC VSS 2f
+cw_clk CLK VSS 10f
+cw_ready READY VSS 5f
+
 .ends weat_top
