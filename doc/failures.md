@@ -48,7 +48,7 @@ In the buffer bench a DAC step placed at the same instant as CAL rising reached 
 
 ## Logic lost its state in the whole-circuit transient
 
-The first wake-up runs never raised READY. The transistor netlist of the logic was checked against the synthesised Verilog in Icarus and agreed, so the fault was in the transient itself. The kit's flop netlists give no junction areas, and some of their inner nodes (for example the node between the reset and clock PMOS of sky130_fd_sc_hd__dfrtp_1) hold almost no charge. With trapezoidal integration or steps longer than 0.5 ns such a node swung to -1.2 V and the master latch flipped. Gear integration with a 0.5 ns step limit keeps every flop correct, and the wake bench uses it.
+The first wake-up runs never raised READY. The transistor netlist of the logic was checked against the synthesised Verilog in Icarus and agreed, so the fault was in the transient itself. The kit's flop netlists give no junction areas, and some of their inner nodes (for example the node between the reset and clock PMOS of sky130_fd_sc_hd__dfrtp_1) hold almost no charge. With trapezoidal integration or steps longer than 0.5 ns such a node swung to -1.2 V and the master latch flipped. Gear integration with a 0.5 ns step limit kept the flops correct at the slow corner only. The transients now co-simulate the logic (see below).
 
 ## Enable edge on a clock edge
 
@@ -88,9 +88,37 @@ The first rounding test put its offset in series with the buffer input. In the s
 
 ## Search stopping after the first trial
 
-The whole-circuit wake-up still fails at the typical and fast corners. A run of the first 9.5 us at typical shows the logic entering the search correctly (CAL and T6 rise, the sign reads a clean zero), after which every flop holds: the counter stops at one and READY never rises. Earlier runs showed the phase register leaving the wait state into an unused encoding, which the case default holds. The same netlist runs correctly in Icarus with the kit's Verilog models, and at the slow corner the whole wake-up completes (READY 14.9 us after EN, VOUT within 0.048 mV of VT). The cause is not found yet, and the wake rows stand in signoff/pending.
+The whole-circuit wake-up stopped after the first trial bit at the typical and fast corners, with CAL stuck high and READY low. Two faults combined. The kit's flop netlists, which carry no junction areas or wiring, lose state bits in a transient, and Yosys had re-encoded the phase register one-hot while the case default held every flop, so an illegal phase froze the sequence. Every transient of the whole circuit now runs the synthesised gate-level netlist in Icarus through d_cosim, the phase register is kept binary (`synth -nofsm`, with a build check for two phase flops), DONE is its own case and the default returns to the wait phase. The wake-up then completed at the three corners, with READY 14.9 us after EN.
+
+## Co-simulated logic with no ports
+
+The first d_cosim run stopped with "Top module has no ports", because the compiled netlist also holds every kit cell model as a root module and Icarus picked one of them. The build now names the root with `iverilog -s weat_ctrl`.
+
+## Slow wake-up transient
+
+With a 1 ns print step, ngspice limits its largest step to that value, so a 41 us wake-up took 4.4 minutes of one core at typical. A 10 ns print step lets the step control widen between edges. The run takes 1.9 minutes and its figures moved by less than 0.02 us and 0.002 mV.
 
 ## Verdict check too strict
 
 The test target first required the last line of the sign-off run to be exactly SIGNOFF OPEN or SIGNOFF PASS, while the command adds the configuration's name and a summary after the verdict. A clean-clone run ended in SIGNOFF OPEN and the target still failed. The check now accepts the verdict followed by a space.
 
+
+## Margins that could not fail
+
+The loop bench read the buffer's loop gain from the follower and folded the phase into plus or minus 180 degrees, so a crossover at -204 degrees read as a healthy margin. The loop is now broken at FB (DC closed through an inductor, AC injected through a capacitor) and the phase is read unwrapped from DC. With the Miller switches tied to CAL the bench reads -17 to -24 degrees.
+
+## Decision time flattered by stand-ins
+
+With behavioural DAC currents, an ideal PBIAS and VT behind 10 kohm, the worst preamplifier slack read 334 ns. On the real bias, extractor and DAC the slow corner gives 898 ns of decision time, a slack of 101 ns at two clocks a bit. The DAC's drain load, its kick into NDAC and the real VT impedance were missing. No fix was needed at two clocks a bit.
+
+## Slow trip search in the preamp bench
+
+A DC sweep of the trip current in 10 pA steps needed gmin stepping at every point and ran for over 20 minutes. A bisection of 20 operating points takes seconds.
+
+## Start-up bench out of step with the buffer
+
+The start-up bench carried its own copy of the analog wiring, which broke when weat_buf gained its FB port. The bench now instantiates weat_analog.
+
+## Bias probe on a floating node
+
+A probe gate on the flattened name xstep.xbias.pbias gave no error, but it made a new floating node and read -2e-14 A in place of 1 uA. PBIAS is a port of weat_bias, so its flattened name is the parent's net (xstep.pbias). The deck now stops unless the probe agrees with the bias diode's current within 10 %.
