@@ -5,7 +5,7 @@ WEAT bias with its real loads, enable step and supply ramp
 * bias, dac and ten buffer mirror gates, with the loads' own supply so that VDDA carries the bias alone
 .subckt bias_fixture vdda vloads en pbias ndac lb
 xbias vdda 0 en pbias nbias ndac weat_bias
-xdac vdda 0 en 0 ndac 0 0 0 0 0 0 0 la lb weat_dac
+xdac vloads 0 en 0 ndac 0 0 0 0 0 0 0 la lb weat_dac
 vla la 0 0.55
 vlb lb_source 0 0.55
 vlbsense lb_source lb 0
@@ -75,7 +75,7 @@ meas tran t_unit when unit_error=0.01 fall=last
 let iu_na = iunit_final * 1e9
 let ndac_us = (t_unit - t_enable) * 1e6
 
-* supply current of the bias and the dac's inverters
+* supply current of the bias alone
 meas tran idda_final avg i(vdda_step) from=28u to=29.9u
 meas tran idda_off avg i(vdda_step) from=0.5u to=0.95u
 let idd_ua = -idda_final * 1e6

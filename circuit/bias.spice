@@ -35,9 +35,11 @@ xmop PBIAS EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 xmon NBIAS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmod NDAC ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* dac reference, 1 uA into 100 units for 10 nA a unit
-* The number of rows sets the unit current.
-xmpd NDAC PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* dac reference, 2 uA into 200 units for 10 nA a unit
+* The number of rows sets the unit current. Two mirror copies and 200 rows, in place of one and 100,
+* double the current that settles NDAC after the fast charge and cut its time constant by about a quarter.
+xmpd1 NDAC PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpd2 NDAC PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xref0 NDAC VSS weat_dac_reference_row
 xref1 NDAC VSS weat_dac_reference_row
 xref2 NDAC VSS weat_dac_reference_row
@@ -48,27 +50,55 @@ xref6 NDAC VSS weat_dac_reference_row
 xref7 NDAC VSS weat_dac_reference_row
 xref8 NDAC VSS weat_dac_reference_row
 xref9 NDAC VSS weat_dac_reference_row
+xref10 NDAC VSS weat_dac_reference_row
+xref11 NDAC VSS weat_dac_reference_row
+xref12 NDAC VSS weat_dac_reference_row
+xref13 NDAC VSS weat_dac_reference_row
+xref14 NDAC VSS weat_dac_reference_row
+xref15 NDAC VSS weat_dac_reference_row
+xref16 NDAC VSS weat_dac_reference_row
+xref17 NDAC VSS weat_dac_reference_row
+xref18 NDAC VSS weat_dac_reference_row
+xref19 NDAC VSS weat_dac_reference_row
 
 * fast charge of the dac gates
-* The follower charges the unit gates until the detector, set about 50 mV below the final NDAC,
-* pulls G low. Only the detector's current, about a tenth of the reference, remains after that.
+* The follower charges the unit gates until the detector pulls G low near the final NDAC (a little above
+* it at typical and fast), and the reference settles the rest. Only the detector's current, about a
+* twelfth of the reference, remains after that.
 xmfp G PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmfd G NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmfd G NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xmfc VDDA G NDAC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmfo G ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* wire loads
+* 0.1 fF/um of span in a floorplan of about 110 by 120 um, most of it the reference array
+cw_vdda VDDA VSS 12f
+cw_en EN VSS 3f
+cw_enb ENB VSS 8f
+cw_pbias PBIAS VSS 10f
+cw_nbias NBIAS VSS 6f
+cw_nr NR VSS 3f
+cw_r1 R1 VSS 1f
+cw_r2 R2 VSS 1f
+cw_r3 R3 VSS 1f
+cw_su1 SU1 VSS 1f
+cw_su2 SU2 VSS 1f
+cw_s S VSS 2f
+cw_g G VSS 3f
+cw_ndac NDAC VSS 70f
 
 .ends weat_bias
 
 * ten dac units as diodes, the same device as in weat_dac
 .subckt weat_dac_reference_row NDAC VSS
-xu0 NDAC NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xu1 NDAC NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xu2 NDAC NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xu3 NDAC NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xu4 NDAC NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xu5 NDAC NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xu6 NDAC NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xu7 NDAC NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xu8 NDAC NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xu9 NDAC NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xu0 NDAC NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xu1 NDAC NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xu2 NDAC NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xu3 NDAC NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xu4 NDAC NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xu5 NDAC NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xu6 NDAC NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xu7 NDAC NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xu8 NDAC NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xu9 NDAC NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends weat_dac_reference_row

@@ -122,3 +122,15 @@ The start-up bench carried its own copy of the analog wiring, which broke when w
 ## Bias probe on a floating node
 
 A probe gate on the flattened name xstep.xbias.pbias gave no error, but it made a new floating node and read -2e-14 A in place of 1 uA. PBIAS is a port of weat_bias, so its flattened name is the parent's net (xstep.pbias). The deck now stops unless the probe agrees with the bias diode's current within 10 %.
+
+## Trim DAC carry as wide as its mismatch
+
+The binary DAC of w=1 l=7 units at 10 nA had a 63 to 64 step of 0.163 plus or minus 0.096 mV at the slow corner, with flat or reversed steps in two of 30 samples, while the untrimmed offsets put most parts near that carry. The top four bits are now 15 thermometer segments of 8 units, decoded by kit gates inside weat_dac, and the units are w=2 l=10. A segment carry moves 15 units, and the trim bench reads every distinct step within 0.79 and 1.27 of the nominal step over 30 samples at slow.
+
+## Slow DAC reference with larger units
+
+The larger units put more gate capacitance on NDAC. The reference now has two mirror copies into 200 unit rows and a wider detector on the fast-charge follower, and NDAC settles in 1.5 us at the slow corner (bias bench).
+
+## Trim bench too slow on operating points
+
+Every closed-loop operating point of the whole analog circuit starts afresh and costs about a second, so reading every distinct DAC step from operating points was too slow for 90 samples. The trim bench reads the steps from one transient that holds each code for 0.5 us and carries the solution from code to code.
