@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, and a second reading of the plan and the specification added three cases. Each finding below has its fix, or the reason for none, and the test or run that covers it. Figures come from the schematic at the typical corner unless a row says otherwise. The status says what has been run so far.
+The plan was reviewed before design work, and a second reading of the plan and the specification added three cases (C1 to C3). The first whole circuit was reviewed again (R10 to R15), and so was the plan as changed after it (R16 to R20). Each finding below has its fix, or the reason for none, and the test or run that covers it. Figures come from the schematic at the typical corner unless a row says otherwise. The status says what has been run so far.
 
 .. list-table::
    :header-rows: 1
@@ -48,19 +48,19 @@ The plan was reviewed before design work, and a second reading of the plan and t
      - high
      - EN low clears every flop at once; the flops stay cleared until the two-flop synchroniser releases them.
      - tests/logic/weat_ctrl_tb.sv (Icarus) drives EN pulses during the search and during Ready and stops the clock with EN, at the default and at the fast setting.
-     - run in CI; the transistor-level run of a pulse during the search is not built yet
+     - run in CI; the whole circuit with a 300 ns EN pulse in the search (row wake_pulse, wake_pulse_ready at tt) gives READY 14.6 us after the last rise of EN and 0.035 mV
    * - R7
      - One clock a bit with the default counts misses the 10 us stretch.
      - low
      - The wait and settle counts are parameters; the fast setting is one clock a bit, 4 of wait and 4 of settle.
-     - The logic bench runs at the fast setting. A wake run at the fast setting is not built yet.
-     - open
+     - The logic bench runs at the fast setting. The preamp bench prints decision_slack_1clk_ns (stretch row). A wake run at the fast setting is not built yet.
+     - open; the slack at one clock a bit is -123 ns at tt and -399 ns at slow, so the fast setting cannot be the default
    * - R8
      - The DAC's 128 unit gates slow the bias start-up if they hang on the main bias branch.
      - high
-     - The DAC has its own reference branch with a fast-charge follower, settling in 1.8 us at typical.
-     - The startup bench loads the bias with the DAC, the buffer and the 2 pF capacitor; the bias bench prints ndac_us.
-     - bias start-up 1.22 us at worst over three corners
+     - The DAC has its own reference branch (two mirror copies into 200 unit rows) with a fast-charge follower.
+     - The startup bench loads the bias with the whole of weat_analog and the 2 pF capacitor; the bias bench prints ndac_us.
+     - bias start-up 1.23 us at worst over three corners; NDAC settles in 1.50 us at slow
    * - R9
      - Re-trimming at each supply can add a step and a DNL gap to the extractor's own supply shift.
      - medium
@@ -70,18 +70,84 @@ The plan was reviewed before design work, and a second reading of the plan and t
    * - C1
      - The whole-circuit search never runs on a buffer with a large offset, so a miswired trim bus or a DAC reference still settling at the search could pass every row.
      - high
-     - The wake bench must also run on mismatch samples with large offsets of both signs.
-     - Not built yet: one wake run takes tens of minutes on one thread, so the mismatch runs are listed in signoff/pending.
-     - open
+     - The wake bench also runs with a test current on LA worth three quarters of the trim range, of each sign, taken from a bench copy of the DAC unit on NDAC. A known current in place of mismatch samples reaches both ends of the range at every corner.
+     - Project rows wake_offset and wake_offset_settle at three corners.
+     - code 12 at slow (+0.75, 0.041 mV) and code 117 at fast (-0.75, 0.016 mV)
    * - C2
      - A block stuck in its zero-current state settles at once and passes a start-up row measured against its own final value.
      - high
      - The startup bench requires the supply ramp to end where the EN step ends, with the bias above half its nominal current and VT within 60 mV of its reference device's threshold (startup.state_ok). The wake bench checks VT the same way (wake.state_ok).
      - Project rows startup_state and wake_state.
-     - startup_state met at three corners; wake_state met at slow and unmet at tt and fast, where the wake-up fails first
+     - startup_state and wake_state met at three corners
    * - C3
      - READY rises on a count, and an output still settling at that moment passes rows that are read at the end of the run.
      - high
      - vout_error_mv is taken from the moment READY rises, and the wake bench prints ready_error_mv, the distance from the final value at that moment.
      - Project row ready_settled (0.2 mV).
-     - met at slow (0.0002 mV); at tt and fast READY never rises, listed in signoff/pending
+     - met at three corners (0.0002 mV at most)
+   * - R10
+     - The whole-circuit wake-up stopped after the first trial at tt and fast, because the kit's cell netlists of the logic lose state bits in a transient.
+     - high
+     - Every transient of the whole circuit runs the synthesised gate-level netlist in Icarus through d_cosim, behind kit buffers on VDDD in weat_top. The transistor view of the logic stays for the power-down bench.
+     - Locked rows function_tt, function, settle and wake_current; the wake bench prints ready_us.
+     - met at three corners: READY 14.9 us after EN, VOUT within 0.036 mV (tt), 0.046 mV (slow) and 0.105 mV (fast) of VT, 1.9 minutes of one core a run
+   * - R11
+     - Yosys re-encoded the phase register one-hot and the case default held, so an illegal phase froze CAL high.
+     - medium
+     - synth -nofsm keeps the phase binary, DONE is its own case and the default returns to the wait phase.
+     - make build fails unless the synthesised netlist holds the phase in two flops (scripts/logic_netlist.py --flops phase=2). Logic-bench cases that force bit_index 7 or a count above its load are not built yet.
+     - build check in CI; forced-value cases open
+   * - R12
+     - The loop bench folded the phase into plus or minus 180 degrees, so a negative margin read as a large positive one.
+     - high
+     - weat_buf has a feedback-sense port FB, which weat_analog ties to VOUT. The loop bench breaks the loop there (inductor at DC, capacitor for AC) and reads the phase unwrapped from DC.
+     - loop bench at three corners; the planted fault tests/faults/miller_switch_on_cal.patch ties the Miller switches to CAL and must fail buffer_phase_margin.
+     - 69.2, 72.7 and 65.5 degrees at tt, slow and fast; the fault reads -24 to -17 degrees
+   * - R13
+     - The preamp, loop and buffer benches drove LA and LB from behavioural sources and PBIAS and VT from ideal ones.
+     - high
+     - The benches instantiate weat_bias, weat_vtx, weat_buf and weat_dac with the trim bits through kit buffers. The overdrive comes from DAC codes and the quarter step is half the unit current of a bench copy of the DAC unit on NDAC, measured in the same run.
+     - preamp and loop benches at three corners and at the crossings (doc/crossings.md).
+     - slack 377, 101 and 655 ns at tt, slow and fast at two clocks a bit
+   * - R14
+     - The binary DAC's major carry was as wide as its mismatch.
+     - high
+     - The top four bits are 15 thermometer segments of 8 units each, decoded by kit gates in weat_dac, with units of w=2 l=10.
+     - The trim bench prints step_min and step_max, every distinct step as a share of the nominal step, and project rows dac_step_min (0.5) and dac_step_max (1.5) hold them over 30 samples at three corners.
+     - 0.79 to 1.27 over 30 samples at slow
+   * - R15
+     - No schematic carried estimated wire loads.
+     - medium
+     - Every block carries a capacitor on each net from its span in the floorplan at about 0.1 fF/um and at least 1 fF, and weat_analog and weat_top carry the routes between blocks.
+     - loop, preamp, startup and wake rerun with them.
+     - done; the extractor lost 0.8 degrees of margin at most
+   * - R16
+     - Three thermometer bits of 16 units with the old units left half the samples outside the step rule at slow.
+     - high
+     - Segments and units sized together: 8 units a segment, so a carry moves 15 units, with units of about twice the old area.
+     - as R14
+     - as R14
+   * - R17
+     - The preamp bench judged a fixed 1000 ns, so the fast setting could become the default with a misread bit.
+     - high
+     - The preamp bench takes its bit period from the logic's clocks-a-bit parameter (typed out from the RTL by scripts/logic_params.py) and prints the slack at one clock a bit as well.
+     - preamp bench at both settings.
+     - one clock a bit misses at tt and slow; the default stays at two clocks a bit
+   * - R18
+     - A 12 mV test offset lay outside the trim range at slow.
+     - medium
+     - The test offset is three quarters of that corner's range, from the unit current measured in the same run.
+     - as C1
+     - as C1
+   * - R19
+     - The specification's crossings were not run.
+     - medium
+     - scripts/crossings.py (make crossings) runs each block bench at six crossings, once and outside CI.
+     - doc/crossings.md
+     - every block works at every crossing; thin figures are listed there
+   * - R20
+     - With a binary two-bit phase every code is legal, so a forced invalid phase cannot fail.
+     - low
+     - The build checks the phase flop count, and the logic bench is to force bit_index 7 and a count above its load.
+     - as R11
+     - as R11
