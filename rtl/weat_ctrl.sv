@@ -68,10 +68,11 @@ module weat_ctrl #(
       case (phase)
         WAIT: begin
           if (last_clock) begin
-            phase <= SEARCH;
-            count <= COUNT_WIDTH'(CLOCKS_PER_BIT - 1);
-            trim  <= 7'b1000000;
-            cal   <= 1'b1;
+            phase     <= SEARCH;
+            count     <= COUNT_WIDTH'(CLOCKS_PER_BIT - 1);
+            bit_index <= 3'd6;
+            trim      <= 7'b1000000;
+            cal       <= 1'b1;
           end
         end
 
@@ -102,12 +103,10 @@ module weat_ctrl #(
 
         // an illegal count or bit index restarts the wake sequence rather than holding
         default: begin
-          phase     <= WAIT;
-          count     <= COUNT_WIDTH'(WAIT_CLOCKS - 1);
-          bit_index <= 3'd6;
-          trim      <= '0;
-          cal       <= 1'b0;
-          ready     <= 1'b0;
+          phase <= WAIT;
+          count <= COUNT_WIDTH'(WAIT_CLOCKS - 1);
+          cal   <= 1'b0;
+          ready <= 1'b0;
         end
       endcase
     end
