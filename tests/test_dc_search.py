@@ -99,15 +99,22 @@ def fake_environment(monkeypatch, vdd=1.8, temperature=27.0):
     monkeypatch.setattr(dc_search, "environment", lambda: {"vdd": vdd, "temp": temperature})
 
 
-def test_trim_figures(monkeypatch):
-    fake_environment(monkeypatch)
-    found = [{"code": 70, "vout": 0.55005, "vt": 0.55020, "offset_63": -2.1e-3, "offset_64": -1.85e-3}]
-    monkeypatch.setattr(dc_search, "search", lambda *args, **kwargs: found)
+def test_trim_figures(monkeypatch, tmp_path):
+    monkeypatch.setattr(dc_search, "environment",
+                        lambda: {"vdd": 1.8, "temp": 27.0, "header": "", "netlist": "", "folder": tmp_path})
+    monkeypatch.setattr(dc_search, "circuit", lambda netlist: "")
+    codes = sorted({0, 127, 63, 64, *(code for pair in trim.step_pairs() for code in pair)})
+    offset = {code: -16e-3 + 0.25e-3 * code for code in codes}
+    offset[63], offset[64] = -2.1e-3, -1.85e-3
+    text = printed(code=70, vout=0.55005, vt=0.55020) + "\n" + "\n".join(
+        f"code_offset_{code} = {value:e}" for code, value in offset.items())
+    monkeypatch.setattr(spice, "run", lambda *args, **kwargs: text)
     figures = trim.bench()
     assert figures["residual_mv"] == pytest.approx(0.15)
     assert figures["untrimmed_mv"] == pytest.approx(-1.975)
     assert figures["step_mv"] == pytest.approx(0.25)
     assert figures["code"] == 70
+    assert figures["step_max"] == pytest.approx(1.0, abs=1e-6)
 
 
 def test_temp_figures(monkeypatch):

@@ -62,9 +62,9 @@ Every figure comes from the schematic with estimated wire loads (no layout is ex
 | Output against extractor | 0.5 mV | 0.035 mV (tt), 0.046 mV (slow), 0.105 mV (fast) | wake, sim at each corner |
 | Output with 0.75 of the trim range on LA | 0.5 mV | 0.110 mV (tt, +0.75), 0.041 mV (slow, +0.75), 0.016 mV (fast, -0.75) | wake, sim |
 | READY after an EN pulse in the search | 14 to 20 us | 14.6 us | wake pulse=1, sim tt |
-| Offset after trim | 0.5 mV | 0.105 mV (slow), 0.146 mV (fast) | trim, sim 30 samples |
-| Offset before trim, sigma | reported | 1.79 mV (slow), 1.77 mV (fast) | trim, sim 30 samples |
-| DAC code step, share of nominal | 0.5 to 1.5 | 0.79 to 1.27 (slow), 0.89 to 1.20 (fast) | trim, sim 30 samples |
+| Offset after trim | 0.5 mV | 0.133 mV (tt), 0.105 mV (slow), 0.146 mV (fast) | trim, sim 30 samples |
+| Offset before trim, sigma | reported | 1.48 mV (tt), 1.79 mV (slow), 1.77 mV (fast) | trim, sim 30 samples |
+| DAC code step, share of nominal | 0.5 to 1.5 | 0.76 to 1.29 (tt), 0.79 to 1.27 (slow), 0.89 to 1.20 (fast) | trim, sim 30 samples |
 | Deviation from line, -40 to 125 C | 2 K | 0.92 K | temp, sim tt, 10 samples |
 | Supply shift, 1.62 to 1.98 V | 3 K | 1.13 K | supply, sim slow |
 | Power-down current, VDDA | 1 uA | 0.060 uA | pd, sim fast |
