@@ -40,7 +40,7 @@ Every block works at every crossing, and every row that these benches print hold
 
 ## Thin figures
 
-- The preamplifier's slack at two clocks a bit is least at slow_1v98 (109 ns), where the slow corner's gm meets the larger overdrive of the high supply. No mismatch has been run at the crossings.
+- The preamplifier's slack at two clocks a bit is least at slow_1v98 (109 ns). No mismatch has been run at the crossings.
 - The input pair keeps 127 mV of saturation margin and 82.5 dB of open-loop gain at fast_1v62, close to the 80 dB that the offset budget assumes.
 - NDAC settles in 4.02 us at slow_hot. The first trial bit comes at least 4.9 us after EN, so the margin is under 1 us there.
 - The DAC's power-down leakage reaches 16.5 nA at fast_rc_high, inside its 50 nA share of the power-down budget.
