@@ -3,9 +3,9 @@ CORNER ?= tt
 CELLS_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELLS_VERILOG = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
-.PHONY: build gmid logic sim test signoff pending unit logic-sim crossings clean
+.PHONY: build gmid logic layout layout-png sim test signoff pending unit logic-sim crossings clean
 
-build: gmid logic
+build: gmid logic layout
 
 gmid:
 	$(PYTHON) scripts/gmid.py
@@ -35,6 +35,20 @@ build/logic/weat_ctrl.vvp: build/logic/weat_ctrl.json Makefile
 	printf '`timescale 1ns/1ps\n' > build/logic/timescale.v
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s weat_ctrl -o $@ build/logic/timescale.v \
 	  $(CELLS_VERILOG)/primitives.v $(CELLS_VERILOG)/sky130_fd_sc_hd.v build/logic/weat_ctrl.v
+
+# the drawn extractor core; signoff extracts it
+layout: build/layout/weat_vtx_core.gds
+
+build/layout/weat_vtx_core.gds: layout/vtx_core.py
+	$(PYTHON) layout/vtx_core.py $@
+
+# the committed plot of the drawn core
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout-png: doc/vtx_core_layout.png
+
+doc/vtx_core_layout.png: build/layout/weat_vtx_core.gds scripts/layout_png.py
+	$(LAYOUT_PYTHON) scripts/layout_png.py $< $@ --cell weat_vtx_core
 
 sim: build
 	signoff sim signoff/weat.toml wake --corner $(CORNER)

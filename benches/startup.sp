@@ -49,11 +49,16 @@ vsink_step probe_step 0 0.9
 xprobe_ramp probe_ramp xramp.pbias vdda_ramp vdda_ramp sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vsink_ramp probe_ramp 0 0.9
 
+* reference device copy, off, drain at the reference diode's drain voltage
+* It stands beside the core because the devices of an extracted core are renumbered and can't be probed.
+xreference reference_drain 0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+vreference reference_drain 0 0.61
+
 * gear integration, as in the bias bench
 .options method=gear
 .tran 5n 30u
 .save v(en) v(vddd) v(xstep.vt) v(xramp.vt) v(vout) v(xstep.pbias) i(vsink_step) i(vsink_ramp)
-+ @m.xstep.xvtx.xcore.xr1.msky130_fd_pr__nfet_01v8[vth] @m.xstep.xbias.xmp2.msky130_fd_pr__pfet_01v8[id]
++ @m.xreference.msky130_fd_pr__nfet_01v8[vth] @m.xstep.xbias.xmp2.msky130_fd_pr__pfet_01v8[id]
 
 .control
 set num_threads=1
@@ -90,7 +95,7 @@ print bias_us vtx_us
 * the ramp must end in the state that the step reaches, and that state must be the wanted one
 meas tran iramp_final avg i(vsink_ramp) from=29u to=30u
 meas tran vt_ramp_final avg v(xramp.vt) from=29u to=30u
-meas tran vth_ref avg @m.xstep.xvtx.xcore.xr1.msky130_fd_pr__nfet_01v8[vth] from=29u to=30u
+meas tran vth_ref avg @m.xreference.msky130_fd_pr__nfet_01v8[vth] from=29u to=30u
 let ibias_ua = ibias_final * 1e6
 let ramp_bias_pct = (iramp_final / ibias_final - 1) * 100
 let ramp_vt_mv = (vt_ramp_final - vt_final) * 1e3

@@ -26,8 +26,13 @@ lbreak h2_loop fb_loop 1g
 cbreak fb_loop probe 1
 vprobe probe 0 dc 0 ac 1
 
+* reference device copy, off, drain at the reference diode's drain voltage
+* It stands beside the core because the devices of an extracted core are renumbered and can't be probed.
+xreference reference_drain 0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+vreference reference_drain 0 0.61
+
 .options method=gear
-.save v(en) v(vbench) v(vt) v(vt_ramp) i(vdda) @m.xvtx.xcore.xr1.msky130_fd_pr__nfet_01v8[vth]
+.save v(en) v(vbench) v(vt) v(vt_ramp) i(vdda) @m.xreference.msky130_fd_pr__nfet_01v8[vth]
 .save v(vt_loop) v(h2_loop) v(fb_loop)
 
 .control
@@ -54,7 +59,7 @@ tran 5n 16u
 meas tran idd_off avg i(vdda) from=0.5u to=0.95u
 meas tran idd avg i(vdda) from=15u to=16u
 meas tran vt_v avg v(vt) from=15u to=16u
-meas tran vth_ref_v avg @m.xvtx.xcore.xr1.msky130_fd_pr__nfet_01v8[vth] from=15u to=16u
+meas tran vth_ref_v avg @m.xreference.msky130_fd_pr__nfet_01v8[vth] from=15u to=16u
 meas tran vt_ramp avg v(vt_ramp) from=15u to=16u
 let en_half = v(en) - 0.5 * v(vbench)
 meas tran enable_at when en_half=0 rise=1

@@ -32,12 +32,17 @@ vunit_copy unit_supply unit_drain 0
 vunit_supply unit_supply 0 0.6
 ftest xtop.xanalog.la 0 vunit_copy {127*offset_share}
 
+* reference device copy, off, drain at the reference diode's drain voltage
+* It stands beside the core because the devices of an extracted core are renumbered and can't be probed.
+xreference reference_drain 0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+vreference reference_drain 0 0.61
+
 * adc sample capacitor, 2 pF
 xsample vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 .tran 10n 41u
 .save v(vout) v(ready) v(en) v(vddd) v(xtop.xanalog.vt) i(vdda) i(vddd) i(vunit_copy)
-+ @m.xtop.xanalog.xvtx.xcore.xr1.msky130_fd_pr__nfet_01v8[vth]
++ @m.xreference.msky130_fd_pr__nfet_01v8[vth]
 + v(xtop.t0) v(xtop.t1) v(xtop.t2) v(xtop.t3) v(xtop.t4) v(xtop.t5) v(xtop.t6)
 
 .control
@@ -89,7 +94,7 @@ let unit_na = unit_current * 1e9
 print unit_na
 
 * the extractor must end in its wanted state, near the threshold of its reference device
-meas tran vth_reference find @m.xtop.xanalog.xvtx.xcore.xr1.msky130_fd_pr__nfet_01v8[vth] at=41u
+meas tran vth_reference find @m.xreference.msky130_fd_pr__nfet_01v8[vth] at=41u
 let vt_below_vth_mv = (vth_reference - vt_final) * 1e3
 let state_ok = 0
 if abs(vt_below_vth_mv) < 60

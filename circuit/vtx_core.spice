@@ -46,41 +46,27 @@ xo6 PG H1 GON GON sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps
 xo7 PG H1 GON GON sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xo8 PG H1 GON GON sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* current feedback, GON over 520 kohm
+* current feedback, GON over about 535 kohm in fourteen drawn strips
 * This current falls slightly with temperature (as T^-0.5), which is where the extracted voltage
 * is straightest. In temperature sweeps of the schematic at tt, a current that rose as T^0.8
 * bent the output by 1.5 mV or more.
-xrf1 GON RF1 VSS sky130_fd_pr__res_high_po w=0.35 l=75
-xrf2 RF1 RF2 VSS sky130_fd_pr__res_high_po w=0.35 l=75
-xrf3 RF2 RF3 VSS sky130_fd_pr__res_high_po w=0.35 l=75
-xrf4 RF3 RF4 VSS sky130_fd_pr__res_high_po w=0.35 l=75
-xrf5 RF4 RF5 VSS sky130_fd_pr__res_high_po w=0.35 l=75
-xrf6 RF5 RF6 VSS sky130_fd_pr__res_high_po w=0.35 l=75
-xrf7 RF6 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=75
+xrf1 GON RF1 VSS sky130_fd_pr__res_high_po_0p35 l=37.5
+xrf2 RF1 RF2 VSS sky130_fd_pr__res_high_po_0p35 l=37.5
+xrf3 RF2 RF3 VSS sky130_fd_pr__res_high_po_0p35 l=37.5
+xrf4 RF3 RF4 VSS sky130_fd_pr__res_high_po_0p35 l=37.5
+xrf5 RF4 RF5 VSS sky130_fd_pr__res_high_po_0p35 l=37.5
+xrf6 RF5 RF6 VSS sky130_fd_pr__res_high_po_0p35 l=37.5
+xrf7 RF6 RF7 VSS sky130_fd_pr__res_high_po_0p35 l=37.5
+xrf8 RF7 RF8 VSS sky130_fd_pr__res_high_po_0p35 l=37.5
+xrf9 RF8 RF9 VSS sky130_fd_pr__res_high_po_0p35 l=37.5
+xrf10 RF9 RF10 VSS sky130_fd_pr__res_high_po_0p35 l=37.5
+xrf11 RF10 RF11 VSS sky130_fd_pr__res_high_po_0p35 l=37.5
+xrf12 RF11 RF12 VSS sky130_fd_pr__res_high_po_0p35 l=37.5
+xrf13 RF12 RF13 VSS sky130_fd_pr__res_high_po_0p35 l=37.5
+xrf14 RF13 VSS VSS sky130_fd_pr__res_high_po_0p35 l=37.5
 xfm1 PG PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfm2 PG PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfm3 PG PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfm4 PG PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* wire loads, 0.1 fF/um of span in an 80 x 45 um floorplan
-* The group goes when the core is drawn, because its extraction holds the real wiring.
-cw_vdda VDDA VSS 8f
-cw_h1 H1 VSS 6f
-cw_v2 V2 VSS 5f
-cw_vt VT VSS 4f
-cw_h2 H2 VSS 3f
-cw_fb FB VSS 2f
-cw_x X VSS 2f
-cw_xd XD VSS 1.5f
-cw_tail TAIL VSS 1f
-cw_pg PG VSS 6f
-cw_gon GON VSS 4f
-* The feedback strips lie side by side, so each tap is a short jumper at a strip end.
-cw_rf1 RF1 VSS 1f
-cw_rf2 RF2 VSS 1f
-cw_rf3 RF3 VSS 1f
-cw_rf4 RF4 VSS 1f
-cw_rf5 RF5 VSS 1f
-cw_rf6 RF6 VSS 1f
 
 .ends weat_vtx_core

@@ -120,7 +120,7 @@ The plan was reviewed before design work, and a second reading of the plan and t
      - medium
      - Every block carries a capacitor on each net from its span in the floorplan at about 0.1 fF/um and at least 1 fF, and weat_analog and weat_top carry the routes between blocks.
      - loop, preamp, startup and wake rerun with them.
-     - done; the extractor lost 0.8 degrees of margin at most
+     - done; the extractor lost 0.8 degrees of margin at most. weat_vtx_core is now drawn, has no estimates left, and every bench simulates its extraction
    * - R16
      - Three thermometer bits of 16 units with the old units left half the samples outside the step rule at slow.
      - high

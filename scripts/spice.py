@@ -23,6 +23,10 @@ def kit_header(process="tt", res="nom", cap="nom", temp=27):
              f".include {folder}/parameters_cap_{cap}.spice"]
     lines += [f".include {folder}/models_{part}.spice" for part in ("global", "fet", "resistors", "capacitors", "diodes")]
     lines += [f".include {COMBINED}/corners/{process}.spice", f".include {COMBINED}/corners/{process}/specialized_cells.spice"]
+
+    # the fixed-width resistors (res_high_po_0p35) that Magic extracts are defined with the passives' corner
+    passives = "res_typical__cap_typical" if (res, cap) == ("nom", "nom") else f"res_{res}__cap_{cap}"
+    lines += [f".include {COMBINED}/rescap/{passives}.spice", f".include {COMBINED}/rescap/{passives}__lin.spice"]
     lines.append(f".temp {temp}")
     return "\n".join(lines) + "\n"
 

@@ -44,7 +44,7 @@ EN high starts the bias and the extractor at once. The logic sees EN through a t
 | weat_analog | circuit/weat_analog.spice | the analog blocks and the sign inverter, joined once for weat_top and every whole-circuit bench |
 | weat_bias | circuit/bias.spice | beta multiplier on res_high_po with start-up and power-down, and the DAC reference |
 | weat_vtx | circuit/vtx.spice | extractor output stage, compensation, start-up and power-down |
-| weat_vtx_core | circuit/vtx_core.spice | extracting block, offset generator and current feedback mirror |
+| weat_vtx_core | circuit/vtx_core.spice, layout/vtx_core.py | extracting block, offset generator and current feedback mirror, drawn in common centroid |
 | weat_buf | circuit/buffer.spice | pfet_01v8_lvt pair, switched Miller capacitor, search and output switches, feedback taken from FB |
 | weat_dac | circuit/trim_dac.spice | 7-bit current-steering trim DAC, 4 thermometer and 3 binary bits, with the rounding unit (typed out by scripts/dac_netlist.py) |
 | weat_ctrl | rtl/weat_ctrl.sv | synchroniser, wake sequence, search and READY |
@@ -53,33 +53,46 @@ The SPICE subcircuits are written by hand except weat_dac, which scripts/dac_net
 
 ## Results
 
-Every figure comes from the schematic with estimated wire loads (no layout is extracted yet). Each names its run: `sim` is `signoff sim signoff/weat.toml BENCH --corner C` on the final circuits, with the number of mismatch samples where the row has them. The whole sign-off run, `signoff run signoff/weat.toml`, judges the same rows at tt, slow and fast in CI.
+weat_vtx_core is drawn, and every bench simulates its extracted netlist (capacitance only). The other blocks are schematics with estimated wire loads. Each figure names its run: `sim` is `signoff sim signoff/weat.toml BENCH --corner C` (or signoff/weat_vtx_core.toml for the core bench), with the number of mismatch samples where the row has them. The view column says whether the run had the extracted core or came before the core was drawn, when the core was a schematic with wire-load estimates. The whole sign-off run, `signoff run` on each configuration, judges the same rows at tt, slow and fast in CI.
 
-| Row | Limit | Figure | Run |
-|---|---|---|---|
-| Enable to 0.2 mV of final | 20 us | 12.30 us | wake, sim tt |
-| Wake-up current, tt | 60 uA | 38.1 uA | wake, sim tt |
-| Output against extractor | 0.5 mV | 0.035 mV (tt), 0.046 mV (slow), 0.105 mV (fast) | wake, sim at each corner |
-| Output with 0.75 of the trim range on LA | 0.5 mV | 0.110 mV (tt, +0.75), 0.041 mV (slow, +0.75), 0.016 mV (fast, -0.75) | wake, sim |
-| READY after an EN pulse in the search | 14 to 20 us | 14.6 us | wake pulse=1, sim tt |
-| Offset after trim | 0.5 mV | 0.133 mV (tt), 0.105 mV (slow), 0.146 mV (fast) | trim, sim 30 samples |
-| Offset before trim, sigma | reported | 1.48 mV (tt), 1.79 mV (slow), 1.77 mV (fast) | trim, sim 30 samples |
-| DAC code step, share of nominal | 0.5 to 1.5 | 0.76 to 1.29 (tt), 0.79 to 1.27 (slow), 0.89 to 1.20 (fast) | trim, sim 30 samples |
-| Deviation from line, -40 to 125 C | 2 K | 0.92 K | temp, sim tt, 10 samples |
-| Supply shift, 1.62 to 1.98 V | 3 K | 1.13 K | supply, sim slow |
-| Power-down current, VDDA | 1 uA | 0.060 uA | pd, sim fast |
-| Logic leakage, VDDD | reported | 0.106 uA | pd, sim fast |
-| Buffer phase margin, 2 pF | 45 deg | 69.2 (tt), 72.7 (slow), 65.5 (fast) | loop, sim |
-| Buffer gain margin | 10 dB | 26.6 dB (fast) | loop, sim fast |
-| Buffer open-loop gain | 80 dB | 83.2 dB (fast) | loop, sim fast |
-| Input pair saturation margin | 0 mV | 181 mV (fast) | loop, sim fast |
-| Extractor phase margin | 45 deg | 68.0 deg (fast) | loop, sim fast |
-| Bias start-up | 5 us | 1.32 us (slow) | startup, sim slow |
-| Extractor start-up | 10 us | 4.51 us (slow) | startup, sim slow |
-| Preamplifier slack, two clocks a bit | 0 ns | 101 ns (slow) | preamp, sim slow |
-| Preamplifier slack, one clock a bit | stretch | -399 ns (slow), -123 ns (tt) | preamp, sim |
+| Row | Limit | Figure | View | Run |
+|---|---|---|---|---|
+| Extractor core deviation from line, -40 to 125 C | 2 K | 0.677 K (tt), 0.627 K (slow), 0.679 K (fast) | extracted core | core, sim at each corner |
+| Extractor core slope | reported | -0.895 (tt), -0.880 (slow), -0.902 (fast) mV/K | extracted core | core, sim at each corner |
+| Enable to 0.2 mV of final | 20 us | 12.34 us | extracted core | wake, sim tt |
+| Wake-up current, tt | 60 uA | 38.1 uA | extracted core | wake, sim tt |
+| Output against extractor | 0.5 mV | 0.035 mV (tt) | extracted core | wake, sim tt |
+| | | 0.046 mV (slow), 0.105 mV (fast) | schematic | wake, sim slow and fast |
+| Output with 0.75 of the trim range on LA | 0.5 mV | 0.110 mV (tt, +0.75), 0.041 mV (slow, +0.75), 0.016 mV (fast, -0.75) | schematic | wake, sim |
+| READY after an EN pulse in the search | 14 to 20 us | 14.6 us | extracted core | wake pulse=1, sim tt |
+| Offset after trim | 0.5 mV | 0.133 mV (tt), 0.105 mV (slow), 0.146 mV (fast) | schematic | trim, sim 30 samples |
+| Offset before trim, sigma | reported | 1.48 mV (tt), 1.79 mV (slow), 1.77 mV (fast) | schematic | trim, sim 30 samples |
+| DAC code step, share of nominal | 0.5 to 1.5 | 0.76 to 1.29 (tt), 0.79 to 1.27 (slow), 0.89 to 1.20 (fast) | schematic | trim, sim 30 samples |
+| Deviation from line, -40 to 125 C | 2 K | 1.01 K (tt), 0.92 K (slow), 0.99 K (fast) | extracted core | temp, sim 10 samples |
+| Supply shift, 1.62 to 1.98 V | 3 K | 1.13 K | extracted core | supply, sim slow |
+| Power-down current, VDDA | 1 uA | 0.060 uA | schematic | pd, sim fast |
+| Logic leakage, VDDD | reported | 0.106 uA | schematic | pd, sim fast |
+| Buffer phase margin, 2 pF | 45 deg | 70.3 (tt) | extracted core | loop, sim tt |
+| | | 72.7 (slow), 65.5 (fast) | schematic | loop, sim |
+| Buffer gain margin | 10 dB | 26.6 dB (fast) | schematic | loop, sim fast |
+| Buffer open-loop gain | 80 dB | 83.2 dB (fast) | schematic | loop, sim fast |
+| Input pair saturation margin | 0 mV | 181 mV (fast) | schematic | loop, sim fast |
+| Extractor phase margin | 45 deg | 67.1 deg (tt) | extracted core | loop, sim tt |
+| | | 68.0 deg (fast) | schematic | loop, sim fast |
+| Bias start-up | 5 us | 1.30 us (tt) | extracted core | startup, sim tt |
+| | | 1.32 us (slow) | schematic | startup, sim slow |
+| Extractor start-up | 10 us | 3.46 us (tt) | extracted core | startup, sim tt |
+| | | 4.51 us (slow) | schematic | startup, sim slow |
+| Preamplifier slack, two clocks a bit | 0 ns | 101 ns (slow) | schematic | preamp, sim slow |
+| Preamplifier slack, one clock a bit | stretch | -399 ns (slow), -123 ns (tt) | schematic | preamp, sim |
 
-The stretch rows are unmet: the wake-up takes 12.3 us against 10 us at the default setting, and the preamplifier needs about 900 ns at slow to resolve a quarter step, so one clock a bit is not yet usable. The crossings of process, supply, temperature and passives are in doc/crossings.md.
+The stretch rows are unmet: the wake-up takes 12.3 us against 10 us at the default setting, and the preamplifier needs about 900 ns at slow to resolve a quarter step, so one clock a bit is not yet usable. The linearity stretch row (1 K) is missed by one tt sample of ten, at 1.014 K. The same ten samples with the core as schematic read 0.81 K at worst (temp, sim tt with --schematic), and without mismatch the core alone reads 0.677 K extracted against 0.641 K as schematic (core, sim tt). The crossings of process, supply, temperature and passives are in doc/crossings.md, from runs made before the core was drawn.
+
+## Layout
+
+weat_vtx_core is drawn by layout/vtx_core.py with gdstk (`make layout` writes build/layout/weat_vtx_core.gds). Each matched group lies in a row whose pattern is symmetric about its middle, with a dummy at each end. The stacked 4K diode, the K diode and the offset generator sit in isolated p-wells in deep n-well with their bodies on V2, VT and GON, and the feedback resistor is fourteen res_high_po strips of 37.5 um between two dummy strips. A p-tap ring surrounds the core, and the ports are labelled on met3 columns at its right edge. It measures 83.6 by 66.3 um.
+
+signoff/weat_vtx_core.toml signs the core off on its own: DRC in KLayout's deck and Magic's rules, LVS with Magic and netgen, extraction, and the core bench on the extracted netlist. doc/vtx_core_layout.png is made from the GDS by scripts/layout_png.py (`make layout-png`).
 
 ## Views and run times
 
@@ -89,11 +102,13 @@ One wake run takes 1.9 minutes of one core alone at tt, and about 5 minutes whil
 
 ## Sign-off and tests
 
-The project needs `signoff`, the sign-off command installed on the build machine, together with ngspice, Yosys and Icarus Verilog. `signoff run signoff/weat.toml` simulates every bench at the typical, slow and fast corners and holds each figure to the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which also lists what is not built yet.
+The project needs `signoff`, the sign-off command installed on the build machine, together with ngspice, Yosys, Icarus Verilog, Magic, netgen and KLayout. `signoff run signoff/weat.toml` simulates every bench at the typical, slow and fast corners and holds each figure to the specification's limits. signoff/weat_vtx_core.toml checks the drawn core: DRC, LVS, extraction and its own row. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which also lists what is not built yet.
 
 | Command | Does |
 |---|---|
 | `make sim` | builds the logic and runs the whole wake-up at typical, printing its figures |
+| `make layout` | draws the extractor core into build/layout/weat_vtx_core.gds |
+| `make layout-png` | renders doc/vtx_core_layout.png from that GDS |
 | `make crossings` | runs each block bench once at the specification's crossings, outside CI |
 | `make test` | builds from source, prints signoff/pending, runs the unit tests and the logic testbench, and runs `signoff run` on each configuration in signoff/ |
 

@@ -134,3 +134,11 @@ The larger units put more gate capacitance on NDAC. The reference now has two mi
 ## Trim bench too slow on operating points
 
 Every closed-loop operating point of the whole analog circuit starts afresh and costs about a second, so reading every distinct DAC step from operating points was too slow for 90 samples. The trim bench reads the steps from one transient that holds each code for 0.5 us and carries the solution from code to code.
+
+## First drawing of the extractor core against both DRC decks
+
+The first GDS of weat_vtx_core failed five rules. The met1 pad on each tap contact was 0.12 um high, under the 0.14 um width and short of the mcon it covered, so it is now 0.23 um. A met3 column that met a single via2 was under the 0.24 um2 minimum area, so every column is at least 0.8 um long. The pfet gate contacts sat 0.19 um off the diffusion, inside the spacing that Magic requires from poly contacts to the p implant, and now sit 0.235 um off as in the kit's own pfet. The clearance of each band had been applied to the band above the one meant, which put the first pfet n-well 3.4 um from the offset generator's deep n-well, and the clearances are now listed per band as the spacing below it.
+
+## Probes inside the drawn core
+
+The vtx, start-up and wake benches read the threshold of the core's reference device by a device probe. The extracted netlist renumbers devices, so that probe has no target once the core is drawn. Each bench now reads the threshold of a copy of the reference device placed in the bench at the same drain voltage, with its gate grounded so that it loads nothing.
