@@ -98,7 +98,7 @@ signoff/weat_vtx_core.toml signs the core off on its own: DRC in KLayout's deck 
 
 The wake benches run the logic as its synthesised gate-level netlist in Icarus inside ngspice (d_cosim, build/logic/weat_ctrl_cosim.spice), because the kit's flop netlists lose state bits in a transient. The power-down bench runs the same netlist typed out as kit-cell transistors (build/logic/weat_ctrl.spice) for the logic's leakage. Every other bench has no logic, and drives the trim bits and CAL through kit buffers.
 
-One wake run takes 1.9 minutes of one core alone at tt, and about 5 minutes while seven other runs share the machine. A trim sample takes about 30 s of one core. The last clean-clone CI run before these changes took 1644 s on 8 cores.
+One wake run takes 1.9 minutes of one core alone at tt, and about 5 minutes while seven other runs share the machine. A trim sample takes about 30 s of one core. The clean-clone CI run before the core was drawn took 2417 s on 8 cores.
 
 ## Sign-off and tests
 
