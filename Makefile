@@ -3,9 +3,9 @@ CORNER ?= tt
 CELLS_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELLS_VERILOG = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
-.PHONY: build gmid logic layout layout-png sim test signoff pending unit logic-sim crossings clean
+.PHONY: build gmid logic layout layout-png model model-records sim test signoff pending unit logic-sim crossings clean flow wake-fast plots
 
-build: gmid logic layout
+build: gmid logic layout model
 
 gmid:
 	$(PYTHON) scripts/gmid.py
@@ -24,23 +24,55 @@ build/logic/weat_ctrl.spice: build/logic/weat_ctrl.json scripts/logic_netlist.py
 
 build/logic/weat_ctrl_cosim.spice: build/logic/weat_ctrl.json scripts/logic_netlist.py
 	$(PYTHON) scripts/logic_netlist.py build/logic/weat_ctrl.json $@ --flops phase=2 \
-	  --cosim '$$ROOT/build/logic/weat_ctrl.vvp'
+	  --cosim '$$ROOT/build/logic/weat_ctrl.vvp' --setting fast_setting
+
+# the fast setting, one clock a bit with 4 clocks of wait and settle, runs beside the default in the
+# co-simulated view, and a wake deck selects it with fast_setting=1
+FAST_SETTING = -G CLOCKS_PER_BIT=1 -G WAIT_CLOCKS=4 -G SETTLE_CLOCKS=4
+
+build/logic/fast/weat_ctrl_fast.json: rtl/weat_ctrl.sv scripts/synth.ys build/logic/weat_ctrl.json
+	mkdir -p build/logic/fast
+	sed -e 's|build/logic/weat_ctrl|build/logic/fast/weat_ctrl_fast|g' -e 's|build/logic/synth|build/logic/fast/synth|g' \
+	  -e 's|--top weat_ctrl$$|--top weat_ctrl $(FAST_SETTING)|' -e 's|^write_verilog|rename weat_ctrl weat_ctrl_fast\nwrite_verilog|' \
+	  scripts/synth.ys > build/logic/fast/synth.ys
+	grep -q -- '$(FAST_SETTING)' build/logic/fast/synth.ys
+	TMPDIR=/tmp yosys -q -l build/logic/fast/synth.log -s build/logic/fast/synth.ys
+	$(PYTHON) scripts/logic_netlist.py $@ build/logic/fast/weat_ctrl_fast.spice --top weat_ctrl_fast --flops phase=2
+
+build/logic/weat_ctrl_settings.v: build/logic/weat_ctrl.json scripts/logic_netlist.py
+	$(PYTHON) scripts/logic_netlist.py build/logic/weat_ctrl.json $@ --wrapper weat_ctrl_fast --setting fast_setting
 
 build/logic/weat_ctrl_params.spice: rtl/weat_ctrl.sv scripts/logic_params.py
 	mkdir -p build/logic
 	$(PYTHON) scripts/logic_params.py rtl/weat_ctrl.sv $@
 
 # Icarus counts in seconds without a timescale, so one is compiled first
-build/logic/weat_ctrl.vvp: build/logic/weat_ctrl.json Makefile
+build/logic/weat_ctrl.vvp: build/logic/weat_ctrl.json build/logic/fast/weat_ctrl_fast.json build/logic/weat_ctrl_settings.v Makefile
 	printf '`timescale 1ns/1ps\n' > build/logic/timescale.v
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s weat_ctrl -o $@ build/logic/timescale.v \
-	  $(CELLS_VERILOG)/primitives.v $(CELLS_VERILOG)/sky130_fd_sc_hd.v build/logic/weat_ctrl.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s weat_ctrl_fast_setting -o $@ build/logic/timescale.v \
+	  $(CELLS_VERILOG)/primitives.v $(CELLS_VERILOG)/sky130_fd_sc_hd.v build/logic/weat_ctrl.v \
+	  build/logic/fast/weat_ctrl_fast.v build/logic/weat_ctrl_settings.v
 
 # the drawn extractor core; signoff extracts it
 layout: build/layout/weat_vtx_core.gds
 
 build/layout/weat_vtx_core.gds: layout/vtx_core.py
 	$(PYTHON) layout/vtx_core.py $@
+
+# the verilog-a model, for ngspice through osdi
+model: build/model/weat.osdi
+
+build/model/weat.osdi: model/weat.va
+	mkdir -p build/model
+	openvaf model/weat.va -o $@
+
+# long records on the model, fitted by its bench at each corner; a corner that fails is recorded too
+model-records: model
+	@for corner in tt slow fast; do \
+	  signoff sim signoff/weat.toml model --corner $$corner --out build/model/$$corner > build/model/$$corner.log 2>&1; \
+	  echo $$? > build/model/$$corner.status; \
+	done
+	$(PYTHON) scripts/model_records.py build/model doc
 
 # the committed plot of the drawn core
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -67,14 +99,27 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 logic-sim:
-	mkdir -p build/logic
-	iverilog -g2012 -o build/logic/tb rtl/weat_ctrl.sv tests/logic/weat_ctrl_tb.sv
-	vvp -n build/logic/tb | tee build/logic/tb.log
-	iverilog -g2012 -o build/logic/tb_fast -Pweat_ctrl_tb.CLOCKS_PER_BIT=1 -Pweat_ctrl_tb.WAIT_CLOCKS=4 \
-	  -Pweat_ctrl_tb.SETTLE_CLOCKS=4 rtl/weat_ctrl.sv tests/logic/weat_ctrl_tb.sv
-	vvp -n build/logic/tb_fast | tee build/logic/tb_fast.log
-	grep -Eq '^[0-9]+ passed, 0 failed$$' build/logic/tb.log
-	grep -Eq '^[0-9]+ passed, 0 failed$$' build/logic/tb_fast.log
+	mkdir -p build/logic/bench
+	SIGNOFF_DIR=build/logic/bench $(PYTHON) benches/logic.py | tee build/logic/bench.log
+	grep -Eq '^failures = 0$$' build/logic/bench.log
+	grep -Eq '^reset_unknowns = 0$$' build/logic/bench.log
+
+# the stock OpenROAD flow for the logic, routed and timed at slow and fast
+flow:
+	signoff sim signoff/weat.toml flow --corner tt
+
+# the whole wake-up at the fast setting, every case of the wake rows, at three corners; outside CI
+wake-fast: build
+	for corner in tt slow fast; do \
+	  signoff sim signoff/weat.toml wake --corner $$corner --at fast_setting=1 -j 2 --out build/wake_fast/$$corner \
+	    | tee build/wake_fast/$$corner.log || exit 1; \
+	done
+
+# the wake-up plot of the datasheet, from a run at tt; outside CI
+plots: build
+	signoff sim signoff/weat.toml wake --corner tt --out build/plots/wake | tee build/plots/wake.log
+	$(PYTHON) scripts/wake_plot.py build/plots/wake/spec/wake/tt/wake_waveform.txt doc/wake_transient.png \
+	  --title "wake-up at tt, default setting, extracted core (signoff sim wake --corner tt)"
 
 # every part runs; the target fails at the end if any part failed
 test: build

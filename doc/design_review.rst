@@ -47,14 +47,14 @@ The plan was reviewed before design work, and a second reading of the plan and t
      - A short EN low pulse, during the search or during Ready, or a stopped clock, could leave READY high over a wrong output or restart with an old trim.
      - high
      - EN low clears every flop at once; the flops stay cleared until the two-flop synchroniser releases them.
-     - tests/logic/weat_ctrl_tb.sv (Icarus) drives EN pulses during the search and during Ready and stops the clock with EN, at the default and at the fast setting.
+     - The logic bench (benches/logic.py, rows logic_bench and logic_reset) runs tests/logic/weat_ctrl_tb.sv in Icarus at the default and the fast setting. It drops EN after every clock of a wake-up for 300 ns across an edge and for 40 ns between edges, and stops the clock with EN in the wait, the search and Ready. The reset test runs the gate-level netlist from unknown flops.
      - run in CI; the whole circuit with a 300 ns EN pulse in the search (row wake_pulse, wake_pulse_ready at tt) gives READY 14.6 us after the last rise of EN and 0.035 mV
    * - R7
      - One clock a bit with the default counts misses the 10 us stretch.
      - low
      - The wait and settle counts are parameters; the fast setting is one clock a bit, 4 of wait and 4 of settle.
-     - The logic bench runs at the fast setting. The preamp bench prints decision_slack_1clk_ns (stretch row). A wake run at the fast setting is not built yet.
-     - open; the slack at one clock a bit is -123 ns at tt and -399 ns at slow, so the fast setting cannot be the default
+     - The logic bench runs at the fast setting. The preamp bench prints decision_slack_1clk_ns (stretch row). `make wake-fast` runs the whole wake-up at the fast setting at three corners.
+     - the fast setting settles in 6.8 to 7.0 us, but at slow it ends 0.56 mV from the extractor and 10.8 mV with the +0.75 test offset (make wake-fast), which agrees with the slack of -399 ns at one clock a bit; the default stays at two clocks a bit
    * - R8
      - The DAC's 128 unit gates slow the bias start-up if they hang on the main bias branch.
      - high
@@ -95,8 +95,8 @@ The plan was reviewed before design work, and a second reading of the plan and t
      - Yosys re-encoded the phase register one-hot and the case default held, so an illegal phase froze CAL high.
      - medium
      - synth -nofsm keeps the phase binary, DONE is its own case and the default returns to the wait phase.
-     - make build fails unless the synthesised netlist holds the phase in two flops (scripts/logic_netlist.py --flops phase=2). Logic-bench cases that force bit_index 7 or a count above its load are not built yet.
-     - build check in CI; forced-value cases open
+     - make build fails unless the synthesised netlist holds the phase in two flops (scripts/logic_netlist.py --flops phase=2). The logic bench forces bit_index 7, a count of all ones and a count one above its load after every clock of a wake-up and requires READY over the right code within one wake-up.
+     - run in CI; the forced cases first failed and the logic now restarts the wake sequence on an illegal count or bit index (doc/failures.md)
    * - R12
      - The loop bench folded the phase into plus or minus 180 degrees, so a negative margin read as a large positive one.
      - high

@@ -42,8 +42,19 @@ module weat_ctrl #(
   logic [COUNT_WIDTH-1:0] count;
   logic [2:0] bit_index;
   logic last_clock;
+  logic illegal;
 
   assign last_clock = (count == '0);
+
+  // a count above its phase's load, or bit 7 in the search, can only come from an upset
+  always_comb begin
+    case (phase)
+      WAIT:    illegal = (count > COUNT_WIDTH'(WAIT_CLOCKS - 1));
+      SEARCH:  illegal = (count > COUNT_WIDTH'(CLOCKS_PER_BIT - 1)) || (bit_index == 3'd7);
+      SETTLE:  illegal = (count > COUNT_WIDTH'(SETTLE_CLOCKS - 1));
+      default: illegal = 1'b0;
+    endcase
+  end
 
   // en low clears at once, and the flops stay cleared until the synchroniser lets go on a clock edge.
   // A rise of en inside a flop's removal window can therefore only load the cleared state again.
@@ -55,7 +66,7 @@ module weat_ctrl #(
       trim      <= '0;
       cal       <= 1'b0;
       ready     <= 1'b0;
-    end else if (!enable_sync) begin
+    end else if (!enable_sync || illegal) begin
       phase     <= WAIT;
       count     <= COUNT_WIDTH'(WAIT_CLOCKS - 1);
       bit_index <= 3'd6;
@@ -101,7 +112,7 @@ module weat_ctrl #(
 
         DONE: count <= count;
 
-        // an illegal count or bit index restarts the wake sequence rather than holding
+        // reached only if synthesis re-encodes the phase; restart rather than hold
         default: begin
           phase <= WAIT;
           count <= COUNT_WIDTH'(WAIT_CLOCKS - 1);

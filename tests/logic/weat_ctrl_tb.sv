@@ -7,36 +7,24 @@ module weat_ctrl_tb;
 
   localparam real HALF_PERIOD = 250.0;
   localparam int WAKE_CLOCKS = 2 + WAIT_CLOCKS + 7 * CLOCKS_PER_BIT + SETTLE_CLOCKS;
+  localparam int RANDOM_WAKES = 24;
+  localparam int CLOCK_LIMIT = 60_000;
 
   logic clk = 1'b0;
   logic clock_on = 1'b1;
-  logic en = 1'bx;
+  logic en;
   logic en_analog, cal, ready;
   logic [6:0] trim;
   real offset_code;
   logic sign;
   int failures = 0;
   int checks = 0;
-  real codes[10] = '{63.0, 63.45, 63.55, 64.2, 0.2, 126.7, 127.0, 86.9, 40.49, 40.51};
+  int unsigned seed = 32'd20261;
+  logic [4:0] forced_count;
+  int rounding_points[9] = '{0, 1, 15, 31, 32, 63, 64, 95, 126};
+  real end_codes[8] = '{-6.0, -0.4, 0.0, 0.2, 126.8, 127.0, 127.4, 133.0};
+  int stop_clocks[3] = '{4, 2 + WAIT_CLOCKS + 3 * CLOCKS_PER_BIT, WAKE_CLOCKS + 2};
 
-`ifdef GATE_LEVEL
-  // the synthesised netlist, ports split by bit
-  weat_ctrl dut (
-      .clk(clk),
-      .en(en),
-      .sign(sign),
-      .en_analog(en_analog),
-      .cal(cal),
-      .\trim[0] (trim[0]),
-      .\trim[1] (trim[1]),
-      .\trim[2] (trim[2]),
-      .\trim[3] (trim[3]),
-      .\trim[4] (trim[4]),
-      .\trim[5] (trim[5]),
-      .\trim[6] (trim[6]),
-      .ready(ready)
-  );
-`else
   weat_ctrl #(
       .CLOCKS_PER_BIT(CLOCKS_PER_BIT),
       .WAIT_CLOCKS(WAIT_CLOCKS),
@@ -50,7 +38,6 @@ module weat_ctrl_tb;
       .trim(trim),
       .ready(ready)
   );
-`endif
 
   always #(HALF_PERIOD) if (clock_on) clk = ~clk;
 
@@ -61,7 +48,8 @@ module weat_ctrl_tb;
     checks++;
     if (!condition) begin
       failures++;
-      $display("FAIL at %0t: %s (en_analog %b cal %b trim %0d ready %b)", $realtime, what, en_analog, cal, trim, ready);
+      $display("FAIL at %0t: %s (en_analog %b cal %b trim %0d ready %b)", $realtime, what, en_analog,
+               cal, trim, ready);
     end
   endtask
 
@@ -70,94 +58,190 @@ module weat_ctrl_tb;
     check((^{en_analog, cal, trim, ready}) !== 1'bx, {what, ": outputs known"});
   endtask
 
+  task automatic expect_cleared(input string what);
+    check(!ready && !cal && trim == 0 && !en_analog, {what, ": outputs cleared"});
+  endtask
+
   function automatic int nearest(input real code);
     int rounded = int'($floor(code + 0.5));
     return rounded < 0 ? 0 : (rounded > 127 ? 127 : rounded);
   endfunction
 
-  task automatic wake_and_check(input real code);
-    int clocks = 0;
+  // offsets a little off the rounding points, so that the model never sits exactly on one
+  function automatic real random_code(input real low, input real high);
+    real code = low + (high - low) * real'($urandom(seed) % 100_000) / 100_000.0;
+    if (code - $floor(code) > 0.49 && code - $floor(code) < 0.51) code += 0.05;
+    seed = seed + 32'd7919;
+    return code;
+  endfunction
+
+  task automatic start_wake(input real code);
+    @(negedge clk);
     offset_code = code;
-    @(negedge clk) en = 1'b1;
-    while (!ready && clocks < 2 * WAKE_CLOCKS) begin
-      @(posedge clk);
-      #1;
-      clocks++;
-    end
-    check(clocks == WAKE_CLOCKS, $sformatf("ready after %0d clocks, expected %0d", clocks, WAKE_CLOCKS));
-    check(trim == nearest(code), $sformatf("offset %.2f codes gave %0d, expected %0d", code, trim, nearest(code)));
-    check(!cal, "cal low in ready");
+    en = 1'b1;
   endtask
 
   task automatic power_down;
     @(negedge clk) en = 1'b0;
-    #1;
-    check(!ready && !cal && trim == 0 && !en_analog, "en low clears at once");
+    #1 expect_cleared("en low");
     repeat (3) @(posedge clk);
   endtask
 
-  initial begin
-    offset_code = 63.5;
-    en = 1'b0;
-    #1;
-    expect_known("power-up with en low");
-    check(!ready && !cal && trim == 0 && !en_analog, "outputs low with en low");
-    repeat (3) @(posedge clk);
-
-    // codes around boundaries, both ends and the middle
-    foreach (codes[i]) begin
-      wake_and_check(codes[i]);
-      power_down();
+  // READY must rise at exactly the given clock and not before, over the expected code
+  task automatic expect_ready_at(input int clocks, input real code, input string what);
+    int count = 0;
+    while (!ready && count < clocks + 4) begin
+      @(posedge clk);
+      #1 count++;
     end
+    check(count == clocks, $sformatf("%s: ready after %0d clocks, expected %0d", what, count, clocks));
+    check(ready && trim == nearest(code), $sformatf("%s: offset %.3f codes gave %0d, expected %0d", what,
+                                                    code, trim, nearest(code)));
+    check(!cal, {what, ": cal low in ready"});
+  endtask
 
-    // en pulse in the search
-    offset_code = 87.2;
-    @(negedge clk) en = 1'b1;
-    repeat (2 + WAIT_CLOCKS + 3 * CLOCKS_PER_BIT) @(posedge clk);
-    #100 en = 1'b0;
-    #1 check(!ready && !cal && trim == 0, "pulse in the search clears");
-    #300 en = 1'b1;
-    repeat (WAKE_CLOCKS - 1) @(posedge clk);
-    #1 check(!ready, "no early ready after a pulse in the search");
-    @(posedge clk);
-    #1 check(ready && trim == 87, "full wake after a pulse in the search");
+  task automatic wake_and_check(input real code);
+    start_wake(code);
+    expect_ready_at(WAKE_CLOCKS, code, "wake");
+  endtask
 
-    // en pulse in ready
-    repeat (5) @(posedge clk);
-    #100 en = 1'b0;
-    #1 check(!ready && trim == 0, "pulse in ready drops ready at once");
-    #300 en = 1'b1;
-    offset_code = 20.8;
-    repeat (WAKE_CLOCKS - 1) @(posedge clk);
-    #1 check(!ready, "no early ready after a pulse in ready");
-    @(posedge clk);
-    #1 check(ready && trim == 21, "full wake after a pulse in ready");
+  // en low for a while after the given number of clocks, then a whole new wake-up
+  task automatic pulse_and_check(input int clocks, input real start, input real width);
+    real first = random_code(0.0, 127.0);
+    real second = first < 64.0 ? first + 40.0 : first - 40.0;
+    string what = $sformatf("%0.0f ns pulse after %0d clocks", width, clocks);
+    start_wake(first);
+    repeat (clocks) @(posedge clk);
+    #(start) en = 1'b0;
+    #1 expect_cleared(what);
+    offset_code = second;
+    #(width - 1) en = 1'b1;
+    expect_ready_at(WAKE_CLOCKS, second, what);
+    power_down();
+  endtask
 
-    // clock stopped together with en
+  // clock and en stop together; en returns before the clock, or with it
+  task automatic stop_and_check(input int clocks, input bit together);
+    real first = random_code(0.0, 127.0);
+    real second = first < 64.0 ? first + 30.0 : first - 30.0;
+    string what = $sformatf("clock stopped after %0d clocks%s", clocks, together ? ", en back with it" : "");
+    start_wake(first);
+    repeat (clocks) @(posedge clk);
     @(negedge clk);
     clock_on = 1'b0;
     en = 1'b0;
-    #5000;
-    expect_known("clock stopped");
-    check(!ready && !en_analog, "stopped clock: ready low");
+    #1 expect_cleared(what);
+    #5000 expect_known(what);
+    expect_cleared(what);
+    offset_code = second;
     en = 1'b1;
-    #5000;
-    check(!ready && !cal && trim == 0, "en without a clock asserts nothing");
-    offset_code = 100.3;
+    if (!together) begin
+      #5000 check(!ready && !cal && trim == 0, {what, ": en without a clock asserts nothing"});
+    end
     clock_on = 1'b1;
-    wait (ready);
-    check(trim == 100, "wake after the clock restarts");
+    expect_ready_at(WAKE_CLOCKS, second, what);
     power_down();
+  endtask
 
-    $display("weat_ctrl_tb CLOCKS_PER_BIT=%0d: %0d checks", CLOCKS_PER_BIT, checks);
-    $display("%0d passed, %0d failed", checks - failures, failures);
+  // an upset in the sequence registers: READY over a good code within one wake-up, never over a bad one
+  task automatic force_and_check(input int clocks, input int kind);
+    real code = random_code(0.0, 127.0);
+    int load;
+    int count = 0;
+    string what;
+    start_wake(code);
+    repeat (clocks) @(posedge clk);
+    @(negedge clk);
+    case (dut.phase)
+      2'd0: load = WAIT_CLOCKS - 1;
+      2'd1: load = CLOCKS_PER_BIT - 1;
+      2'd2: load = SETTLE_CLOCKS - 1;
+      default: load = 31;
+    endcase
+    case (kind)
+      0: begin
+        what = $sformatf("bit index 7 after %0d clocks (phase %0d)", clocks, dut.phase);
+        force dut.bit_index = 3'd7;
+      end
+      1: begin
+        what = $sformatf("count 31 after %0d clocks (phase %0d)", clocks, dut.phase);
+        force dut.count = 5'd31;
+      end
+      default: begin
+        what = $sformatf("count %0d after %0d clocks (phase %0d)", load + 1, clocks, dut.phase);
+        forced_count = 5'(load + 1);
+        force dut.count = forced_count;
+      end
+    endcase
+    #1 release dut.bit_index;
+    release dut.count;
+    while (count < WAKE_CLOCKS && !(ready && trim == nearest(code))) begin
+      @(posedge clk);
+      #1 count++;
+      if (ready && trim != nearest(code)) begin
+        check(0, $sformatf("%s: ready over code %0d, expected %0d", what, trim, nearest(code)));
+        count = WAKE_CLOCKS;
+      end
+    end
+    check(ready && trim == nearest(code), $sformatf("%s: no ready over code %0d within %0d clocks",
+                                                    what, nearest(code), WAKE_CLOCKS));
+    repeat (2) @(posedge clk);
+    #1 check(ready && !cal && trim == nearest(code), {what, ": ready holds"});
+    power_down();
+  endtask
+
+  initial begin
+    offset_code = 63.2;
+    en = 1'b0;
+    #1 expect_known("power-up with en low");
+    expect_cleared("power-up with en low");
+    repeat (3) @(posedge clk);
+
+    // both sides of rounding points, both ends and beyond them
+    foreach (rounding_points[i]) begin
+      wake_and_check(rounding_points[i] + 0.49);
+      power_down();
+      wake_and_check(rounding_points[i] + 0.51);
+      power_down();
+    end
+    foreach (end_codes[i]) begin
+      wake_and_check(end_codes[i]);
+      power_down();
+    end
+
+    // spread over the range
+    repeat (RANDOM_WAKES) begin
+      wake_and_check(random_code(-1.0, 128.0));
+      power_down();
+    end
+
+    // en pulses in every clock of the wake-up and in ready
+    for (int clocks = 0; clocks <= WAKE_CLOCKS + 3; clocks++) begin
+      pulse_and_check(clocks, 2 * HALF_PERIOD - 150.0, 300.0);
+      pulse_and_check(clocks, 100.0, 40.0);
+    end
+
+    // clock stopped with en, in the search and in ready
+    foreach (stop_clocks[i]) begin
+      stop_and_check(stop_clocks[i], 1'b0);
+      stop_and_check(stop_clocks[i], 1'b1);
+    end
+
+    // forced upsets in every clock of the wake-up and in ready
+    for (int clocks = 0; clocks <= WAKE_CLOCKS + 2; clocks++)
+      for (int kind = 0; kind < 3; kind++) force_and_check(clocks, kind);
+
+    $display("weat_ctrl_tb CLOCKS_PER_BIT %0d WAIT_CLOCKS %0d SETTLE_CLOCKS %0d", CLOCKS_PER_BIT, WAIT_CLOCKS,
+             SETTLE_CLOCKS);
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
     $finish;
   end
 
   initial begin
-    #2_000_000;
-    $display("FAIL: time-out");
-    $display("%0d passed, %0d failed", checks - failures, failures + 1);
+    #(CLOCK_LIMIT * 2 * HALF_PERIOD);
+    $display("FAIL: no end within %0d clocks", CLOCK_LIMIT);
+    $display("failures = %0d", failures + 1);
     $finish;
   end
 endmodule

@@ -142,3 +142,23 @@ The first GDS of weat_vtx_core failed five rules. The met1 pad on each tap conta
 ## Probes inside the drawn core
 
 The vtx, start-up and wake benches read the threshold of the core's reference device by a device probe. The extracted netlist renumbers devices, so that probe has no target once the core is drawn. Each bench now reads the threshold of a copy of the reference device placed in the bench at the same drain voltage, with its gate grounded so that it loads nothing.
+
+## Upsets in the sequence counters
+
+With the first logic, a count forced to all ones in the wait, the search or the settle phase counted down 31 clocks before moving on, so READY came late. A bit index forced to 7 in the search wrote past the trim word and then searched again from bit 6 over stale low bits, so READY rose over a wrong code (63 where 71 was due). The case default could not catch either, because the phase is binary and all four codes are used. A count above its phase's load, or bit index 7 in the search, now takes the same synchronous restart as a synchroniser that is still low, and READY comes over a fresh search within 29 clocks (16 at the fast setting) in the logic bench.
+
+## EN high from power-up
+
+The reset test first raised EN at time zero. With EN never low, the asynchronous clear never acts, and CAL, the trim bits and READY stayed unknown for the whole run (1137 unknown output bits in Icarus). Logic alone can't clear flops that no edge or reset reaches, so the datasheet requires EN low while VDDD ramps, and the reset test raises EN 50 ns after power-up, after a low.
+
+## Choosing the fast-setting netlist in a deck
+
+An .if block around two .include lines did not choose between them: ngspice reads every included file and keeps the first definition of a subcircuit. With the choice inside the subcircuit, the presence of .if broke the kit's own parameters ("Undefined parameter [rrdl]"). The co-simulated view now runs both synthesised netlists side by side in Icarus, and a deck parameter (fast_setting) drives an input of the wrapper that passes one of them on.
+
+## Fast setting at the slow corner
+
+At one clock a bit the whole wake-up settles in 7.0 us at slow, but the search misreads bits. It ends 0.56 mV from the extractor and, with a test offset of three quarters of the trim range, 10.8 mV away (code 64), because the preamplifier needs about 900 ns to read a quarter step at slow (make wake-fast). The default stays at two clocks a bit.
+
+## Flow traps
+
+The flow's makefile takes the clock period out of the SDC with sed, which would read a Tcl variable as text, so the period is also given to synthesis in flow/config.mk. The flow unsets SDC_FILE after synthesis, so the post-clock-tree script reads the constraints through a variable of its own. At zero violations the router writes an empty report, so the count is also read from the router's log, and a missing or disagreeing count fails the bench.
