@@ -48,6 +48,7 @@ EN high starts the bias and the extractor at once. The logic sees EN through a t
 | weat_buf | circuit/buffer.spice | pfet_01v8_lvt pair, switched Miller capacitor, search and output switches, feedback taken from FB |
 | weat_dac | circuit/trim_dac.spice | 7-bit current-steering trim DAC, 4 thermometer and 3 binary bits, with the rounding unit (typed out by scripts/dac_netlist.py) |
 | weat_ctrl | rtl/weat_ctrl.sv | synchroniser, wake sequence, search and READY |
+| model | model/weat.va | Verilog-A model of VOUT(T, VDD), the trim residual and settling, compiled by OpenVAF |
 
 The SPICE subcircuits are written by hand except weat_dac, which scripts/dac_netlist.py types out, and the logic netlist, which `make build` synthesises with Yosys and types out with scripts/logic_netlist.py. Device sizes come from the gm/ID tables that scripts/gmid.py writes into build/gmid/.
 
@@ -85,14 +86,27 @@ weat_vtx_core is drawn, and every bench simulates its extracted netlist (capacit
 | | | 4.51 us (slow) | schematic | startup, sim slow |
 | Preamplifier slack, two clocks a bit | 0 ns | 101 ns (slow) | schematic | preamp, sim slow |
 | Preamplifier slack, one clock a bit | stretch | -399 ns (slow), -123 ns (tt) | schematic | preamp, sim |
+| Model against transistors, Vout over temperature | 0.3 mV | 0.012 mV (tt), 0.013 mV (slow), 0.007 mV (fast) | model and extracted core | model, sim at each corner |
+| Logic testbench, failed checks | 0 | 0 of 884 (default), 0 of 637 (fast) | RTL | logic, sim |
+| Unknown outputs after reset | 0 | 0 | gate-level netlist | logic, sim |
+| Routing violations | 0 | 0 | routed logic | flow, sim |
+| Worst slack, 5 % derate | 0 ns | 0.59 ns (slow), 0.11 ns (fast) | routed logic | flow, sim |
 
-The stretch rows are unmet: the wake-up takes 12.3 us against 10 us at the default setting, and the preamplifier needs about 900 ns at slow to resolve a quarter step, so one clock a bit is not yet usable. The linearity stretch row (1 K) is missed by one tt sample of ten, at 1.014 K. The same ten samples with the core as schematic read 0.81 K at worst (temp, sim tt with --schematic), and without mismatch the core alone reads 0.677 K extracted against 0.641 K as schematic (core, sim tt). The crossings of process, supply, temperature and passives are in doc/crossings.md, from runs made before the core was drawn.
+The stretch rows are unmet: the wake-up takes 12.3 us against 10 us at the default setting, and the preamplifier needs about 900 ns at slow to resolve a quarter step, so one clock a bit is not usable. The whole wake-up at the fast setting (`make wake-fast`, extracted core) settles in 6.8 us (tt), 7.0 us (slow) and 6.9 us (fast), but at slow it ends 0.56 mV from the extractor, and 10.8 mV with the +0.75 test offset, so the default stays at two clocks a bit. The linearity stretch row (1 K) is missed by one tt sample of ten, at 1.014 K. The same ten samples with the core as schematic read 0.81 K at worst (temp, sim tt with --schematic), and without mismatch the core alone reads 0.677 K extracted against 0.641 K as schematic (core, sim tt). The crossings of process, supply, temperature and passives are in doc/crossings.md, from runs made before the core was drawn.
 
 ## Layout
 
 weat_vtx_core is drawn by layout/vtx_core.py with gdstk (`make layout` writes build/layout/weat_vtx_core.gds). Each matched group lies in a row whose pattern is symmetric about its middle, with a dummy at each end. The stacked 4K diode, the K diode and the offset generator sit in isolated p-wells in deep n-well with their bodies on V2, VT and GON, and the feedback resistor is fourteen res_high_po strips of 37.5 um between two dummy strips. A p-tap ring surrounds the core, and the ports are labelled on met3 columns at its right edge. It measures 83.6 by 66.3 um.
 
 signoff/weat_vtx_core.toml signs the core off on its own: DRC in KLayout's deck and Magic's rules, LVS with Magic and netgen, extraction, and the core bench on the extracted netlist. doc/vtx_core_layout.png is made from the GDS by scripts/layout_png.py (`make layout-png`).
+
+## Model, logic and flow
+
+model/weat.va holds VOUT as a quartic in temperature with a supply term, the buffer offset and DAC step (quadratics in temperature) with the code that the rounded search ends on, and first-order settling once CAL falls. `make model` compiles it with OpenVAF into build/model/weat.osdi. The model bench (benches/model.py) fits its parameters from block runs of the extractor and the buffer at its corner, runs the trimmed transistors at twelve temperatures, and prints the largest difference. `make model-records` runs the model over the long records, and doc/model_records.md keeps their results.
+
+The logic bench (benches/logic.py) runs the self-checking testbench tests/logic/weat_ctrl_tb.sv in Icarus at the default and the fast setting, around a model of the offset, the DAC step and the sign. It covers offsets on both sides of every rounding point, EN pulses after every clock of a wake-up, the clock stopped with EN, and flop upsets forced into the count and the bit index. It then synthesises the RTL and runs the reset test tests/logic/weat_ctrl_reset_tb.sv on the gate-level netlist, which fails on any unknown output. benches/flow.py runs the stock OpenROAD flow on sky130hd with flow/config.mk and flow/weat_ctrl.sdc and times the routed design at the slow and fast corners one at a time.
+
+The datasheet is doc/datasheet.md.
 
 ## Views and run times
 
@@ -102,7 +116,7 @@ One wake run takes 1.9 minutes of one core alone at tt, and about 5 minutes whil
 
 ## Sign-off and tests
 
-The project needs `signoff`, the sign-off command installed on the build machine, together with ngspice, Yosys, Icarus Verilog, Magic, netgen and KLayout. `signoff run signoff/weat.toml` simulates every bench at the typical, slow and fast corners and holds each figure to the specification's limits. signoff/weat_vtx_core.toml checks the drawn core: DRC, LVS, extraction and its own row. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which also lists what is not built yet.
+The project needs `signoff`, the sign-off command installed on the build machine, together with ngspice, Yosys, Icarus Verilog, Magic, netgen, KLayout, OpenVAF, OpenROAD and the OpenROAD flow scripts in $FLOW_HOME. `signoff run signoff/weat.toml` simulates every bench at the typical, slow and fast corners and holds each figure to the specification's limits. signoff/weat_vtx_core.toml checks the drawn core: DRC, LVS, extraction and its own row. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which also lists what is not built yet.
 
 | Command | Does |
 |---|---|
@@ -110,6 +124,11 @@ The project needs `signoff`, the sign-off command installed on the build machine
 | `make layout` | draws the extractor core into build/layout/weat_vtx_core.gds |
 | `make layout-png` | renders doc/vtx_core_layout.png from that GDS |
 | `make crossings` | runs each block bench once at the specification's crossings, outside CI |
+| `make model` | compiles the Verilog-A model |
+| `make model-records` | fits the model at three corners and writes doc/model_records.md and its plots, outside CI |
+| `make flow` | runs the stock OpenROAD flow on the logic |
+| `make wake-fast` | runs the whole wake-up at the fast setting at three corners, outside CI |
+| `make plots` | runs the wake-up at tt and writes doc/wake_transient.png |
 | `make test` | builds from source, prints signoff/pending, runs the unit tests and the logic testbench, and runs `signoff run` on each configuration in signoff/ |
 
 `make test` is what `.ci/run` calls after installing the Python packages in requirements.txt.

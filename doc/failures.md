@@ -162,3 +162,11 @@ At one clock a bit the whole wake-up settles in 7.0 us at slow, but the search m
 ## Flow traps
 
 The flow's makefile takes the clock period out of the SDC with sed, which would read a Tcl variable as text, so the period is also given to synthesis in flow/config.mk. The flow unsets SDC_FILE after synthesis, so the post-clock-tree script reads the constraints through a variable of its own. At zero violations the router writes an empty report, so the count is also read from the router's log, and a missing or disagreeing count fails the bench.
+
+## Slow operating points in the model bench
+
+Each whole-circuit operating point first took about 3 s, because ngspice restarted it with gmin stepping, and a DC sweep of a test current on LA in search mode took 195 s for one temperature through the high-gain open-loop transition. The model bench's own decks now use `.options klu noopiter`, which brings a twelve-temperature search to about 2.5 minutes with the same printed values, and the model takes the search's rounding unit as exactly half a step instead of measuring the decision point (about 4 uV apart in one check at tt).
+
+## Model fault candidates that did not move the figure
+
+Tying the NMOS cascode gate of the buffer to VDDA moved VOUT by one code at some temperatures, 0.28 to 0.29 mV, under the agreement limit, and tying it to VCP broke the closed loop so that the bench stopped with an error instead of a figure. A minimum-length off switch on VT moved VT by 0.3 uV, because VT is a low-impedance node. The planted fault kept is a tenfold cascode bias source, with which the open-loop search stops balancing where the closed loop does above about 65 C (3.1 mV at tt).

@@ -1,0 +1,56 @@
+# Model records
+
+These records come from the Verilog-A model (model/weat.va) in ngspice, with the parameters that the model bench fitted from block runs of the extracted core and the schematic blocks at each corner (`signoff sim signoff/weat.toml model --corner C`). `make model-records` runs the bench at tt, slow and fast and then scripts/model_records.py. The points of the temperature plot are the trimmed transistors of the same bench run, with the trim found afresh at each temperature.
+
+## tt
+
+Fitted by the model bench at tt (1.8 V, 27 C), which printed: model tt: vout_error_mv=0.012, vt_error_mv=0.012069, code_misses=0, model_slope_mv_per_k=-0.88466, model_supply_mv_per_v=1.722, model_offset_mv=0.15833, model_step_mv=0.24355, model_tau_us=0.074376, settle_us=0.58544, model_settle_us=0.58509
+
+Its verdict on the agreement row: row model_agreement, met on the schematic: 0.012 mV (at most 0.3) at tt
+
+| Record | Figure |
+|---|---|
+| Deviation from the best-fit line, -40 to 125 C at 1 K steps | 0.781 K |
+| Slope of that line | -0.8935 mV/K |
+| Largest output shift from 1.62 to 1.98 V at -40, 27 and 125 C | 0.813 K |
+| Trim residual over 2000 input offsets across the trim range, largest magnitude | 0.1218 mV |
+| Half the DAC step at 27 C | 0.1218 mV |
+| Offsets left within half a step | 2000 of 2000 |
+
+## slow
+
+Fitted by the model bench at slow (1.62 V, -40 C), which printed: model slow: vout_error_mv=0.0127, vt_error_mv=0.01324, code_misses=0, model_slope_mv_per_k=-0.86971, model_supply_mv_per_v=2.0556, model_offset_mv=0.18901, model_step_mv=0.24123, model_tau_us=0.062582, settle_us=0.50135, model_settle_us=0.50091
+
+Its verdict on the agreement row: row model_agreement, met on the schematic: 0.0127 mV (at most 0.3) at slow
+
+| Record | Figure |
+|---|---|
+| Deviation from the best-fit line, -40 to 125 C at 1 K steps | 0.745 K |
+| Slope of that line | -0.8789 mV/K |
+| Largest output shift from 1.62 to 1.98 V at -40, 27 and 125 C | 0.920 K |
+| Trim residual over 2000 input offsets across the trim range, largest magnitude | 0.1028 mV |
+| Half the DAC step at -40 C | 0.1028 mV |
+| Offsets left within half a step | 2000 of 2000 |
+
+## fast
+
+Fitted by the model bench at fast (1.98 V, 125 C), which printed: model fast: vout_error_mv=0.0067, vt_error_mv=0.0067291, code_misses=0, model_slope_mv_per_k=-0.89251, model_supply_mv_per_v=1.4657, model_offset_mv=0.070177, model_step_mv=0.24865, model_tau_us=0.088353, settle_us=0.67482, model_settle_us=0.67388
+
+Its verdict on the agreement row: row model_agreement, met on the schematic: 0.0067 mV (at most 0.3) at fast
+
+| Record | Figure |
+|---|---|
+| Deviation from the best-fit line, -40 to 125 C at 1 K steps | 0.897 K |
+| Slope of that line | -0.9013 mV/K |
+| Largest output shift from 1.62 to 1.98 V at -40, 27 and 125 C | 0.734 K |
+| Trim residual over 2000 input offsets across the trim range, largest magnitude | 0.1459 mV |
+| Half the DAC step at 125 C | 0.1459 mV |
+| Offsets left within half a step | 2000 of 2000 |
+
+The model holds neither mismatch nor the supply dependence of the buffer offset. The input offsets are drawn uniformly (seed 1) so that, with the fitted offset at the corner's temperature, they cover the range that the DAC can trim there.
+
+![VOUT against temperature](vout_vs_temperature.png)
+
+![Deviation from the best-fit line](deviation_from_line.png)
+
+![Trim residual against input offset](trim_residual.png)
