@@ -16,6 +16,7 @@ vbench vbench 0 {vddd}
 * enable at 1.1 us, clear of the clock edges, and a 2 MHz clock, through kit buffers
 * With pulse=1, EN also drops for 300 ns in the middle of the search, which starts earlier at the fast setting.
 .param pulse=0
+* fast_setting=1 runs the logic at one clock a bit with 4 clocks of wait and settle
 .param fast_setting=0
 ven en_source 0 pwl(0 0 1.1u 0 1.105u {vddd} {8.1u-3u*fast_setting} {vddd} {8.105u-3u*fast_setting} {vddd*(1-pulse)}
 + {8.4u-3u*fast_setting} {vddd*(1-pulse)} {8.405u-3u*fast_setting} {vddd})
@@ -24,8 +25,6 @@ xen_driver en_source 0 0 vbench vbench en sky130_fd_sc_hd__buf_2
 xclk_driver clk_source 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
 
 xtop vdda vddd 0 en clk vout ready weat_top
-
-* fast_setting=1 runs the logic at one clock a bit with 4 clocks of wait and settle
 
 * test offset, offset_share of the trim range
 * A bench copy of the DAC unit on NDAC measures the unit current of this run, and a controlled source

@@ -91,6 +91,13 @@ def records(run, folder):
             "residuals": residuals, "step": step, "within": sum(abs(r) <= step / 2 + 1e-9 for r in residuals)}
 
 
+def finish(figure, axes, path):
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
 def plots(results, runs, folder):
     import matplotlib
     matplotlib.use("Agg")
@@ -103,30 +110,21 @@ def plots(results, runs, folder):
         axes.plot(runs[corner]["temperatures"], runs[corner]["transistors"], "o", color=colours[corner],
                   markersize=4, label=f"{corner} transistors")
     axes.set(xlabel="temperature (C)", ylabel="VOUT (V)")
-    axes.legend(fontsize=7)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(folder / "vout_vs_temperature.png")
+    finish(figure, axes, folder / "vout_vs_temperature.png")
 
     figure, axes = pyplot.subplots(figsize=(5.5, 3.4), dpi=90)
     for corner, result in results.items():
         error = [(v - line) / abs(result["slope"]) for v, line in zip(result["vouts"], result["line"])]
         axes.plot(result["temps"], error, color=colours[corner], label=corner)
     axes.set(xlabel="temperature (C)", ylabel="deviation from line (K)")
-    axes.legend(fontsize=7)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(folder / "deviation_from_line.png")
+    finish(figure, axes, folder / "deviation_from_line.png")
 
     figure, axes = pyplot.subplots(figsize=(5.5, 3.4), dpi=90)
     for corner, result in results.items():
         axes.hist(1e3 * numpy.array(result["residuals"]), bins=40, histtype="step", color=colours[corner],
                   label=f"{corner}, half step {0.5e3 * result['step']:.3f} mV")
     axes.set(xlabel=f"residual after trim (mV), {OFFSETS} input offsets", ylabel="count")
-    axes.legend(fontsize=7)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(folder / "trim_residual.png")
+    finish(figure, axes, folder / "trim_residual.png")
     pyplot.close("all")
 
 
