@@ -171,7 +171,7 @@ def table(corners, results, benches, crossings):
                 if name not in rows:
                     rows.append(name)
         finished = sorted(result["finished"] for result in mine.values())
-        lines += ["", f"## {bench}", "", f"Schematic runs finished {finished[0]} to {finished[-1]}.", "",
+        lines += ["", f"## {bench}", "", f"Runs finished {finished[0]} to {finished[-1]}.", "",
                   "| Figure | " + " | ".join(crossings) + " |",
                   "|---|" + "---|" * len(crossings)]
         for name in names:

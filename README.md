@@ -92,7 +92,7 @@ weat_vtx_core is drawn, and every bench simulates its extracted netlist (capacit
 | Routing violations | 0 | 0 | routed logic | flow, sim |
 | Worst slack, 5 % derate | 0 ns | 0.59 ns (slow), 0.11 ns (fast) | routed logic | flow, sim |
 
-The stretch rows are unmet: the wake-up takes 12.3 us against 10 us at the default setting, and the preamplifier needs about 900 ns at slow to resolve a quarter step, so one clock a bit is not usable. The whole wake-up at the fast setting (`make wake-fast`, extracted core) settles in 6.8 us (tt), 7.0 us (slow) and 6.9 us (fast), but at slow it ends 0.56 mV from the extractor, and 10.8 mV with the +0.75 test offset, so the default stays at two clocks a bit. The linearity stretch row (1 K) is missed by one tt sample of ten, at 1.014 K. The same ten samples with the core as schematic read 0.81 K at worst (temp, sim tt with --schematic), and without mismatch the core alone reads 0.677 K extracted against 0.641 K as schematic (core, sim tt). The crossings of process, supply, temperature and passives are in doc/crossings.md, from runs made before the core was drawn.
+The stretch rows are unmet: the wake-up takes 12.3 us against 10 us at the default setting, and the preamplifier needs about 900 ns at slow to resolve a quarter step, so one clock a bit is not usable. The whole wake-up at the fast setting (`make wake-fast`, extracted core) settles in 6.8 us (tt), 7.0 us (slow) and 6.9 us (fast), but at slow it ends 0.56 mV from the extractor, and 10.8 mV with the +0.75 test offset, so the default stays at two clocks a bit. The linearity stretch row (1 K) is missed by one tt sample of ten, at 1.014 K. The same ten samples with the core as schematic read 0.81 K at worst (temp, sim tt with --schematic), and without mismatch the core alone reads 0.677 K extracted against 0.641 K as schematic (core, sim tt). The crossings of process, supply, temperature and passives are in doc/crossings.md, run on the extracted core (`make crossings`).
 
 ## Layout
 
