@@ -104,6 +104,33 @@ def test_cosim_view_keeps_inputs_then_outputs_in_port_order():
     assert 'sim_args=["$ROOT/top.vvp"]' in lines[6]
 
 
+def test_cosim_view_drives_the_setting_input_from_its_parameter():
+    lines = logic_netlist.cosim(design({}), "top", "$ROOT/top.vvp", "fast_setting")
+    assert lines[1] == "vfast_setting fast_setting_level VSS {vddd*fast_setting}"
+    assert lines[2] == "ain [clk en fast_setting_level] [d_clk d_en d_fast_setting_level] to_logic"
+    assert lines[3] == "alogic [d_clk d_en d_fast_setting_level] [d_q0 d_q1] logic"
+
+
+def split_design():
+    return {"modules": {"top": {"ports": {
+        "clk": {"direction": "input", "bits": [2]},
+        "q[0]": {"direction": "output", "bits": [4]}, "q[1]": {"direction": "output", "bits": [5]}},
+        "cells": {}, "netnames": {}}}}
+
+
+def test_wrapper_escapes_split_ports_and_selects_by_the_setting():
+    text = logic_netlist.wrapper(split_design(), "top", "top_fast", "setting")
+    assert "module top_setting (clk, setting, q0, q1);" in text
+    assert "  top default_netlist (.clk(clk), .\\q[0] (q0_default), .\\q[1] (q1_default));" in text
+    assert "  top_fast setting_netlist (.clk(clk), .\\q[0] (q0_setting), .\\q[1] (q1_setting));" in text
+    assert "  assign q1 = setting ? q1_setting : q1_default;" in text
+
+
+def test_wrapper_refuses_an_unknown_port():
+    with pytest.raises(ValueError):
+        logic_netlist.verilog_port(split_design(), "top", "r0")
+
+
 def test_logic_params_reads_the_defaults():
     text = """module m #(
     parameter int CLOCKS_PER_BIT = 1,
