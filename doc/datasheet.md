@@ -93,7 +93,7 @@ A pfet_01v8_lvt pair (gm/ID 16 at 5 uA, 90 um2 a device) drives a cascoded secon
 
     f_u = gm1 / (2 pi Cc)
 
-about 5 MHz, and the loop bench on the 2 pF sample capacitor reads a phase margin of 70.3 deg and an open-loop gain of 94.4 dB at tt (`signoff sim signoff/weat.toml loop --corner tt`, extracted core). During the search CAL switches both capacitors out, so the buffer runs open loop as the preamplifier, and it must read a quarter step within a bit period. The preamp bench leaves 101 ns of the 1000 ns bit at the slow corner (schematic), and -399 ns at one clock a bit, which is why the fast setting is not the product's.
+about 5 MHz, and the loop bench on the 2 pF sample capacitor reads a phase margin of 70.3 deg and an open-loop gain of 94.4 dB at tt (`signoff sim signoff/weat.toml loop --corner tt`, extracted core). During the search CAL switches both capacitors out, so the buffer runs open loop as the preamplifier, and it must read a quarter step within a bit period. The preamp bench leaves 78 ns of the 1000 ns bit at the slow corner, and -422 ns at one clock a bit (CI, extracted core), which is why the fast setting is not the product's.
 
 ### Trim DAC (weat_dac)
 
@@ -109,31 +109,31 @@ rtl/weat_ctrl.sv holds the synchroniser, the wake sequence and the search, about
 
 ## Results
 
-Each figure names its run. `sim` is `signoff sim signoff/weat.toml BENCH --corner C`, with the number of mismatch samples where the row has them, and `CI` is the sign-off run (`signoff run`, tt, slow and fast) of a clean clone of commit be8fba8, made on 24 December 2026. The analog circuits and the layout have not changed since that commit. The view is the extracted core with the other blocks as schematics unless it says model.
+Each figure names its run. `sim` is `signoff sim signoff/weat.toml BENCH --corner C`, with the number of mismatch samples where the row has them, and `CI` is the sign-off run (`signoff run`, tt, slow and fast) of a clean clone of commit 182915b, made on 24 December 2026, which ended in SIGNOFF PASS. Only the documents and signoff/pending have changed since that commit. The view is the extracted core with the other blocks as schematics unless it says model.
 
 | Row | Limit | Figure | View | Run |
 |---|---|---|---|---|
 | Enable to 0.2 mV of final | 20 us | 12.34 us (tt), 12.44 us (worst, fast) | extracted core | wake, sim tt; CI |
 | Offset after trim | 0.5 mV | 0.143 mV (worst of 30 samples, fast) | extracted core | trim, CI |
-| Offset before trim, sigma | reported | 1.48 mV (tt), 1.79 mV (slow), 1.77 mV (fast) | schematic core | trim, sim 30 samples |
+| Offset before trim, sigma | reported | 1.60 mV (tt), 1.59 mV (slow), 1.60 mV (fast) | extracted core | trim, CI 30 samples |
 | Deviation from line, -40 to 125 C | 2 K | 1.014 K (worst of 10 samples, tt), 0.92 K (slow), 0.99 K (fast) | extracted core | temp, sim 10 samples; CI |
 | Supply shift, 1.62 to 1.98 V | 3 K | 1.13 K (slow) | extracted core | supply, sim slow; CI |
 | Wake-up current, tt | 60 uA | 38.1 uA | extracted core | wake, sim tt |
-| Power-down current, VDDA | 1 uA | 0.060 uA (fast, 1.98 V, 125 C) | schematic core | pd, sim fast |
-| Logic leakage, VDDD | reported | 0.106 uA (fast) | schematic core | pd, sim fast |
+| Power-down current, VDDA | 1 uA | 0.060 uA (fast, 1.98 V, 125 C) | extracted core | pd, CI |
+| Logic leakage, VDDD | reported | 0.107 uA (fast) | extracted core | pd, CI |
 | Output against the extractor | 0.5 mV | 0.035 mV (tt), 0.102 mV (worst, fast) | extracted core | wake, sim tt; CI |
 | Buffer phase margin, 2 pF | 45 deg | 70.3 deg (tt), 67.0 deg (worst, fast) | extracted core | loop, sim tt; CI |
 | Buffer gain margin | 10 dB | 26.4 dB (worst, fast) | extracted core | loop, CI |
 | Extractor phase margin | 45 deg | 67.1 deg (tt), 64.1 deg (worst, fast) | extracted core | loop, sim tt; CI |
-| Bias start-up | 5 us | 1.30 us (tt) | extracted core | startup, sim tt |
+| Bias start-up | 5 us | 1.30 us (tt), 1.32 us (worst, slow) | extracted core | startup, sim tt; CI |
 | Extractor start-up | 10 us | 3.46 us (tt), 4.74 us (worst, slow) | extracted core | startup, sim tt; CI |
 | Preamplifier slack, two clocks a bit | 0 ns | 78.1 ns (worst, slow) | extracted core | preamp, CI |
 | DAC code step, share of nominal | 0.5 to 1.5 | 0.69 to 1.23 over 30 samples at three corners | extracted core | trim, CI |
-| Model against transistors, Vout over temperature | 0.3 mV | 0.012 mV (tt), 0.013 mV (slow), 0.007 mV (fast) | model and extracted core | model, sim at each corner |
-| Logic testbench, failed checks | 0 | 0 of 884 (default), 0 of 637 (fast) | RTL | logic, sim |
-| Unknown outputs after reset | 0 | 0 | gate-level netlist | logic, sim |
-| Routing violations | 0 | 0 | routed logic | flow, sim |
-| Worst slack with 5 % derate | 0 ns | 0.59 ns (slow), 0.11 ns (fast) | routed logic | flow, sim |
+| Model against transistors, Vout over temperature | 0.3 mV | 0.012 mV (tt), 0.013 mV (slow), 0.007 mV (fast) | model and extracted core | model, sim at each corner; CI |
+| Logic testbench, failed checks | 0 | 0 of 884 (default), 0 of 637 (fast) | RTL | logic, sim; CI |
+| Unknown outputs after reset | 0 | 0 | gate-level netlist | logic, sim; CI |
+| Routing violations | 0 | 0 | routed logic | flow, sim; CI |
+| Worst slack with 5 % derate | 0 ns | 0.59 ns (slow), 0.11 ns (fast) | routed logic | flow, sim; CI |
 
 ## Fast setting
 
@@ -147,7 +147,7 @@ The binding rows are met. Two stretch rows and one stretch figure are not:
 |---|---|---|---|
 | Enable to 0.2 mV of final, stretch | 10 us | 12.34 us (tt) at the default setting | The default setting needs 14 clocks for the search and 6 for settling. The fast setting settles in 7.0 us but misreads bits at the slow corner. |
 | Deviation from line, stretch | 1 K | 1.014 K in one tt sample of ten | The same samples with the core as schematic read 0.81 K at worst. No single cause was isolated. |
-| Preamplifier slack at one clock a bit | stretch | -399 ns (slow), -123 ns (tt) | The open-loop buffer needs about 900 ns at slow to read a quarter step after an opposite full-scale overdrive. |
+| Preamplifier slack at one clock a bit | stretch | -422 ns (slow), -131 ns (tt), 163 ns (fast), CI | The open-loop buffer needs about 900 ns at slow to read a quarter step after an opposite full-scale overdrive. |
 
 No row is claimed out of reach, and signoff/pending lists every open item.
 
