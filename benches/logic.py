@@ -17,7 +17,7 @@ RESET_SITES = 2
 RUN_TIMEOUT = 600
 SHOWN_LINES = 20
 
-OUTPUT_FIELDS = ("en_analog", "cal", "trim", "ready")
+OUTPUT_FIELDS = ("en_analog", "cal", "filt", "trim", "ready")
 
 
 class BenchError(RuntimeError):

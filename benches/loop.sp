@@ -10,9 +10,10 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vbench vbench 0 {vddd}
 
-* enable high, cal low, trim code 64
+* enable high, cal low, filter engaged, trim code 64
 xen_driver vbench 0 0 vbench vbench en sky130_fd_sc_hd__buf_2
 xcal_driver 0 0 0 vddd vddd cal sky130_fd_sc_hd__buf_1
+xfilt_driver vbench 0 0 vddd vddd filt sky130_fd_sc_hd__buf_1
 xt0_driver 0 0 0 vddd vddd t0 sky130_fd_sc_hd__buf_1
 xt1_driver 0 0 0 vddd vddd t1 sky130_fd_sc_hd__buf_1
 xt2_driver 0 0 0 vddd vddd t2 sky130_fd_sc_hd__buf_1
@@ -24,7 +25,7 @@ xt6_driver vbench 0 0 vddd vddd t6 sky130_fd_sc_hd__buf_1
 * analog blocks
 xbias vdda 0 en pbias nbias ndac weat_bias
 xvtx vdda 0 en vt weat_vtx
-xbuf vdda 0 en cal vt fb vout sense pbias la lb weat_buf
+xbuf vdda 0 en cal filt vt fb vout sense pbias la lb weat_buf
 xdac vdda 0 en cal ndac t0 t1 t2 t3 t4 t5 t6 la lb weat_dac
 xsign sense 0 0 vddd vddd sign sky130_fd_sc_hd__inv_1
 xsample vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
@@ -36,18 +37,21 @@ vinject inject 0 dc 0 ac 1
 
 * second extractor, opened at its error amplifier input
 * It drives a second buffer in the closed loop, so that VT carries the real input load. The two share
-* PBIAS and NDAC, which only add gate load at the operating point.
+* PBIAS and NDAC, which only add gate load at the operating point. That buffer's filter is bypassed,
+* as while the extractor settles, so the whole filter capacitor sits on VT.
 xcore_open vdda 0 vt_open h2_open fb_open x_open pg_open gon_open v2_open weat_vtx_core
 xdrive_open vdda 0 en vt_open h2_open x_open pg_open gon_open v2_open weat_vtx_drive
 lbreak_open h2_open fb_open 1e12
 cbreak_open fb_open inject_open 1
 vinject_open inject_open 0 dc 0 ac 0
-xbuf_load vdda 0 en cal vt_open vout_load vout_load sense_load pbias la_load lb_load weat_buf
+vfilt_load filt_load_source 0 0
+xfilt_load_driver filt_load_source 0 0 vddd vddd filt_load sky130_fd_sc_hd__buf_1
+xbuf_load vdda 0 en cal filt_load vt_open vout_load vout_load sense_load pbias la_load lb_load weat_buf
 xdac_load vdda 0 en cal ndac t0 t1 t2 t3 t4 t5 t6 la_load lb_load weat_dac
 xsample_load vout_load 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 .control
-save v(vout) v(fb) v(h2_open) v(fb_open) v(vt) v(la) v(lb) v(xbuf.tail)
+save v(vout) v(fb) v(h2_open) v(fb_open) v(vt) v(la) v(lb) v(xbuf.tail) v(vddd)
 + @m.xbuf.xmpairp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xbuf.xmpairn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
 * pair saturation margin
@@ -59,6 +63,8 @@ let sat_n = sd_n - abs(@m.xbuf.xmpairn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let pair_sat_mv = 1000 * min(sat_p, sat_n)
 let vt_mv = 1000 * v(vt)
 print vt_mv pair_sat_mv
+let logic_supply = v(vddd)
+set logic_supply = "$&logic_supply"
 
 * buffer loop gain
 ac dec 40 10m 10g
@@ -103,5 +109,18 @@ meas ac vtx_phase_last find g_deg at=vtx_unity_last
 let vtx_pm_deg = 180 + min(vtx_phase_first, vtx_phase_last)
 let vtx_ugb_mhz = vtx_unity_first / 1e6
 print vtx_ugb_mhz vtx_pm_deg
+
+* extractor loop gain again with the filter engaged
+alter vfilt_load dc=$logic_supply
+ac dec 40 10m 10g
+let g = -v(h2_open) / v(fb_open)
+let g_db = db(g)
+let g_deg = 180 / pi * cph(g)
+meas ac vtx_unity_first when g_db=0 fall=1
+meas ac vtx_unity_last when g_db=0 fall=last
+meas ac vtx_phase_first find g_deg at=vtx_unity_first
+meas ac vtx_phase_last find g_deg at=vtx_unity_last
+let vtx_filtered_pm_deg = 180 + min(vtx_phase_first, vtx_phase_last)
+print vtx_filtered_pm_deg
 .endc
 .end

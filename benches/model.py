@@ -145,7 +145,8 @@ def vtx_parameters(temps, sweeps, vdd):
 # buffer and dac
 
 def buffer_deck(header, netlist, vdd, temp):
-    control = [f"alter vdda dc={vdd}", f"alter vddd dc={vdd}", f"alter ven dc={vdd}", "alter vcal dc=0"]
+    control = [f"alter vdda dc={vdd}", f"alter vddd dc={vdd}", f"alter ven dc={vdd}", "alter vcal dc=0",
+               f"alter vfilt dc={vdd}"]
     for index, fit_temp in enumerate(BUFFER_TEMPERATURES):
         control.append(f"option temp={fit_temp}")
         for code in (LOW_CODE, HIGH_CODE):

@@ -12,9 +12,10 @@ vddd vddd 0 {vddd}
 vbench vbench 0 {vddd}
 vclocks clocks 0 {clocks_per_bit}
 
-* enable and cal high
+* enable, cal and filt high, as in the last bits of the search
 xen_driver vbench 0 0 vbench vbench en sky130_fd_sc_hd__buf_2
 xcal_driver vbench 0 0 vddd vddd cal sky130_fd_sc_hd__buf_1
+xfilt_driver vbench 0 0 vddd vddd filt sky130_fd_sc_hd__buf_1
 
 * trim code 64 for the dc analyses, then 0, 64, 127 and 64 in the transient
 vmsb msb_source 0 dc {vddd} pwl(0 0 1u 0 1.002u {vddd})
@@ -30,7 +31,7 @@ xt6_driver msb_source 0 0 vddd vddd t6 sky130_fd_sc_hd__buf_1
 * analog blocks in search mode
 xbias vdda 0 en pbias nbias ndac weat_bias
 xvtx vdda 0 en vt weat_vtx
-xbuf vdda 0 en cal vt vout vout sense pbias la lb weat_buf
+xbuf vdda 0 en cal filt vt vout vout sense pbias la lb weat_buf
 xdac vdda 0 en cal ndac t0 t1 t2 t3 t4 t5 t6 la lb weat_dac
 xsample vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 

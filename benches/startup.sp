@@ -6,13 +6,14 @@ WEAT analog start-up with real loads, enable step and supply ramp
 .include ../circuit/trim_dac.spice
 .include ../circuit/weat_analog.spice
 
-* enable step at 1 us, closed loop at code 64
+* enable step at 1 us, closed loop at code 64, filter bypassed as while the extractor settles
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 ven en_source 0 pulse(0 {vddd} 1u 5n 5n 1 2)
 xen_step en_source 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
 xen_analog_step en_source 0 0 vddd vddd en_analog sky130_fd_sc_hd__buf_1
 xcal_step 0 0 0 vddd vddd cal sky130_fd_sc_hd__buf_1
+xfilt_step 0 0 0 vddd vddd filt sky130_fd_sc_hd__buf_1
 xt0_step 0 0 0 vddd vddd t0 sky130_fd_sc_hd__buf_1
 xt1_step 0 0 0 vddd vddd t1 sky130_fd_sc_hd__buf_1
 xt2_step 0 0 0 vddd vddd t2 sky130_fd_sc_hd__buf_1
@@ -20,7 +21,7 @@ xt3_step 0 0 0 vddd vddd t3 sky130_fd_sc_hd__buf_1
 xt4_step 0 0 0 vddd vddd t4 sky130_fd_sc_hd__buf_1
 xt5_step 0 0 0 vddd vddd t5 sky130_fd_sc_hd__buf_1
 xt6_step vddd 0 0 vddd vddd t6 sky130_fd_sc_hd__buf_1
-xstep vdda vddd 0 en en_analog cal t0 t1 t2 t3 t4 t5 t6 vout sign weat_analog
+xstep vdda vddd 0 en en_analog cal filt t0 t1 t2 t3 t4 t5 t6 vout sign weat_analog
 xsample vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * supply ramp from 0 in 10 us with enable high
@@ -29,6 +30,7 @@ vddd_ramp vddd_ramp 0 pwl(0 0 10u {vddd})
 xen_ramp vddd_ramp 0 0 vddd_ramp vddd_ramp en_ramp sky130_fd_sc_hd__buf_2
 xen_analog_ramp vddd_ramp 0 0 vddd_ramp vddd_ramp en_analog_ramp sky130_fd_sc_hd__buf_1
 xcal_ramp 0 0 0 vddd_ramp vddd_ramp cal_ramp sky130_fd_sc_hd__buf_1
+xfilt_ramp 0 0 0 vddd_ramp vddd_ramp filt_ramp sky130_fd_sc_hd__buf_1
 xt0_ramp 0 0 0 vddd_ramp vddd_ramp t0_ramp sky130_fd_sc_hd__buf_1
 xt1_ramp 0 0 0 vddd_ramp vddd_ramp t1_ramp sky130_fd_sc_hd__buf_1
 xt2_ramp 0 0 0 vddd_ramp vddd_ramp t2_ramp sky130_fd_sc_hd__buf_1
@@ -36,7 +38,7 @@ xt3_ramp 0 0 0 vddd_ramp vddd_ramp t3_ramp sky130_fd_sc_hd__buf_1
 xt4_ramp 0 0 0 vddd_ramp vddd_ramp t4_ramp sky130_fd_sc_hd__buf_1
 xt5_ramp 0 0 0 vddd_ramp vddd_ramp t5_ramp sky130_fd_sc_hd__buf_1
 xt6_ramp vddd_ramp 0 0 vddd_ramp vddd_ramp t6_ramp sky130_fd_sc_hd__buf_1
-xramp vdda_ramp vddd_ramp 0 en_ramp en_analog_ramp cal_ramp t0_ramp t1_ramp t2_ramp t3_ramp t4_ramp
+xramp vdda_ramp vddd_ramp 0 en_ramp en_analog_ramp cal_ramp filt_ramp t0_ramp t1_ramp t2_ramp t3_ramp t4_ramp
 + t5_ramp t6_ramp vout_ramp sign_ramp weat_analog
 xsample_ramp vout_ramp 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 

@@ -1,9 +1,10 @@
 * weat_buf: two-stage Miller buffer and search preamplifier
-.subckt weat_buf VDDA VSS EN CAL INP FB VOUT SENSE PBIAS LA LB
+.subckt weat_buf VDDA VSS EN CAL FILT INP FB VOUT SENSE PBIAS LA LB
 
 * control complements
 xinven EN VSS VSS VDDA VDDA ENB sky130_fd_sc_hd__inv_1
 xinvcal CAL VSS VSS VDDA VDDA CALB sky130_fd_sc_hd__inv_1
+xinvfilt FILT VSS VSS VDDA VDDA FILTB sky130_fd_sc_hd__inv_1
 
 * local bias gate
 * PBIAS reaches the mirrors through a switch, so an idle buffer neither loads nor drags the bias block
@@ -23,9 +24,26 @@ xmtail8 TAIL PGATE VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=
 xmtail9 TAIL PGATE VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmtail10 TAIL PGATE VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* input low-pass, 250 kHz at tt
+* The time constant spans 0.48 to 0.88 us over the passive corners and temperature, and the logic
+* releases the filter 4 of the longest before READY. The MIM is used because VT sits too low for a MOS gate.
+xrfilt1 INP FILTR1 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+xrfilt2 FILTR1 FILTR2 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+xrfilt3 FILTR2 FILTR3 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+xrfilt4 FILTR3 INF VSS sky130_fd_pr__res_high_po w=0.35 l=50
+xcfilt INF VSS sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5
+
+* filter bypass while the extractor settles
+* A few kohm even at slow and -40 C, so VT sees the capacitor within 10 ns, and no DC current to drop a
+* voltage. The half-size dummies take back the channel charge at the release, because VT alone is a
+* small node and jumped by some 14 mV at slow without them.
+xmbypass INP FILTB INF VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmbypassdummyin INP FILT INP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmbypassdummyout INF FILT INF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * input pair, n-well on VDDA
 * gm/id 16 at 5 uA, 90 um2 each
-xmpairp LA INP TAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=60 l=1.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xmpairp LA INF TAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=60 l=1.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
 xmpairn LB INN TAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=60 l=1.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
 
 * mirror load, gm/id 10
@@ -78,7 +96,10 @@ xmmillb MILLB CALB LA VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd
 
 * inverting input, fed from the sense of VOUT
 xminfb INN CALB FB VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmincal INN CAL INP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Minimum width, and twice minimum length so that the dummy can be half its gate. The dummy takes back
+* the half of the channel charge that the switch leaves on the filter capacitor as CAL falls.
+xmincal INN CAL INF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmincaldummy INF CALB INF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * output switch
 xmout VOUT CALB AMP VSS sky130_fd_pr__nfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -109,10 +130,16 @@ cw_en EN VSS 3f
 cw_enb ENB VSS 6f
 cw_cal CAL VSS 6f
 cw_calb CALB VSS 10f
+cw_filt FILT VSS 3f
+cw_filtb FILTB VSS 3f
 cw_pbias PBIAS VSS 2f
 cw_pgate PGATE VSS 10f
 cw_tail TAIL VSS 4f
 cw_inp INP VSS 3f
+cw_filtr1 FILTR1 VSS 5f
+cw_filtr2 FILTR2 VSS 5f
+cw_filtr3 FILTR3 VSS 5f
+cw_inf INF VSS 8f
 cw_inn INN VSS 3f
 cw_fb FB VSS 5f
 cw_la LA VSS 6f

@@ -1,13 +1,19 @@
 module weat_ctrl #(
     parameter int CLOCKS_PER_BIT = 2,
     parameter int WAIT_CLOCKS = 8,
-    parameter int SETTLE_CLOCKS = 6
+    parameter int SETTLE_CLOCKS = 6,
+    // The buffer's input filter is released 7 clocks (3.5 us) before READY at every setting. Its longest
+    // time constant, 0.88 us with res and cap high at 125 C, must pass about 4 times so that the noise
+    // sampled at the release has decayed by READY. An earlier release would come before the extractor
+    // has settled at the fast setting.
+    parameter int RELEASE_CLOCKS = 7
 ) (
     input  logic       clk,
     input  logic       en,
     input  logic       sign,
     output logic       en_analog,
     output logic       cal,
+    output logic       filt,
     output logic [6:0] trim,
     output logic       ready
 );
@@ -121,6 +127,23 @@ module weat_ctrl #(
         end
       endcase
     end
+  end
+
+  // filter release, RELEASE_CLOCKS edges before the edge that raises ready
+  localparam int RELEASE_IN_SEARCH = RELEASE_CLOCKS - SETTLE_CLOCKS;
+  localparam bit RELEASE_IN_SETTLE = RELEASE_IN_SEARCH < 0;
+  localparam int RELEASE_BIT = RELEASE_IN_SETTLE ? 0 : RELEASE_IN_SEARCH / CLOCKS_PER_BIT;
+  localparam int RELEASE_COUNT = RELEASE_IN_SETTLE ? RELEASE_CLOCKS : RELEASE_IN_SEARCH % CLOCKS_PER_BIT;
+
+  logic release_now;
+
+  assign release_now = RELEASE_IN_SETTLE ? (phase == SETTLE && count == COUNT_WIDTH'(RELEASE_COUNT))
+                     : (phase == SEARCH && bit_index == 3'(RELEASE_BIT) && count == COUNT_WIDTH'(RELEASE_COUNT));
+
+  always_ff @(posedge clk or negedge en) begin
+    if (!en) filt <= 1'b0;
+    else if (!enable_sync || illegal) filt <= 1'b0;
+    else if (release_now) filt <= 1'b1;
   end
 
 endmodule

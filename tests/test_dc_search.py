@@ -89,6 +89,19 @@ def test_results_refuse_garbled_output(text):
         dc_search.results(text, 1)
 
 
+def test_analog_instance_follows_its_ports():
+    ports = next(line for line in (ROOT / "circuit/weat_analog.spice").read_text().splitlines()
+                 if line.startswith(".subckt weat_analog")).split()[2:]
+    instance = next(line for line in dc_search.circuit("").splitlines() if line.startswith("xanalog ")).split()
+    assert len(instance) == len(ports) + 2
+    assert instance[ports.index("FILT") + 1] == "filt"
+
+
+def test_filter_engaged_at_every_point():
+    lines = dc_search.point(0, 27, 1.62)
+    assert lines.index("alter vfilt dc=1.62") < lines.index("op")
+
+
 def test_environment_refused_outside_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(dc_search.BenchError):

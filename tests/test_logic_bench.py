@@ -8,22 +8,22 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import logic  # noqa: E402
 
-PASSING = """weat_ctrl_tb CLOCKS_PER_BIT 2 WAIT_CLOCKS 8 SETTLE_CLOCKS 6
-checks = 884
+PASSING = """weat_ctrl_tb CLOCKS_PER_BIT 2 WAIT_CLOCKS 8 SETTLE_CLOCKS 6 RELEASE_CLOCKS 7
+checks = 1091
 failures = 0
 """
 
-FAILING = """FAIL at 16501000: en low: outputs cleared (en_analog 0 cal 0 trim 0 ready 1)
-FAIL at 33001000: 40 ns pulse after 3 clocks: ready after 31 clocks, expected 30 (en_analog 1 cal 0 trim 87 ready 1)
-weat_ctrl_tb CLOCKS_PER_BIT 2 WAIT_CLOCKS 8 SETTLE_CLOCKS 6
-checks = 884
+FAILING = """FAIL at 16501000: en low: outputs cleared (en_analog 0 cal 0 filt 0 trim 0 ready 1)
+FAIL at 33001000: 40 ns pulse after 3 clocks: ready after 31 clocks, expected 30 (en_analog 1 cal 0 filt 1 trim 87 ready 1)
+weat_ctrl_tb CLOCKS_PER_BIT 2 WAIT_CLOCKS 8 SETTLE_CLOCKS 6 RELEASE_CLOCKS 7
+checks = 1091
 failures = 2
 """
 
-RESET = """UNKNOWN at 250000: site 1 en_analog 0 cal x trim xxxxxxx ready x
-UNKNOWN at 250000: site 0 en_analog 0 cal 0 trim 00000z0 ready 0
+RESET = """UNKNOWN at 250000: site 1 en_analog 0 cal x filt x trim xxxxxxx ready x
+UNKNOWN at 250000: site 0 en_analog 0 cal 0 filt 0 trim 00000z0 ready 0
 sites_ready = 2
-reset_unknowns = 10
+reset_unknowns = 11
 """
 
 
@@ -36,7 +36,7 @@ def test_missing_summary_fails():
     with pytest.raises(logic.BenchError):
         logic.bench_failures(PASSING.replace("failures = 0\n", ""))
     with pytest.raises(logic.BenchError):
-        logic.reset_unknowns(RESET.replace("reset_unknowns = 10\n", ""))
+        logic.reset_unknowns(RESET.replace("reset_unknowns = 11\n", ""))
 
 
 @pytest.mark.parametrize("line", ["failures = ", "failures = two", "failures = -1", "failures = 0.5", "failures = 1 1"])
@@ -59,28 +59,30 @@ def test_count_must_agree_with_fail_lines():
 
 def test_no_checks_fails():
     with pytest.raises(logic.BenchError):
-        logic.bench_failures(PASSING.replace("checks = 884", "checks = 0"))
+        logic.bench_failures(PASSING.replace("checks = 1091", "checks = 0"))
 
 
 def test_unknown_bits_counted():
-    assert logic.unknown_bits("UNKNOWN at 250000: site 1 en_analog 0 cal x trim xxxxxxx ready x") == 9
-    assert logic.unknown_bits("UNKNOWN at 250000: site 0 en_analog x cal 0 trim 1000z01 ready 1") == 2
-    assert logic.unknown_bits("UNKNOWN at 250000: site 0 en_analog 1 cal 0 trim 1010111 ready 1") == 0
+    assert logic.unknown_bits("UNKNOWN at 250000: site 1 en_analog 0 cal x filt x trim xxxxxxx ready x") == 10
+    assert logic.unknown_bits("UNKNOWN at 250000: site 0 en_analog x cal 0 filt 0 trim 1000z01 ready 1") == 2
+    assert logic.unknown_bits("UNKNOWN at 250000: site 0 en_analog 1 cal 0 filt 1 trim 1010111 ready 1") == 0
     with pytest.raises(logic.BenchError):
-        logic.unknown_bits("UNKNOWN at 250000: site 0 en_analog 1 cal 0 ready x")
+        logic.unknown_bits("UNKNOWN at 250000: site 0 en_analog 1 cal 0 filt 1 ready x")
+    with pytest.raises(logic.BenchError):
+        logic.unknown_bits("UNKNOWN at 250000: site 0 en_analog 1 cal 0 trim 1010111 ready 1")
 
 
 def test_reset_unknowns_of_a_known_log():
-    assert logic.reset_unknowns(RESET) == 10
+    assert logic.reset_unknowns(RESET) == 11
     clean = "sites_ready = 2\nreset_unknowns = 0\n"
     assert logic.reset_unknowns(clean) == 0
 
 
 def test_reset_count_must_agree_with_listed_bits():
     with pytest.raises(logic.BenchError):
-        logic.reset_unknowns(RESET.replace("reset_unknowns = 10", "reset_unknowns = 5"))
+        logic.reset_unknowns(RESET.replace("reset_unknowns = 11", "reset_unknowns = 5"))
     with pytest.raises(logic.BenchError):
-        logic.reset_unknowns(RESET.replace("reset_unknowns = 10", "reset_unknowns = 20"))
+        logic.reset_unknowns(RESET.replace("reset_unknowns = 11", "reset_unknowns = 20"))
 
 
 def test_reset_test_that_stopped_short_fails():

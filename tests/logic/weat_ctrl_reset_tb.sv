@@ -8,7 +8,7 @@ module weat_ctrl_reset_tb;
 
   logic clk = 1'b0;
   logic [1:0] en;
-  logic [1:0] en_analog, cal, ready, sign;
+  logic [1:0] en_analog, cal, filt, ready, sign;
   logic [6:0] trim[2];
   logic [1:0] sampling = 2'b00;
   int unknowns = 0;
@@ -22,6 +22,7 @@ module weat_ctrl_reset_tb;
         .sign(sign[i]),
         .en_analog(en_analog[i]),
         .cal(cal[i]),
+        .filt(filt[i]),
         .\trim[0] (trim[i][0]),
         .\trim[1] (trim[i][1]),
         .\trim[2] (trim[i][2]),
@@ -37,19 +38,19 @@ module weat_ctrl_reset_tb;
 
     // every bit, both clock edges, from the first edge after the clear has acted
     always @(clk) begin
-      if (sampling[i]) count_unknowns(i, {en_analog[i], cal[i], trim[i], ready[i]});
+      if (sampling[i]) count_unknowns(i, {en_analog[i], cal[i], filt[i], trim[i], ready[i]});
     end
   end
 
   always #(HALF_PERIOD) clk = ~clk;
 
-  task automatic count_unknowns(input int i, input logic [9:0] outputs);
+  task automatic count_unknowns(input int i, input logic [10:0] outputs);
     int bad = 0;
     foreach (outputs[b]) if (outputs[b] !== 1'b0 && outputs[b] !== 1'b1) bad++;
     if (bad > 0) begin
       unknowns += bad;
-      $display("UNKNOWN at %0t: site %0d en_analog %b cal %b trim %b ready %b", $realtime, i, en_analog[i],
-               cal[i], trim[i], ready[i]);
+      $display("UNKNOWN at %0t: site %0d en_analog %b cal %b filt %b trim %b ready %b", $realtime, i,
+               en_analog[i], cal[i], filt[i], trim[i], ready[i]);
     end
   endtask
 
@@ -59,8 +60,8 @@ module weat_ctrl_reset_tb;
       @(posedge clk);
       #10 clocks++;
     end
-    if (ready[i] === 1'b1 && trim[i] === 7'd87) ready_seen++;
-    else $display("FAIL: site %0d gave no ready over code 87 within %0d clocks", i, 2 * WAKE_CLOCKS);
+    if (ready[i] === 1'b1 && filt[i] === 1'b1 && trim[i] === 7'd87) ready_seen++;
+    else $display("FAIL: site %0d gave no ready with filt over code 87 within %0d clocks", i, 2 * WAKE_CLOCKS);
   endtask
 
   // power-up with en low, sampled once the clear has acted

@@ -4,6 +4,7 @@ module weat_ctrl_tb;
   parameter int CLOCKS_PER_BIT = 2;
   parameter int WAIT_CLOCKS = 8;
   parameter int SETTLE_CLOCKS = 6;
+  parameter int RELEASE_CLOCKS = 7;
 
   localparam real HALF_PERIOD = 250.0;
   localparam int WAKE_CLOCKS = 2 + WAIT_CLOCKS + 7 * CLOCKS_PER_BIT + SETTLE_CLOCKS;
@@ -13,7 +14,7 @@ module weat_ctrl_tb;
   logic clk = 1'b0;
   logic clock_on = 1'b1;
   logic en;
-  logic en_analog, cal, ready;
+  logic en_analog, cal, filt, ready;
   logic [6:0] trim;
   real offset_code;
   logic sign;
@@ -28,13 +29,15 @@ module weat_ctrl_tb;
   weat_ctrl #(
       .CLOCKS_PER_BIT(CLOCKS_PER_BIT),
       .WAIT_CLOCKS(WAIT_CLOCKS),
-      .SETTLE_CLOCKS(SETTLE_CLOCKS)
+      .SETTLE_CLOCKS(SETTLE_CLOCKS),
+      .RELEASE_CLOCKS(RELEASE_CLOCKS)
   ) dut (
       .clk(clk),
       .en(en),
       .sign(sign),
       .en_analog(en_analog),
       .cal(cal),
+      .filt(filt),
       .trim(trim),
       .ready(ready)
   );
@@ -48,18 +51,18 @@ module weat_ctrl_tb;
     checks++;
     if (!condition) begin
       failures++;
-      $display("FAIL at %0t: %s (en_analog %b cal %b trim %0d ready %b)", $realtime, what, en_analog,
-               cal, trim, ready);
+      $display("FAIL at %0t: %s (en_analog %b cal %b filt %b trim %0d ready %b)", $realtime, what,
+               en_analog, cal, filt, trim, ready);
     end
   endtask
 
   task automatic expect_known(input string what);
     // reduction xor, because this icarus gives $isunknown of a concatenation as 1
-    check((^{en_analog, cal, trim, ready}) !== 1'bx, {what, ": outputs known"});
+    check((^{en_analog, cal, filt, trim, ready}) !== 1'bx, {what, ": outputs known"});
   endtask
 
   task automatic expect_cleared(input string what);
-    check(!ready && !cal && trim == 0 && !en_analog, {what, ": outputs cleared"});
+    check(!ready && !cal && !filt && trim == 0 && !en_analog, {what, ": outputs cleared"});
   endtask
 
   function automatic int nearest(input real code);
@@ -87,17 +90,23 @@ module weat_ctrl_tb;
     repeat (3) @(posedge clk);
   endtask
 
-  // READY must rise at exactly the given clock and not before, over the expected code
+  // READY must rise at exactly the given clock and not before, over the expected code, and filt exactly
+  // RELEASE_CLOCKS clocks before it
   task automatic expect_ready_at(input int clocks, input real code, input string what);
     int count = 0;
+    int filt_wrong = -1;
+    if (filt) filt_wrong = 0;
     while (!ready && count < clocks + 4) begin
       @(posedge clk);
       #1 count++;
+      if (filt_wrong < 0 && filt != (count >= clocks - RELEASE_CLOCKS)) filt_wrong = count;
     end
     check(count == clocks, $sformatf("%s: ready after %0d clocks, expected %0d", what, count, clocks));
+    check(filt_wrong < 0, $sformatf("%s: filt wrong after %0d clocks, expected its rise after %0d", what,
+                                    filt_wrong, clocks - RELEASE_CLOCKS));
     check(ready && trim == nearest(code), $sformatf("%s: offset %.3f codes gave %0d, expected %0d", what,
                                                     code, trim, nearest(code)));
-    check(!cal, {what, ": cal low in ready"});
+    check(!cal && filt, {what, ": cal low and filt high in ready"});
   endtask
 
   task automatic wake_and_check(input real code);
@@ -136,7 +145,7 @@ module weat_ctrl_tb;
     offset_code = second;
     en = 1'b1;
     if (!together) begin
-      #5000 check(!ready && !cal && trim == 0, {what, ": en without a clock asserts nothing"});
+      #5000 check(!ready && !cal && !filt && trim == 0, {what, ": en without a clock asserts nothing"});
     end
     clock_on = 1'b1;
     expect_ready_at(WAKE_CLOCKS, second, what);
@@ -178,6 +187,8 @@ module weat_ctrl_tb;
     while (count < WAKE_CLOCKS && !(ready && trim == nearest(code))) begin
       @(posedge clk);
       #1 count++;
+      if (count == 1 && dut.phase == 2'd0)
+        check(!cal && !filt && !ready, {what, ": restart clears cal, filt and ready"});
       if (ready && trim != nearest(code)) begin
         check(0, $sformatf("%s: ready over code %0d, expected %0d", what, trim, nearest(code)));
         count = WAKE_CLOCKS;
@@ -186,7 +197,7 @@ module weat_ctrl_tb;
     check(ready && trim == nearest(code), $sformatf("%s: no ready over code %0d within %0d clocks",
                                                     what, nearest(code), WAKE_CLOCKS));
     repeat (2) @(posedge clk);
-    #1 check(ready && !cal && trim == nearest(code), {what, ": ready holds"});
+    #1 check(ready && !cal && filt && trim == nearest(code), {what, ": ready holds"});
     power_down();
   endtask
 
@@ -231,8 +242,8 @@ module weat_ctrl_tb;
     for (int clocks = 0; clocks <= WAKE_CLOCKS + 2; clocks++)
       for (int kind = 0; kind < 3; kind++) force_and_check(clocks, kind);
 
-    $display("weat_ctrl_tb CLOCKS_PER_BIT %0d WAIT_CLOCKS %0d SETTLE_CLOCKS %0d", CLOCKS_PER_BIT, WAIT_CLOCKS,
-             SETTLE_CLOCKS);
+    $display("weat_ctrl_tb CLOCKS_PER_BIT %0d WAIT_CLOCKS %0d SETTLE_CLOCKS %0d RELEASE_CLOCKS %0d", CLOCKS_PER_BIT,
+             WAIT_CLOCKS, SETTLE_CLOCKS, RELEASE_CLOCKS);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $finish;
