@@ -44,7 +44,7 @@ vreference reference_drain 0 0.61
 xsample vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 .tran 10n 41u
-.save v(vout) v(ready) v(en) v(vddd) v(xtop.xanalog.vt) i(vdda) i(vddd) i(vunit_copy)
+.save v(vout) v(ready) v(en) v(vdda) v(vddd) v(xtop.xanalog.vt) i(vdda) i(vddd) i(vunit_copy)
 + @m.xreference.msky130_fd_pr__nfet_01v8[vth]
 + v(xtop.t0) v(xtop.t1) v(xtop.t2) v(xtop.t3) v(xtop.t4) v(xtop.t5) v(xtop.t6)
 
@@ -79,6 +79,15 @@ let t_ready_window = t_ready + 2u
 meas tran iddd_ready avg i(vddd) from=$&t_ready_window to=41u
 let iddd_ready_ua = -iddd_ready * 1e6
 print iavg_ua iddd_ready_ua
+
+* energy of one reading, en to ready
+* VDDD carries the kit buffers and the sign inverter only, because the co-simulated logic draws no current.
+meas tran analog_supply find v(vdda) at=1u
+meas tran charge_vdda integ i(vdda) from=$&t_enable to=$&t_ready
+meas tran charge_vddd integ i(vddd) from=$&t_enable to=$&t_ready
+let energy_nj = -charge_vdda * analog_supply * 1e9
+let energy_vddd_pj = -charge_vddd * logic_supply * 1e12
+print energy_nj energy_vddd_pj
 
 * trim code at the end
 let code = 0
