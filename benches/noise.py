@@ -74,9 +74,11 @@ def control(temp, vdd, fdecision):
     for name, (start, stop) in BANDS.items():
         lines += noise_lines(name, "v(vout)", "vdda", start, stop)
 
-    # filter corner, from the supply's path through it
-    lines += ["alter @iinjected[acmag]=0", "ac dec 40 1k 100meg", f"let filter_gain = abs(v({FILTERED}) / v(xanalog.vt))",
-              "meas ac filter_corner when filter_gain=0.7071 fall=1"]
+    # filter corner, from the impedance that a test current into the filtered node sees
+    lines += ["alter @iinjected[acmag]=0", "alter @vdda[acmag]=0", "alter @iprobe[acmag]=1", "ac dec 40 1k 100meg",
+              f"let filter_impedance = abs(v({FILTERED}))", "let filter_share = filter_impedance / filter_impedance[0]",
+              "meas ac filter_corner when filter_share=0.7071 fall=1",
+              "alter @iprobe[acmag]=0", "alter @vdda[acmag]=1"]
 
     # what the bypassed filter holds at its release
     lines += ["alter vfilt dc=0", "op"]
@@ -94,6 +96,7 @@ def control(temp, vdd, fdecision):
 def deck(env, control_lines, title):
     circuit = dc_search.circuit(env["netlist"], injected=True).replace("iinjected xanalog.la 0 dc 0",
                                                                        "iinjected xanalog.la 0 dc 0 ac 1")
+    circuit += f"iprobe 0 {FILTERED} dc 0 ac 0\n"
     if "ac 1" not in circuit:
         raise dc_search.BenchError("the circuit has no injected current on LA")
     return (f"* {title}\n" + env["header"] + "\n" + circuit + "\n".join(UNIT_COPY)

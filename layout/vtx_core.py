@@ -23,8 +23,9 @@ NETS = PORTS + ["H1", "XD", "TAIL"]
 TRACK_PITCH = 0.56
 COLUMN_PITCH = 0.8
 RES_STRIPS = 14
-RES_LENGTH = 37.5
+RES_LENGTH = 41.67
 RES_PITCH = 0.83
+COPIES = 4
 
 
 def snap(value):
@@ -140,8 +141,11 @@ class Row:
     def height(self):
         return self.w + 1.4
 
-    def draw(self, drawing, x0, y0):
-        """Lower left corner at the tap strip's bottom; returns the terminals to route."""
+    def draw(self, drawing, x0, y0, tapped=True):
+        """Lower left corner at the tap strip's bottom; returns the terminals to route.
+
+        An untapped row leaves its tap strip to the body of the well without a contact of its own.
+        """
         cy = y0 + 1.01 + self.w / 2
         terminals = []
         for index, (drain, gate, source) in enumerate(self.units):
@@ -155,31 +159,45 @@ class Row:
         if self.kind == "p":
             drawing.rect("lvtn", first - 0.18, bottom - 0.18, last + 0.18, top + 0.18)
         drawing.tap_strip(x0 + 0.3, x_end + 0.5, y0, "p" if self.kind == "n" else "n")
-        drawing.tap_contact(x_end + 0.3, y0)
-        terminals.append((self.tap_net, x_end + 0.3, y0 + 0.09))
+        if tapped:
+            drawing.tap_contact(x_end + 0.3, y0)
+            terminals.append((self.tap_net, x_end + 0.3, y0 + 0.09))
         if self.kind == "p":
             drawing.rect("nwell", x0 - 0.2, y0 - 0.5, x_end + 1.0, cy + self.w / 2 + 0.65)
         return terminals, cy + self.w / 2 + 0.45
 
 
 class Well:
-    """An isolated p-well in deep n-well around one row, its ring tapped to VDDA."""
+    """An isolated p-well in deep n-well around one row, or two, its ring tapped to VDDA."""
 
     MARGIN = 1.7
+    ROW_GAP = 0.5
 
-    def __init__(self, row):
-        self.row = row
+    def __init__(self, row, rows=1):
+        assert rows in (1, 2)
+        self.row, self.rows = row, rows
+
+    @property
+    def stagger(self):
+        return self.row.pitch / 2 if self.rows == 2 else 0.0
 
     @property
     def width(self):
-        return self.row.width + 2 * self.MARGIN
+        return self.row.width + self.stagger + 2 * self.MARGIN
 
     @property
     def height(self):
-        return self.row.height + 2 * self.MARGIN
+        return self.rows * (self.row.height + self.ROW_GAP) - self.ROW_GAP + 2 * self.MARGIN
 
     def draw(self, drawing, x0, y0):
-        terminals, _ = self.row.draw(drawing, x0 + self.MARGIN, y0 + self.MARGIN)
+        # The upper row sits half a pitch to the right, so the lower row's risers pass between its
+        # contacts. The lower row's tap is left to the body, because its riser would meet the upper row.
+        terminals = []
+        for index in range(self.rows):
+            found, _ = self.row.draw(drawing, x0 + self.MARGIN + index * self.stagger,
+                                     y0 + self.MARGIN + index * (self.row.height + self.ROW_GAP),
+                                     tapped=index == self.rows - 1)
+            terminals += found
         x1, y1 = x0 + self.width, y0 + self.height
         drawing.rect("dnwell", x0, y0, x1, y1)
         outer, inner = 0.4, 1.1
@@ -222,9 +240,10 @@ class Band:
 
 
 def draw_resistor(drawing, x0, y0):
-    """Feedback resistor as horizontal strips in series from GON to VSS, a dummy strip at each end.
+    """Feedback resistor as two chains of seven horizontal strips from GON to VSS, a dummy strip at each end.
 
-    Strips run along x; the heads of neighbours are joined by met1 bars, alternating ends.
+    Strips run along x; the heads of neighbours are joined by met1 bars, alternating ends. The chains
+    mirror each other about the middle, where their VSS ends share one bar at the left.
     """
     strips = RES_STRIPS + 2
     head = 2.08
@@ -256,7 +275,9 @@ def draw_resistor(drawing, x0, y0):
         drawing.rect("met1", left - 0.5, yc - 0.125, right + 0.5, yc + 0.125)
         ends.append(("VSS", right + 1.0, yc))
     ends.append(("GON", right + 1.0, active[0]))
-    ends.append(("VSS", right + 1.0, active[-1]))
+    ends.append(("GON", right + 1.0, active[-1]))
+    middle = RES_STRIPS // 2
+    ends.append(("VSS", left - 1.9, (active[middle - 1] + active[middle]) / 2))
     for net, x, y in ends:
         drawing.via1(x, y)
         drawing.stacks.append((net, x, y))
@@ -268,6 +289,7 @@ def units(pattern, table):
 
 
 def floorplan():
+    """Bands from the bottom up, each with the clearance below it."""
     nmos = {"R": ("V2", "V2", "VSS"), "K": ("VT", "V2", "VSS"), "T": ("TAIL", "V2", "VSS"),
             "A": ("X", "H1", "TAIL"), "B": ("XD", "FB", "TAIL"), "D": ("VSS", "VSS", "VSS")}
     stack = {"S": ("H1", "H1", "V2"), "D": ("V2", "V2", "V2")}
@@ -275,29 +297,32 @@ def floorplan():
     offset = {"O": ("PG", "H1", "GON"), "D": ("GON", "GON", "GON")}
     pmos = {"M": ("H1", "PG", "VDDA"), "F": ("PG", "PG", "VDDA"), "D": ("VDDA", "VDDA", "VDDA"),
             "A": ("XD", "XD", "VDDA"), "B": ("X", "XD", "VDDA")}
+
     # Each pattern is symmetric about its middle, so every matched group shares one centroid. The
-    # pair and the loads are drawn as two fingers of half width each.
-    return [
+    # pair and the loads are drawn as two fingers of half width each. Every band is repeated
+    # COPIES times with the same pattern, so the groups keep that centroid across the copies.
+    def repeated(first_space, space, make):
+        return [(first_space if index == 0 else space, make()) for index in range(COPIES)]
+
+    # clearances keep deep n-wells 6.3 um apart and 4.5 um from other n-wells
+    return (
         # reference diodes, K sinks and tail, then the error amplifier's pair
-        Band([Row(units("DRKKRTTRKKRD", nmos), 0.5, 2, "n", 3.2, "VSS"),
-              Row(units("DABBAD", nmos), 1, 2, "n", 3.2, "VSS")], 1.0),
+        repeated(0.8, 1.0, lambda: Band([Row(units("DRKKRTTRKKRD", nmos), 0.5, 2, "n", 3.2, "VSS"),
+                                         Row(units("DABBAD", nmos), 1, 2, "n", 3.2, "VSS")], 1.0))
 
         # stacked 4K diode and K diode, each in its own p-well
-        Band([Well(Row(units("DSSSSD", stack), 0.5, 2, "n", 3.2, "V2")),
-              Well(Row(units("DKD", kdiode), 0.5, 2, "n", 3.2, "VT"))], 7.2),
+        + repeated(1.0, 3.5, lambda: Band([Well(Row(units("DSSSSD", stack), 0.5, 2, "n", 3.2, "V2")),
+                                           Well(Row(units("DKD", kdiode), 0.5, 2, "n", 3.2, "VT"))], 7.2))
 
-        # offset generator
-        Band([Well(Row(units("DOOOOOOOOD", offset), 0.5, 2, "n", 3.2, "GON"))], 7.2),
+        # offset generator, two staggered rows of sixteen in each well
+        + repeated(3.5, 3.5, lambda: Band([Well(Row(units("D" + "O" * 16 + "D", offset), 0.5, 2, "n", 3.2, "GON"),
+                                                rows=2)], 7.2))
 
-        # mirrors in two rows of the same pattern, the error amplifier's loads beside them
-        Band([Row(units("DFMFD", pmos), 4, 8, "p", 9.5, "VDDA"),
-              Row(units("DABBAD", pmos), 1, 2, "p", 3.2, "VDDA")], 2.0),
-        Band([Row(units("DFMFD", pmos), 4, 8, "p", 9.5, "VDDA")], 1.6),
-    ]
-
-
-# clearance under each band: deep n-wells 6.3 um apart, 4.5 um from other n-wells
-SPACE_BELOW = [0.8, 1.0, 3.0, 2.2, 1.0]
+        # mirrors, in two sets of rows of the same pattern, the error amplifier's loads beside the first set
+        + repeated(2.2, 1.0, lambda: Band([Row(units("DFMFD", pmos), 4, 8, "p", 9.5, "VDDA"),
+                                           Row(units("DABBAD", pmos), 1, 2, "p", 3.2, "VDDA")], 2.0))
+        + repeated(1.0, 1.0, lambda: Band([Row(units("DFMFD", pmos), 4, 8, "p", 9.5, "VDDA")], 1.6))
+    )
 
 
 def build(name="weat_vtx_core"):
@@ -305,7 +330,7 @@ def build(name="weat_vtx_core"):
     x0, y = 2.0, 2.0
     y, right = draw_resistor(drawing, x0, y)
     right_edge = right
-    for band, space in zip(floorplan(), SPACE_BELOW):
+    for space, band in floorplan():
         y += space
         y, band_right = band.draw(drawing, x0, y)
         right_edge = max(right_edge, band_right)

@@ -6,9 +6,11 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "layout"))
 
 import core  # noqa: E402
 import dc_search  # noqa: E402
+import vtx_core  # noqa: E402
 
 TEMPS = core.TEMPERATURES
 SLOPE = -0.9e-3
@@ -23,7 +25,7 @@ def line(bump=0.0, index=0):
 def printed(count=len(TEMPS), skip=None, garble=None):
     lines = []
     for index, volts in enumerate(line()[:count]):
-        for name, value in (("vt", volts), ("vth", volts + 0.02), ("idd", 2.8e-6)):
+        for name, value in (("vt", volts), ("vth", volts + 0.02), ("idd", 10.4e-6)):
             tag = f"p{index}_{name}"
             if tag == skip:
                 continue
@@ -81,3 +83,46 @@ def test_deck_runs_every_temperature_enabled():
         assert f"option temp={temp}\n" in deck
     assert "ven en_source 0 1.62" in deck
     assert "@m.xvtx" not in deck
+
+
+def schematic_devices():
+    devices = []
+    for line in (ROOT / "circuit" / "vtx_core.spice").read_text().splitlines():
+        if line.startswith("x"):
+            fields = line.split()
+            sizes = dict(field.split("=") for field in fields if "=" in field)
+            model = next(field for field in fields if field.startswith("sky130_fd_pr__"))
+            nets = fields[1:fields.index(model)]
+            devices.append({"nets": nets[:3], "model": model, **{key: float(value) for key, value in sizes.items()}})
+    return devices
+
+
+def drawn_units(nets):
+    count = 0
+    for _, band in vtx_core.floorplan():
+        for item in band.items:
+            row, rows = (item.row, item.rows) if isinstance(item, vtx_core.Well) else (item, 1)
+            count += rows * sum(1 for unit in row.units if unit == nets)
+    return count
+
+
+def test_offset_generator_has_eight_units_per_stacked_unit():
+    devices = schematic_devices()
+    stacked = [device for device in devices if device["nets"] == ["H1", "H1", "V2"]]
+    offset = [device for device in devices if device["nets"] == ["PG", "H1", "GON"]]
+    assert len(stacked) == 16
+    assert len(offset) == 8 * len(stacked)
+    assert all(device["w"] == 0.5 and device["l"] == 2 for device in stacked + offset)
+    assert drawn_units(("PG", "H1", "GON")) == len(offset)
+    assert drawn_units(("H1", "H1", "V2")) == len(stacked)
+
+
+def test_strips_and_amplifier_fingers_as_drawn():
+    devices = schematic_devices()
+    strips = [device for device in devices if device["model"].startswith("sky130_fd_pr__res_high_po")]
+    assert len(strips) == vtx_core.RES_STRIPS
+    assert all(device["l"] == vtx_core.RES_LENGTH for device in strips)
+    for nets in (["X", "H1", "TAIL"], ["XD", "FB", "TAIL"], ["XD", "XD", "VDDA"], ["X", "XD", "VDDA"]):
+        fingers = [device for device in devices if device["nets"] == nets]
+        assert len(fingers) == drawn_units(tuple(nets))
+        assert all(device["w"] == 1 and device["l"] == 2 for device in fingers)
