@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, and a second reading of the plan and the specification added three cases (C1 to C3). The first whole circuit was reviewed again (R10 to R15), and so was the plan as changed after it (R16 to R20). Each finding below has its fix, or the reason for none, and the test or run that covers it. Figures come from the schematic at the typical corner unless a row says otherwise. The status says what has been run so far.
+The plan was reviewed before design work, and a second reading of the plan and the specification added three cases (C1 to C3). The first whole circuit was reviewed again (R10 to R15), and so was the plan as changed after it (R16 to R20). The plan for the fast wake-up and the drawn macro (R21 to R25), the finished design's reading (R26, R27), the plan for the reading (R28 to R32) and the planted faults against the drawn blocks (R33) came last. Each finding below has its fix, or the reason for none, and the test or run that covers it. Figures come from the schematic at the typical corner unless a row says otherwise. The status says what has been run so far.
 
 .. list-table::
    :header-rows: 1
@@ -151,3 +151,81 @@ The plan was reviewed before design work, and a second reading of the plan and t
      - The build checks the phase flop count, and the logic bench is to force bit_index 7 and a count above its load.
      - as R11
      - as R11
+   * - R21
+     - A replica of the sign inverter's trip conducts about 50 uA whatever its input, which breaks the power-down row on VDDA or hides energy on VDDD.
+     - high
+     - No replica. A bit-start reset of SENSE through a switch from SIGN belongs to the one-clock preamplifier, which is not built yet.
+     - pd at fast; wake prints energy_nj from VDDA and energy_vddd_pj from VDDD
+     - energy printed by the wake bench; the reset is not built, and the one-clock setting stays a stretch row
+   * - R22
+     - A first stage boosted during the search only trims the offset at the wrong bias.
+     - high
+     - The tail, loads and NDAC stay the same in the search and the closed loop. No boost is built.
+     - wake with the test offsets of each sign; trim
+     - run in CI
+   * - R23
+     - The wake bench never raises EN just before a clock edge, and its pulse time follows the old default.
+     - medium
+     - Part of the one-clock default, which is not built yet.
+     - wake with EN just before an edge, pulse rows at both settings
+     - not built; the two-clock default and its pulse rows stand
+   * - R24
+     - Probes of devices inside a drawn block stop ngspice once the block is listed with its layout.
+     - high
+     - Benches read nets and bench-side device copies. The buffer, DAC and bias are not drawn yet, so loop, preamp and startup still probe their devices.
+     - signoff run of each new configuration
+     - not built; the extractor core's benches already use a bench-side reference copy
+   * - R25
+     - A configuration that lists only its own drawn block runs the other drawn blocks bare.
+     - medium
+     - Each configuration lists every drawn block that its benches instantiate. Only the core is drawn, and signoff/weat.toml lists it with its layout.
+     - every configuration's run
+     - not built beyond the core
+   * - R26
+     - One conversion carried 0.58 mV rms of noise at tt (0.65 K), nearly all the extractor's white floor passed at the buffer's full bandwidth.
+     - high
+     - Four times the extractor's current and area, and a 250 kHz low-pass (200 kohm of res_high_po and a 3 pF MIM) between VT and the pair's gate, bypassed until 3.5 us before READY. The project row reading_noise holds noise.reading_k to 0.25 K.
+     - noise bench at three corners
+     - 0.196 K (tt), 0.170 K (slow), 0.235 K (fast), noise bench, extracted core
+   * - R27
+     - Supply ripple passed to VOUT at 0 dB near 1 MHz.
+     - medium
+     - The ripple bench prints the rejection at 10 kHz, 100 kHz, 1 MHz and 10 MHz, and the datasheet gives it in kelvin per millivolt. The input low-pass divides the ripple above its corner.
+     - ripple bench at three corners
+     - -14.6 dB at 1 MHz at tt, -12.9 dB at fast (ripple bench, extracted core); no row holds it
+   * - R28
+     - A part near a rounding boundary toggles between two codes from one wake-up to the next.
+     - high
+     - The DAC stays at seven bits and the toggle is budgeted. The noise bench prints the preamplifier's input-referred noise over its decision bandwidth against the quarter step, and the toggle's spread over parts.
+     - noise bench at three corners
+     - 63 uV against a quarter step of 61 uV at tt; the toggle spreads a reading by 0.09 to 0.12 K rms over parts
+   * - R29
+     - At one clock a bit the filter must be released while VT is still settling.
+     - high
+     - The release is a count of the logic (RELEASE_CLOCKS, 7 clocks, 3.5 us before READY), four of the longest time constants (0.88 us) over the passive corners. The reading wins over the fast setting, so the two-clock default stays.
+     - wake rows at three corners with the filter; logic bench
+     - met at the two-clock default in CI; the fast setting is not the default
+   * - R30
+     - The INN-to-INP switch dumps its channel charge on the filter capacitor when CAL falls.
+     - medium
+     - A minimum-width switch at twice minimum length beside a half-length dummy driven by CALB, and half-size dummies on both sides of the bypass switch. The extractor's loop and start-up benches run with the bypassed capacitor on VT.
+     - wake function and ready_settled; loop and startup with FILT low
+     - run in CI
+   * - R31
+     - More extractor current alone widens VT's band until the buffer sets the noise band.
+     - high
+     - Four times the current and area together with the filter, the drive's Miller capacitor rescaled.
+     - noise, loop and startup benches; wake_current
+     - run in CI
+   * - R32
+     - Once the filter is released during the wake-up, the state at READY is not the operating point that .noise assumes.
+     - medium
+     - The noise bench adds the noise held at the release, decayed by the time from release to READY with the filter's time constant read from an AC run, and states its lowest frequency (0.1 Hz). The datasheet gives averages only for conversions far enough apart.
+     - noise bench
+     - run in CI
+   * - R33
+     - A planted circuit fault that patches a drawn block's schematic alone never reaches the simulated extraction.
+     - high
+     - Part of drawing the buffer, which is not built yet. Both buffer faults still patch a schematic that every bench simulates.
+     - signoff run --only faults once the buffer is drawn
+     - not built

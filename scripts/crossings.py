@@ -14,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = Path("signoff/weat.toml")
 OUT = Path("build/crossings")
-BENCHES = ["bias", "dac", "vtx", "buffer", "startup", "loop", "preamp"]
+BENCHES = ["bias", "dac", "vtx", "buffer", "startup", "loop", "preamp", "noise", "ripple"]
 
 # a locked corner with the listed keys taken from the opposite extreme
 OPPOSITE = {"slow": "fast", "fast": "slow"}

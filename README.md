@@ -9,7 +9,7 @@ WEAT is an on-die temperature sensor for a SKY130 microcontroller, delivered as 
        │        │ weat_ctrl ├─────────► │
        │        │  (VDDD)   │           │
        │        └┬───┬───┬──┘           │
-       │   en_analog cal trim[6:0]  ▲ sign
+       │ en_analog cal filt trim[6:0] ▲ sign
        ▼         │   │   │          │
  ┌───────────┐   │   │   │    ┌─────┴────┐
  │ weat_bias ├─PBIAS─────┼───►│ kit inv  │ (VDDD)
@@ -24,7 +24,7 @@ WEAT is an on-die temperature sensor for a SKY130 microcontroller, delivered as 
 
 ## Operation
 
-EN high starts the bias and the extractor at once. The logic sees EN through a two-flop synchroniser, waits 8 clocks, and then runs the search for 14 clocks (two clocks a bit) with CAL high: the Miller and sample capacitors are switched out, both buffer inputs sit on VT, and a kit inverter on VDDD reads the sign of the open-loop output. CAL then falls, the loop closes onto the sample capacitor, and READY rises after 6 more clocks, 15 us after EN with a 2 MHz clock. EN low turns every current off, pulls VOUT to VSS and clears the logic at once.
+EN high starts the bias and the extractor at once. The logic sees EN through a two-flop synchroniser, waits 8 clocks, and then runs the search for 14 clocks (two clocks a bit) with CAL high: the Miller and sample capacitors are switched out, both buffer inputs sit on VT, and a kit inverter on VDDD reads the sign of the open-loop output. An input low-pass between VT and the buffer's pair is bypassed until FILT rises, 7 clocks before READY. CAL then falls, the loop closes onto the sample capacitor, and READY rises after 6 more clocks, 15 us after EN with a 2 MHz clock. EN low turns every current off, pulls VOUT to VSS and clears the logic at once.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -44,59 +44,58 @@ EN high starts the bias and the extractor at once. The logic sees EN through a t
 | weat_analog | circuit/weat_analog.spice | the analog blocks and the sign inverter, joined once for weat_top and every whole-circuit bench |
 | weat_bias | circuit/bias.spice | beta multiplier on res_high_po with start-up and power-down, and the DAC reference |
 | weat_vtx | circuit/vtx.spice | extractor output stage, compensation, start-up and power-down |
-| weat_vtx_core | circuit/vtx_core.spice, layout/vtx_core.py | extracting block, offset generator and current feedback mirror, drawn in common centroid |
-| weat_buf | circuit/buffer.spice | pfet_01v8_lvt pair, switched Miller capacitor, search and output switches, feedback taken from FB |
+| weat_vtx_core | circuit/vtx_core.spice, layout/vtx_core.py | extracting block, offset generator and current feedback mirror, 16 units a group, drawn in common centroid |
+| weat_buf | circuit/buffer.spice | input low-pass with its bypass, pfet_01v8_lvt pair, switched Miller capacitor, search and output switches, feedback taken from FB |
 | weat_dac | circuit/trim_dac.spice | 7-bit current-steering trim DAC, 4 thermometer and 3 binary bits, with the rounding unit (typed out by scripts/dac_netlist.py) |
-| weat_ctrl | rtl/weat_ctrl.sv | synchroniser, wake sequence, search and READY |
+| weat_ctrl | rtl/weat_ctrl.sv | synchroniser, wake sequence, search, filter release and READY |
 | model | model/weat.va | Verilog-A model of VOUT(T, VDD), the trim residual and settling, compiled by OpenVAF |
 
 The SPICE subcircuits are written by hand except weat_dac, which scripts/dac_netlist.py types out, and the logic netlist, which `make build` synthesises with Yosys and types out with scripts/logic_netlist.py. Device sizes come from the gm/ID tables that scripts/gmid.py writes into build/gmid/.
 
 ## Results
 
-weat_vtx_core is drawn, and every bench simulates its extracted netlist (capacitance only). The other blocks are schematics with estimated wire loads. Each figure names its run: `sim` is `signoff sim signoff/weat.toml BENCH --corner C` (or signoff/weat_vtx_core.toml for the core bench), with the number of mismatch samples where the row has them. The view column says whether the run had the extracted core or came before the core was drawn, when the core was a schematic with wire-load estimates. The whole sign-off run, `signoff run` on each configuration, judges the same rows at tt, slow and fast in CI.
+weat_vtx_core is drawn, and every bench simulates its extracted netlist (capacitance only). The other blocks are schematics with estimated wire loads. Every figure below comes from the clean-clone CI run of commit 60be61c (`signoff run` on both configurations, tt, slow and fast, with each row's mismatch samples), which ended in SIGNOFF PASS for both, unless its run says `sim` (`signoff sim signoff/weat.toml BENCH --corner C` on the same design).
 
-| Row | Limit | Figure | View | Run |
-|---|---|---|---|---|
-| Extractor core deviation from line, -40 to 125 C | 2 K | 0.677 K (tt), 0.627 K (slow), 0.679 K (fast) | extracted core | core, sim at each corner |
-| Extractor core slope | reported | -0.895 (tt), -0.880 (slow), -0.902 (fast) mV/K | extracted core | core, sim at each corner |
-| Enable to 0.2 mV of final | 20 us | 12.34 us | extracted core | wake, sim tt |
-| Wake-up current, tt | 60 uA | 38.1 uA | extracted core | wake, sim tt |
-| Output against extractor | 0.5 mV | 0.035 mV (tt) | extracted core | wake, sim tt |
-| | | 0.046 mV (slow), 0.105 mV (fast) | schematic | wake, sim slow and fast |
-| Output with 0.75 of the trim range on LA | 0.5 mV | 0.110 mV (tt, +0.75), 0.041 mV (slow, +0.75), 0.016 mV (fast, -0.75) | schematic | wake, sim |
-| READY after an EN pulse in the search | 14 to 20 us | 14.6 us | extracted core | wake pulse=1, sim tt |
-| Offset after trim | 0.5 mV | 0.133 mV (tt), 0.105 mV (slow), 0.146 mV (fast) | schematic | trim, sim 30 samples |
-| Offset before trim, sigma | reported | 1.48 mV (tt), 1.79 mV (slow), 1.77 mV (fast) | schematic | trim, sim 30 samples |
-| DAC code step, share of nominal | 0.5 to 1.5 | 0.76 to 1.29 (tt), 0.79 to 1.27 (slow), 0.89 to 1.20 (fast) | schematic | trim, sim 30 samples |
-| Deviation from line, -40 to 125 C | 2 K | 1.01 K (tt), 0.92 K (slow), 0.99 K (fast) | extracted core | temp, sim 10 samples |
-| Supply shift, 1.62 to 1.98 V | 3 K | 1.13 K | extracted core | supply, sim slow |
-| Power-down current, VDDA | 1 uA | 0.060 uA | schematic | pd, sim fast |
-| Logic leakage, VDDD | reported | 0.106 uA | schematic | pd, sim fast |
-| Buffer phase margin, 2 pF | 45 deg | 70.3 (tt) | extracted core | loop, sim tt |
-| | | 72.7 (slow), 65.5 (fast) | schematic | loop, sim |
-| Buffer gain margin | 10 dB | 26.6 dB (fast) | schematic | loop, sim fast |
-| Buffer open-loop gain | 80 dB | 83.2 dB (fast) | schematic | loop, sim fast |
-| Input pair saturation margin | 0 mV | 181 mV (fast) | schematic | loop, sim fast |
-| Extractor phase margin | 45 deg | 67.1 deg (tt) | extracted core | loop, sim tt |
-| | | 68.0 deg (fast) | schematic | loop, sim fast |
-| Bias start-up | 5 us | 1.30 us (tt) | extracted core | startup, sim tt |
-| | | 1.32 us (slow) | schematic | startup, sim slow |
-| Extractor start-up | 10 us | 3.46 us (tt) | extracted core | startup, sim tt |
-| | | 4.51 us (slow) | schematic | startup, sim slow |
-| Preamplifier slack, two clocks a bit | 0 ns | 101 ns (slow) | schematic | preamp, sim slow |
-| Preamplifier slack, one clock a bit | stretch | -399 ns (slow), -123 ns (tt) | schematic | preamp, sim |
-| Model against transistors, Vout over temperature | 0.3 mV | 0.012 mV (tt), 0.013 mV (slow), 0.007 mV (fast) | model and extracted core | model, sim at each corner |
-| Logic testbench, failed checks | 0 | 0 of 884 (default), 0 of 637 (fast) | RTL | logic, sim |
-| Unknown outputs after reset | 0 | 0 | gate-level netlist | logic, sim |
-| Routing violations | 0 | 0 | routed logic | flow, sim |
-| Worst slack, 5 % derate | 0 ns | 0.59 ns (slow), 0.11 ns (fast) | routed logic | flow, sim |
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| Extractor core deviation from line, -40 to 125 C | 2 K | 0.294 K (tt), 0.324 K (slow), 0.278 K (fast) | core, CI |
+| Extractor core slope | reported | -0.879 (tt), -0.865 (slow), -0.885 (fast) mV/K | core, CI |
+| Enable to 0.2 mV of final | 20 us | 11.99 us (tt), 12.03 us (slow), 12.02 us (fast) | wake, CI |
+| Wake-up current, tt | 60 uA | 45.6 uA | wake, CI |
+| Output against extractor | 0.5 mV | 0.035 mV (tt), 0.062 mV (slow), 0.110 mV (fast) | wake, CI |
+| Output at READY against final | 0.2 mV | 0.0008 mV (tt), 0.001 mV (slow), 0.0004 mV (fast) | wake, CI |
+| Output with 0.75 of the trim range on LA | 0.5 mV | 0.111 mV at worst (tt, +0.75) | wake, CI |
+| READY after an EN pulse in the search | 14 to 20 us | 14.6 us | wake pulse=1, CI |
+| Offset after trim | 0.5 mV | 0.115 mV (tt), 0.100 mV (slow), 0.134 mV (fast) | trim, CI 30 samples |
+| Offset before trim, sigma | reported | 1.72 mV (tt), 1.74 mV (slow), 1.70 mV (fast) | trim, CI 30 samples |
+| DAC code step, share of nominal | 0.5 to 1.5 | 0.76 to 1.17 (tt), 0.71 to 1.22 (slow), 0.80 to 1.12 (fast) | trim, CI 30 samples |
+| Deviation from line, -40 to 125 C | 2 K, stretch 1 K | 0.49 K (tt), 0.39 K (slow), 0.42 K (fast) | temp, CI 10 samples |
+| Supply shift, 1.62 to 1.98 V | 3 K | 1.06 K (tt), 1.15 K (slow), 0.94 K (fast) | supply, CI |
+| Power-down current, VDDA | 1 uA | 0.301 uA (fast) | pd, CI |
+| Logic leakage, VDDD | reported | 0.123 uA (fast) | pd, CI |
+| Buffer phase margin, 2 pF | 45 deg | 73.2 (tt), 75.7 (slow), 69.7 (fast) | loop, CI |
+| Buffer gain margin | 10 dB | 24.9 dB (fast) | loop, CI |
+| Buffer open-loop gain | 80 dB | 83.3 dB (fast) | loop, CI |
+| Input pair saturation margin | 0 mV | 182 mV (fast) | loop, CI |
+| Extractor phase margin, filter capacitor on VT | 45 deg | 60.6 (tt), 67.4 (slow), 58.3 (fast) | loop, CI |
+| Bias start-up | 5 us | 1.29 us (tt), 1.32 us (slow) | startup, CI |
+| Extractor start-up | 10 us | 4.69 us (tt), 5.67 us (slow) | startup, CI |
+| Preamplifier slack, two clocks a bit | 0 ns | 67.2 ns (slow) | preamp, CI |
+| Preamplifier slack, one clock a bit | stretch | -433 ns (slow), -149 ns (tt), 146 ns (fast) | preamp, CI |
+| Noise of one conversion | 0.25 K | 0.196 K (tt), 0.170 K (slow), 0.235 K (fast) | noise, CI |
+| Supply ripple passed at 1 MHz | reported | -14.6 dB (tt), -16.7 dB (slow), -12.9 dB (fast) | ripple, sim at each corner |
+| Energy from VDDA, EN to READY | reported | 1.22 nJ (tt), 0.77 nJ (slow), 1.62 nJ (fast) | wake, CI |
+| Model against transistors, Vout over temperature | 0.3 mV | 0.011 mV (tt), 0.012 mV (slow), 0.007 mV (fast) | model, CI |
+| Logic testbench, failed checks | 0 | 0 of 1091 (default), 0 of 781 (fast) | logic, CI |
+| Unknown outputs after reset | 0 | 0 | logic, CI |
+| Routing violations | 0 | 0 | flow, CI |
+| Worst slack, 5 % derate | 0 ns | 0.59 ns (slow), 0.11 ns (fast) | flow, CI |
 
-The stretch rows are unmet: the wake-up takes 12.3 us against 10 us at the default setting, and the preamplifier needs about 900 ns at slow to resolve a quarter step, so one clock a bit is not usable. The whole wake-up at the fast setting (`make wake-fast`, extracted core) settles in 6.8 us (tt), 7.0 us (slow) and 6.9 us (fast), but at slow it ends 0.56 mV from the extractor, and 10.8 mV with the +0.75 test offset, so the default stays at two clocks a bit. The linearity stretch row (1 K) is missed by one tt sample of ten, at 1.014 K. The same ten samples with the core as schematic read 0.81 K at worst (temp, sim tt with --schematic), and without mismatch the core alone reads 0.677 K extracted against 0.641 K as schematic (core, sim tt). The crossings of process, supply, temperature and passives are in doc/crossings.md, run on the extracted core (`make crossings`).
+The noise row is a project row. The noise and its bands come from .noise at the trimmed closed loop, so they are estimates, integrated from 0.1 Hz (the datasheet, "The reading"). The wake-up takes 12.0 us against the 10 us stretch row at the default setting, and the preamplifier needs about 900 ns at slow to resolve a quarter step, so one clock a bit is not usable. The crossings of process, supply, temperature and passives are in doc/crossings.md (`make crossings`).
 
 ## Layout
 
-weat_vtx_core is drawn by layout/vtx_core.py with gdstk (`make layout` writes build/layout/weat_vtx_core.gds). Each matched group lies in a row whose pattern is symmetric about its middle, with a dummy at each end. The stacked 4K diode, the K diode and the offset generator sit in isolated p-wells in deep n-well with their bodies on V2, VT and GON, and the feedback resistor is fourteen res_high_po strips of 37.5 um between two dummy strips. A p-tap ring surrounds the core, and the ports are labelled on met3 columns at its right edge. It measures 83.6 by 66.3 um.
+weat_vtx_core is drawn by layout/vtx_core.py with gdstk (`make layout` writes build/layout/weat_vtx_core.gds). Each matched group lies in a row whose pattern is symmetric about its middle, with a dummy at each end. The stacked 4K diode, the K diode and the offset generator sit in isolated p-wells in deep n-well with their bodies on V2, VT and GON, and the feedback resistor is fourteen res_high_po strips of 41.67 um in two parallel chains of seven, between dummy strips. Every group is repeated four times with the same pattern, so each keeps its common centroid. A p-tap ring surrounds the core, and the ports are labelled on met3 columns at its right edge. It measures 83.6 by 230.3 um.
 
 signoff/weat_vtx_core.toml signs the core off on its own: DRC in KLayout's deck and Magic's rules, LVS with Magic and netgen, extraction, and the core bench on the extracted netlist. doc/vtx_core_layout.png is made from the GDS by scripts/layout_png.py (`make layout-png`).
 
@@ -112,7 +111,7 @@ The datasheet is doc/datasheet.md.
 
 The wake benches run the logic as its synthesised gate-level netlist in Icarus inside ngspice (d_cosim, build/logic/weat_ctrl_cosim.spice), because the kit's flop netlists lose state bits in a transient. The power-down bench runs the same netlist typed out as kit-cell transistors (build/logic/weat_ctrl.spice) for the logic's leakage. Every other bench has no logic, and drives the trim bits and CAL through kit buffers.
 
-One wake run takes 1.9 minutes of one core alone at tt, and about 5 minutes while seven other runs share the machine. A trim sample takes about 30 s of one core. The clean-clone CI run before the core was drawn took 2417 s on 8 cores.
+One wake run takes about 2.5 minutes of one core at tt, and a noise run about 40 s. A trim sample takes about 30 s of one core. The clean-clone CI run of commit 60be61c took 1817 s of wall time and 198 CPU-minutes on 8 cores (user time, `time bash .ci/run`), with a crossing run of two lower-priority processes sharing the machine for its first 20 minutes. That is over the aim of about 150 CPU-minutes. Every bench now simulates the scaled extractor core, with about four times the devices of the first, and the crossing run took part of the machine. The share of each was not measured.
 
 ## Sign-off and tests
 

@@ -30,7 +30,7 @@ EN must be low while VDDD ramps. The logic is cleared only by EN low, and flops 
 
 ## Wake-up sequence
 
-EN high starts the bias and the extractor at once. The logic sees EN through a two-flop synchroniser and waits while the bias and the DAC reference settle. It then asserts CAL, which switches the Miller and sample capacitors out and ties both buffer inputs to VT, and searches the 7-bit trim code from the MSB down. A kit inverter reads the sign of the open-loop buffer output at the end of each bit. CAL then falls, the loop closes onto the sample capacitor, and READY rises after the settle count. EN low at any time clears every flop, pulls VOUT to VSS and stops every current. The next rise of EN runs a whole new wake-up and never reuses the old trim.
+EN high starts the bias and the extractor at once. The logic sees EN through a two-flop synchroniser and waits while the bias and the DAC reference settle. It then asserts CAL, which switches the Miller and sample capacitors out and ties both buffer inputs to VT, and searches the 7-bit trim code from the MSB down. A kit inverter reads the sign of the open-loop buffer output at the end of each bit. The buffer's input low-pass is bypassed until 7 clocks (3.5 us) before READY, when the logic raises FILT. CAL then falls, the loop closes onto the sample capacitor, and READY rises after the settle count. EN low at any time clears every flop, pulls VOUT to VSS and stops every current. The next rise of EN runs a whole new wake-up and never reuses the old trim.
 
 | Setting | Clocks a bit | Wait clocks | Settle clocks | READY after EN | Status |
 |---|---|---|---|---|---|
@@ -41,7 +41,7 @@ The READY times are those of the wake bench at tt (`signoff sim signoff/weat.tom
 
 ![Wake-up at tt](wake_transient.png)
 
-The plot is made by `make plots` from the same wake run at tt (extracted core). VOUT follows the extractor as the loop starts, is held while CAL is high, and settles onto VT within 0.2 mV (grey band) 12.3 us after EN.
+The plot is made by `make plots` from a wake run at tt (extracted core). VOUT follows the extractor as the loop starts, is held while CAL is high, and settles onto VT within 0.2 mV (grey band) 12.0 us after EN. The short step of VT at 12.5 us is the bypass switch's charge as FILT rises, while CAL still holds the buffer in the search.
 
 ## Output and temperature
 
@@ -49,23 +49,74 @@ The extractor's output is the threshold voltage of the square-law model of its r
 
 | Temperature | VT | vth of the reference copy | Difference |
 |---|---|---|---|
-| -40 C | 583.7 mV | 620.6 mV | -37.0 mV |
+| -40 C | 583.2 mV | 620.6 mV | -37.5 mV |
 | 20 C | 530.1 mV | 555.3 mV | -25.2 mV |
-| 125 C | 435.5 mV | 441.0 mV | -5.5 mV |
+| 125 C | 437.7 mV | 441.0 mV | -3.3 mV |
 
-VT falls by 0.895 mV/K while vth falls by 1.09 mV/K. Firmware should therefore use the output's own slope below, never the device model's.
+VT falls by 0.879 mV/K while vth falls by 1.09 mV/K. Firmware should therefore use the output's own slope below, never the device model's.
 
 The absolute value of VT spreads with process and mismatch (a sigma estimated at about 7 mV, about 8 K, in the design review of the first whole circuit), and no row of the specification holds it. A one-point calibration removes it: store VOUT at a known temperature T0 in production, and convert with
 
     T = T0 + (VOUT - VOUT(T0)) / S
 
-where S is the slope. The slope moves little across the corners (-0.880 to -0.902 mV/K on the extracted core, core bench at tt, slow and fast), so a nominal S of -0.89 mV/K leaves at most about 1.3 % of the distance from T0, about 1.1 K at 85 K from a calibration at 40 C. A second calibration point removes that too.
+where S is the slope. The slope moves little across the corners (-0.865 to -0.885 mV/K on the extracted core, core bench in CI at tt, slow and fast), so a nominal S of -0.875 mV/K leaves at most about 1.2 % of the distance from T0, about 1.0 K at 85 K from a calibration at 40 C. A second calibration point removes that too.
 
 ![VOUT against temperature at three corners](vout_vs_temperature.png)
 
 ![Deviation from the best-fit line](deviation_from_line.png)
 
 Both plots come from the Verilog-A model fitted at each corner by the model bench, with the trimmed transistor points of the same bench run marked (doc/model_records.md).
+
+## The reading
+
+One ADC conversion of VOUT carries the extractor's noise as filtered by the buffer's input low-pass, the buffer's own noise and the kT/C of the filter capacitor. The figures below are estimates from .noise at the trimmed closed loop, which is the state in which the ADC samples, integrated from 0.1 Hz to 100 MHz. ngspice has no periodic noise analysis, so the clocked search is not part of them, and flicker below 0.1 Hz (about 0.05 mV a decade by the plan's estimate) is not included. They come from the noise bench (`signoff sim signoff/weat.toml noise --corner C`, extracted core, other blocks as schematics), in kelvin by each corner's slope at the trimmed code.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| One conversion, 0.1 Hz to 100 MHz | 0.174 mV (0.196 K) | 0.148 mV (0.170 K) | 0.209 mV (0.235 K) |
+| of which 0.1 Hz to 1 kHz | 0.051 mV | 0.052 mV | 0.053 mV |
+| of which 1 to 100 kHz | 0.070 mV | 0.067 mV | 0.076 mV |
+| of which 0.1 to 10 MHz | 0.123 mV | 0.104 mV | 0.150 mV |
+| Filter time constant | 0.72 us | 0.85 us | 0.60 us |
+| Noise held by the filter at its release, left at READY | 1.3 uV | 2.4 uV | 0.6 uV |
+| Slope at the trimmed code | -0.885 mV/K | -0.871 mV/K | -0.891 mV/K |
+
+The filter is released 3.5 us before READY, so the noise that it holds at the release (0.15 to 0.21 mV) has decayed by more than four time constants when the ADC samples, and the bench adds what is left in quadrature. The project row reading_noise holds one conversion to 0.25 K at every corner. The ADC's own kT/C on its 2 pF sample capacitor, 0.045 mV (0.05 K), belongs to the ADC and is not included.
+
+### Repeatability between wake-ups
+
+The trim is searched afresh at every wake-up. A part whose offset lies close to a rounding boundary of the 7-bit search can end on either of two codes, and its reading then moves by one step from one wake-up to the next. The preamplifier's input-referred noise over its decision bandwidth (500 kHz at two clocks a bit) is about the size of a quarter step, so this toggle is common:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Preamplifier noise, input-referred | 63 uV | 63 uV | 66 uV |
+| Quarter step | 61 uV | 52 uV | 73 uV |
+| Toggle of a part on a boundary, half a step | 0.138 K | 0.118 K | 0.164 K |
+| Toggle, rms over parts spread evenly between boundaries | 0.104 K | 0.094 K | 0.117 K |
+| One conversion with the toggle, rms over parts | 0.222 K | 0.194 K | 0.262 K |
+
+A reading repeated in a new wake-up therefore spreads by about 0.26 K rms at fast, more than one conversion within a wake-up.
+
+### Averaging
+
+Conversions within one wake-up share their noise unless they are at least three filter time constants apart (about 3 us). Even then the band below 1 kHz (0.05 mV) and the trim's code are common to all of them, so an average of N such conversions does not fall below about 0.06 K plus the toggle, however large N is. Averages over separate wake-ups also average the toggle and the flicker, and fall as the square root of N down to the flicker below 0.1 Hz.
+
+### Supply rejection
+
+Ripple on VDDA and VDDD together reaches VOUT as follows (ripple bench, `signoff sim signoff/weat.toml ripple --corner C`, AC at the trimmed closed loop with the filter engaged, extracted core):
+
+| Ripple frequency | tt | slow | fast |
+|---|---|---|---|
+| 10 kHz | -38.2 dB (0.014 K/mV) | -37.4 dB (0.016 K/mV) | -37.4 dB (0.015 K/mV) |
+| 100 kHz | -19.1 dB (0.126 K/mV) | -19.1 dB (0.127 K/mV) | -18.0 dB (0.141 K/mV) |
+| 1 MHz | -14.6 dB (0.211 K/mV) | -16.7 dB (0.169 K/mV) | -12.9 dB (0.255 K/mV) |
+| 10 MHz | -32.6 dB (0.026 K/mV) | -28.1 dB (0.045 K/mV) | -35.0 dB (0.020 K/mV) |
+
+The extractor passes ripple above its own loop bandwidth, and the input low-pass divides it above 250 kHz. One millivolt of ripple between 100 kHz and 1 MHz therefore reads as 0.13 to 0.26 K. Firmware should convert with the CPU in its wait state and with switching regulators, charge pumps and busy peripherals quiet, and where a ripple of known frequency cannot be stopped, average two conversions half its period apart.
+
+### Energy
+
+The wake bench integrates the supply current from EN to READY. A reading draws 1.22 nJ from VDDA at tt (`signoff sim signoff/weat.toml wake --corner tt`, extracted core), an average of 45.6 uA over the 14.9 us to READY. VDDD gives 0.8 pJ in the same run, which counts the kit buffers and the sign inverter only, because the co-simulated logic draws no current in the simulation.
 
 ## Blocks
 
@@ -83,7 +134,9 @@ The reference diode of factor 4K and a K diode carry equal currents, and the out
 
     VT = 2 VGS(4K) - VGS(K) = Vth
 
-because each VGS is Vth plus an overdrive of sqrt(I / beta), and the overdrive of K is twice that of 4K. An offset generator adds about 2.5 kT/q, and a current feedback loop through 535 kohm of res_high_po sets the column current, which makes VT independent of the supply and of channel-length modulation (Malits, Brouk and Nemirovsky, Study of CMOS-SOI Integrated Temperature Sensing Circuits for On-Chip Temperature Monitoring, Sensors 18(5), 2018, section 3). The core is drawn in common centroid (doc/vtx_core_layout.png). The core bench on the extracted core reads a deviation from the best-fit line of 0.677 K at tt, 0.627 K at slow and 0.679 K at fast, and the extractor reaches 1 mV of final within 3.46 us of EN at tt (startup bench, extracted core).
+because each VGS is Vth plus an overdrive of sqrt(I / beta), and the overdrive of K is twice that of 4K. An offset generator lifts the feedback node GON above the extracted voltage, and a current feedback loop through about 149 kohm of res_high_po sets the column current, which makes VT independent of the supply and of channel-length modulation (Malits, Brouk and Nemirovsky, Study of CMOS-SOI Integrated Temperature Sensing Circuits for On-Chip Temperature Monitoring, Sensors 18(5), 2018, section 3).
+
+Every device group is 16 units of nfet_01v8 (w=0.5 l=2) or its mirror, four times the first sizing at the same current density, so the extractor draws about 10.4 uA and its noise density at VT is half that of the first sizing below 100 kHz (R31 in the design review). The offset generator has eight units for each unit of the stacked 4K diode (128 in all). At a quarter of the 4K diode's current density it adds to GON a part that grows with temperature, which slows the fall of the feedback current and more than halves the bow of VT (doc/attempts/vtx_core_curvature.md). The core is drawn in common centroid, 83.6 by 230.3 um (doc/vtx_core_layout.png). The core bench on the extracted core reads a deviation from the best-fit line of 0.294 K at tt, 0.324 K at slow and 0.278 K at fast, and the extractor reaches 1 mV of final within 4.69 us of EN at tt with the bypassed filter capacitor on VT (startup bench, extracted core).
 
 ![The drawn extractor core](vtx_core_layout.png)
 
@@ -93,7 +146,7 @@ A pfet_01v8_lvt pair (gm/ID 16 at 5 uA, 90 um2 a device) drives a cascoded secon
 
     f_u = gm1 / (2 pi Cc)
 
-about 5 MHz, and the loop bench on the 2 pF sample capacitor reads a phase margin of 70.3 deg and an open-loop gain of 94.4 dB at tt (`signoff sim signoff/weat.toml loop --corner tt`, extracted core). During the search CAL switches both capacitors out, so the buffer runs open loop as the preamplifier, and it must read a quarter step within a bit period. The preamp bench leaves 78 ns of the 1000 ns bit at the slow corner, and -422 ns at one clock a bit (CI, extracted core), which is why the fast setting is not the product's.
+about 5 MHz, and the loop bench on the 2 pF sample capacitor reads a phase margin of 70.3 deg and an open-loop gain of 94.4 dB at tt (`signoff sim signoff/weat.toml loop --corner tt`, extracted core). A low-pass of about 203 kohm (four res_high_po strips) and a 3 pF MIM sits between INP and the pair's gate, with a corner near 250 kHz, so that the extractor's white noise above it does not reach VOUT. A switch bypasses the resistor while FILT is low, so that VT settles at its own speed, and half-size dummies on both sides of it and of the INN switch take back their channel charge when FILT rises and when CAL falls. During the search CAL switches both capacitors out, so the buffer runs open loop as the preamplifier, and it must read a quarter step within a bit period. The preamp bench leaves 78 ns of the 1000 ns bit at the slow corner, and -422 ns at one clock a bit (CI, extracted core), which is why the fast setting is not the product's.
 
 ### Trim DAC (weat_dac)
 
@@ -109,47 +162,51 @@ rtl/weat_ctrl.sv holds the synchroniser, the wake sequence and the search, about
 
 ## Results
 
-Each figure names its run. `sim` is `signoff sim signoff/weat.toml BENCH --corner C`, with the number of mismatch samples where the row has them, and `CI` is the sign-off run (`signoff run`, tt, slow and fast) of a clean clone of commit 182915b, made on 24 December 2026, which ended in SIGNOFF PASS. Only the documents and signoff/pending have changed since that commit. The view is the extracted core with the other blocks as schematics unless it says model.
+Each figure names its run. `sim` is `signoff sim signoff/weat.toml BENCH --corner C`, and `CI` is the sign-off run (`signoff run`, tt, slow and fast, with the row's mismatch samples) of a clean clone of commit 60be61c, made on 25 December 2026, which ended in SIGNOFF PASS for both configurations. The view is the extracted core with the other blocks as schematics unless it says model.
 
 | Row | Limit | Figure | View | Run |
 |---|---|---|---|---|
-| Enable to 0.2 mV of final | 20 us | 12.34 us (tt), 12.44 us (worst, fast) | extracted core | wake, sim tt; CI |
-| Offset after trim | 0.5 mV | 0.143 mV (worst of 30 samples, fast) | extracted core | trim, CI |
-| Offset before trim, sigma | reported | 1.60 mV (tt), 1.59 mV (slow), 1.60 mV (fast) | extracted core | trim, CI 30 samples |
-| Deviation from line, -40 to 125 C | 2 K | 1.014 K (worst of 10 samples, tt), 0.92 K (slow), 0.99 K (fast) | extracted core | temp, sim 10 samples; CI |
-| Supply shift, 1.62 to 1.98 V | 3 K | 1.13 K (slow) | extracted core | supply, sim slow; CI |
-| Wake-up current, tt | 60 uA | 38.1 uA | extracted core | wake, sim tt |
-| Power-down current, VDDA | 1 uA | 0.060 uA (fast, 1.98 V, 125 C) | extracted core | pd, CI |
-| Logic leakage, VDDD | reported | 0.107 uA (fast) | extracted core | pd, CI |
-| Output against the extractor | 0.5 mV | 0.035 mV (tt), 0.102 mV (worst, fast) | extracted core | wake, sim tt; CI |
-| Buffer phase margin, 2 pF | 45 deg | 70.3 deg (tt), 67.0 deg (worst, fast) | extracted core | loop, sim tt; CI |
-| Buffer gain margin | 10 dB | 26.4 dB (worst, fast) | extracted core | loop, CI |
-| Extractor phase margin | 45 deg | 67.1 deg (tt), 64.1 deg (worst, fast) | extracted core | loop, sim tt; CI |
-| Bias start-up | 5 us | 1.30 us (tt), 1.32 us (worst, slow) | extracted core | startup, sim tt; CI |
-| Extractor start-up | 10 us | 3.46 us (tt), 4.74 us (worst, slow) | extracted core | startup, sim tt; CI |
-| Preamplifier slack, two clocks a bit | 0 ns | 78.1 ns (worst, slow) | extracted core | preamp, CI |
-| DAC code step, share of nominal | 0.5 to 1.5 | 0.69 to 1.23 over 30 samples at three corners | extracted core | trim, CI |
-| Model against transistors, Vout over temperature | 0.3 mV | 0.012 mV (tt), 0.013 mV (slow), 0.007 mV (fast) | model and extracted core | model, sim at each corner; CI |
-| Logic testbench, failed checks | 0 | 0 of 884 (default), 0 of 637 (fast) | RTL | logic, sim; CI |
-| Unknown outputs after reset | 0 | 0 | gate-level netlist | logic, sim; CI |
-| Routing violations | 0 | 0 | routed logic | flow, sim; CI |
-| Worst slack with 5 % derate | 0 ns | 0.59 ns (slow), 0.11 ns (fast) | routed logic | flow, sim; CI |
+| Enable to 0.2 mV of final | 20 us | 11.99 us (tt), 12.03 us (worst, slow) | extracted core | wake, CI |
+| Offset after trim | 0.5 mV | 0.134 mV (worst of 30 samples, fast) | extracted core | trim, CI |
+| Offset before trim, sigma | reported | 1.72 mV (tt), 1.74 mV (slow), 1.70 mV (fast) | extracted core | trim, CI 30 samples |
+| Deviation from line, -40 to 125 C | 2 K | 0.49 K (worst of 10 samples, tt), 0.39 K (slow), 0.42 K (fast) | extracted core | temp, CI 10 samples |
+| Supply shift, 1.62 to 1.98 V | 3 K | 1.15 K (slow) | extracted core | supply, CI |
+| Wake-up current, tt | 60 uA | 45.6 uA | extracted core | wake, CI |
+| Power-down current, VDDA | 1 uA | 0.301 uA (fast, 1.98 V, 125 C) | extracted core | pd, CI |
+| Logic leakage, VDDD | reported | 0.123 uA (fast) | extracted core | pd, CI |
+| Output against the extractor | 0.5 mV | 0.035 mV (tt), 0.110 mV (worst, fast) | extracted core | wake, CI |
+| Output at READY against final | 0.2 mV | 0.001 mV (worst, slow) | extracted core | wake, CI |
+| Buffer phase margin, 2 pF | 45 deg | 73.2 deg (tt), 69.7 deg (worst, fast) | extracted core | loop, CI |
+| Buffer gain margin | 10 dB | 24.9 dB (worst, fast) | extracted core | loop, CI |
+| Extractor phase margin, filter capacitor on VT | 45 deg | 60.6 deg (tt), 58.3 deg (worst, fast) | extracted core | loop, CI |
+| Bias start-up | 5 us | 1.29 us (tt), 1.32 us (worst, slow) | extracted core | startup, CI |
+| Extractor start-up | 10 us | 4.69 us (tt), 5.67 us (worst, slow) | extracted core | startup, CI |
+| Preamplifier slack, two clocks a bit | 0 ns | 67.2 ns (worst, slow) | extracted core | preamp, CI |
+| DAC code step, share of nominal | 0.5 to 1.5 | 0.71 to 1.22 over 30 samples at three corners | extracted core | trim, CI |
+| Model against transistors, Vout over temperature | 0.3 mV | 0.011 mV (tt), 0.012 mV (slow), 0.007 mV (fast) | model and extracted core | model, CI |
+| Noise of one conversion | 0.25 K | 0.196 K (tt), 0.170 K (slow), 0.235 K (fast) | extracted core | noise, CI |
+| Energy from VDDA, EN to READY | reported | 1.22 nJ (tt), 0.77 nJ (slow), 1.62 nJ (fast) | extracted core | wake, CI |
+| Logic testbench, failed checks | 0 | 0 | RTL | logic, CI |
+| Unknown outputs after reset | 0 | 0 | gate-level netlist | logic, CI |
+| Routing violations | 0 | 0 | routed logic | flow, CI |
+| Worst slack with 5 % derate | 0 ns | 0.59 ns (slow), 0.11 ns (fast) | routed logic | flow, CI |
+
+The noise row is a project row of signoff/weat.toml. The supply rejection of the section on the reading comes from sim runs of the ripple bench, which joins the CI run with reported rows after commit 60be61c.
 
 ## Fast setting
 
-The whole wake-up at the fast setting was run at three corners by `make wake-fast` (every case of the wake rows, extracted core). It settles in 6.8 us at tt, 7.0 us at slow and 6.9 us at fast, and meets every wake row at tt and fast except the window of 14 to 20 us for READY after an EN pulse, which is the default setting's wake-up length (the fast setting gives 8.1 us, a whole wake-up). At slow the search misreads bits: the output ends 0.56 mV from the extractor, and 10.8 mV with a test offset of three quarters of the trim range, because the preamplifier needs about 900 ns to read a quarter step there. The fast setting therefore stays a parameter and is not the product's default.
+The fast setting (one clock a bit, 4 clocks of wait and 4 of settle) remains a parameter of the logic and the co-simulated view's alternative netlist. On the first whole design, `make wake-fast` settled in 6.8 us at tt, 7.0 us at slow and 6.9 us at fast. On the design with the input filter and the scaled extractor, the wake bench at slow with the fast setting (`--at fast_setting=1`) still misreads bits: the output ends 0.56 mV from the extractor, and 10.8 mV with a test offset of three quarters of the trim range, because the preamplifier needs about 900 ns to read a quarter step there. VT is also still 0.36 mV from final when the filter is released at that setting. The fast setting is therefore not the product's default.
 
 ## Unmet rows
 
-The binding rows are met. Two stretch rows and one stretch figure are not:
+The binding rows and the project row on the reading's noise are met. One stretch row and one stretch figure are not:
 
 | Row | Limit | Best figure | Reason |
 |---|---|---|---|
-| Enable to 0.2 mV of final, stretch | 10 us | 12.34 us (tt) at the default setting | The default setting needs 14 clocks for the search and 6 for settling. The fast setting settles in 7.0 us but misreads bits at the slow corner. |
-| Deviation from line, stretch | 1 K | 1.014 K in one tt sample of ten | The same samples with the core as schematic read 0.81 K at worst. No single cause was isolated. |
-| Preamplifier slack at one clock a bit | stretch | -422 ns (slow), -131 ns (tt), 163 ns (fast), CI | The open-loop buffer needs about 900 ns at slow to read a quarter step after an opposite full-scale overdrive. |
+| Enable to 0.2 mV of final, stretch | 10 us | 11.99 us (tt), 12.03 us (slow), CI | The default setting needs 14 clocks for the search and 6 for settling. The one-clock setting misreads bits at the slow corner. |
+| Preamplifier slack at one clock a bit | stretch | -433 ns (slow), -149 ns (tt), 146 ns (fast), CI | The open-loop buffer needs about 900 ns at slow to read a quarter step after an opposite full-scale overdrive. |
 
-No row is claimed out of reach, and signoff/pending lists every open item.
+The linearity stretch row of 1 K is met at every corner over ten samples (0.49 K at worst, tt, CI). No row is claimed out of reach, and signoff/pending lists every open item, including the blocks that are not drawn yet.
 
 ## Model
 

@@ -170,3 +170,31 @@ Each whole-circuit operating point first took about 3 s, because ngspice restart
 ## Model fault candidates that did not move the figure
 
 Tying the NMOS cascode gate of the buffer to VDDA moved VOUT by one code at some temperatures, 0.28 to 0.29 mV, under the agreement limit, and tying it to VCP broke the closed loop so that the bench stopped with an error instead of a figure. A minimum-length off switch on VT moved VT by 0.3 uV, because VT is a low-impedance node. The planted fault kept is a tenfold cascode bias source, with which the open-loop search stops balancing where the closed loop does above about 65 C (3.1 mV at tt).
+
+## Noise bench slope read as the intercept
+
+The first noise bench unpacked the line fit in the wrong order and took the intercept (about 0.55 V) as the slope, so it printed the reading in a unit of no meaning. It now takes the slope first, and its slope_mv_per_k is compared with the core bench's (-0.89 mV/K at tt) before any figure is used.
+
+## AC runs driven by the noise source
+
+The noise bench's test current on LA carries an AC magnitude of 1 A for the preamplifier's input-referred noise. Left on, it drove the AC runs of the filter corner and the supply rejection, which read VT moving 75 times the supply. Both AC runs now set that magnitude to zero first.
+
+## Filter bypass kick
+
+The first bypass switch of the input low-pass had no dummies. When FILT rose, its channel charge kicked VT by about 14 mV at slow, and at the one-clock setting the output was still 0.218 mV from final at READY. Half-size dummies driven by FILT on both sides of the switch take the charge back, and the same case reads 0.048 mV.
+
+## Loop bench without its supply vector
+
+Once the loop bench saved only the nets that it measures, it printed no figures, because it reads the logic supply to find its half level and v(vddd) was not saved. The bench saves it.
+
+## Scaled extractor noise
+
+Four times the extractor's current and area halved its noise density at VT below 100 kHz, but with the bypassed filter capacitor on VT the noise integrated to 100 MHz fell only from 0.221 to 0.171 mV at tt. VT is a gm-C node whose band widens with the gm. The input low-pass sets the reading's noise band instead, and one conversion reads 0.174 mV at tt behind it.
+
+## Extractor bow
+
+The core alone bent by 0.68 K from its best-fit line, because the feedback current fell as about T^-0.5 and the second-order coefficient of res_high_po bends it further. No other resistor of the kit has a smaller coefficient at a usable sheet resistance. Running the offset generator at a quarter of the 4K diode's current density, eight units for each 4K unit, adds a part of GON that grows with temperature and brings the core to 0.29 K at tt (doc/attempts/vtx_core_curvature.md).
+
+## Schematic amplifier in another model bin
+
+The schematic's extractor amplifier used single w=2 devices, while the layout draws each as two w=1 fingers. The binned models gave the w=2 devices an offset of +0.49 mV at 125 C at fast, which straightened the hot end on the schematic only (0.465 K against 0.679 K extracted). The schematic now writes the fingers as drawn, and both views agree to 0.001 K.

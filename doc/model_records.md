@@ -4,47 +4,47 @@ These records come from the Verilog-A model (model/weat.va) in ngspice, with the
 
 ## tt
 
-Fitted by the model bench at tt (1.8 V, 27 C), which printed: model tt: vout_error_mv=0.012, vt_error_mv=0.012069, code_misses=0, model_slope_mv_per_k=-0.88466, model_supply_mv_per_v=1.722, model_offset_mv=0.15833, model_step_mv=0.24355, model_tau_us=0.074376, settle_us=0.58544, model_settle_us=0.58509
+Fitted by the model bench at tt (1.8 V, 27 C), which printed: model tt: vout_error_mv=0.0114, vt_error_mv=0.01027, code_misses=0, model_slope_mv_per_k=-0.87209, model_supply_mv_per_v=1.742, model_offset_mv=0.15893, model_step_mv=0.24355, model_tau_us=0.033605, settle_us=0.26452, model_settle_us=0.26341
 
-Its verdict on the agreement row: row model_agreement, met on the schematic: 0.012 mV (at most 0.3) at tt
+Its verdict on the agreement row: row model_agreement, met on the schematic: 0.0114 mV (at most 0.3) at tt
 
 | Record | Figure |
 |---|---|
-| Deviation from the best-fit line, -40 to 125 C at 1 K steps | 0.781 K |
-| Slope of that line | -0.8935 mV/K |
-| Largest output shift from 1.62 to 1.98 V at -40, 27 and 125 C | 0.813 K |
+| Deviation from the best-fit line, -40 to 125 C at 1 K steps | 0.369 K |
+| Slope of that line | -0.8779 mV/K |
+| Largest output shift from 1.62 to 1.98 V at -40, 27 and 125 C | 0.825 K |
 | Trim residual over 2000 input offsets across the trim range, largest magnitude | 0.1218 mV |
 | Half the DAC step at 27 C | 0.1218 mV |
 | Offsets left within half a step | 2000 of 2000 |
 
 ## slow
 
-Fitted by the model bench at slow (1.62 V, -40 C), which printed: model slow: vout_error_mv=0.0127, vt_error_mv=0.01324, code_misses=0, model_slope_mv_per_k=-0.86971, model_supply_mv_per_v=2.0556, model_offset_mv=0.18901, model_step_mv=0.24123, model_tau_us=0.062582, settle_us=0.50135, model_settle_us=0.50091
+Fitted by the model bench at slow (1.62 V, -40 C), which printed: model slow: vout_error_mv=0.0116, vt_error_mv=0.010866, code_misses=0, model_slope_mv_per_k=-0.85823, model_supply_mv_per_v=2.0809, model_offset_mv=0.1897, model_step_mv=0.24123, model_tau_us=0.042153, settle_us=0.33766, model_settle_us=0.33664
 
-Its verdict on the agreement row: row model_agreement, met on the schematic: 0.0127 mV (at most 0.3) at slow
+Its verdict on the agreement row: row model_agreement, met on the schematic: 0.0116 mV (at most 0.3) at slow
 
 | Record | Figure |
 |---|---|
-| Deviation from the best-fit line, -40 to 125 C at 1 K steps | 0.745 K |
-| Slope of that line | -0.8789 mV/K |
-| Largest output shift from 1.62 to 1.98 V at -40, 27 and 125 C | 0.920 K |
+| Deviation from the best-fit line, -40 to 125 C at 1 K steps | 0.377 K |
+| Slope of that line | -0.8645 mV/K |
+| Largest output shift from 1.62 to 1.98 V at -40, 27 and 125 C | 0.934 K |
 | Trim residual over 2000 input offsets across the trim range, largest magnitude | 0.1028 mV |
 | Half the DAC step at -40 C | 0.1028 mV |
 | Offsets left within half a step | 2000 of 2000 |
 
 ## fast
 
-Fitted by the model bench at fast (1.98 V, 125 C), which printed: model fast: vout_error_mv=0.0067, vt_error_mv=0.0067291, code_misses=0, model_slope_mv_per_k=-0.89251, model_supply_mv_per_v=1.4657, model_offset_mv=0.070177, model_step_mv=0.24865, model_tau_us=0.088353, settle_us=0.67482, model_settle_us=0.67388
+Fitted by the model bench at fast (1.98 V, 125 C), which printed: model fast: vout_error_mv=0.007, vt_error_mv=0.0064321, code_misses=0, model_slope_mv_per_k=-0.87899, model_supply_mv_per_v=1.4824, model_offset_mv=0.070641, model_step_mv=0.24866, model_tau_us=0.027045, settle_us=0.20672, model_settle_us=0.20522
 
-Its verdict on the agreement row: row model_agreement, met on the schematic: 0.0067 mV (at most 0.3) at fast
+Its verdict on the agreement row: row model_agreement, met on the schematic: 0.007 mV (at most 0.3) at fast
 
 | Record | Figure |
 |---|---|
-| Deviation from the best-fit line, -40 to 125 C at 1 K steps | 0.897 K |
-| Slope of that line | -0.9013 mV/K |
-| Largest output shift from 1.62 to 1.98 V at -40, 27 and 125 C | 0.734 K |
-| Trim residual over 2000 input offsets across the trim range, largest magnitude | 0.1459 mV |
-| Half the DAC step at 125 C | 0.1459 mV |
+| Deviation from the best-fit line, -40 to 125 C at 1 K steps | 0.462 K |
+| Slope of that line | -0.8847 mV/K |
+| Largest output shift from 1.62 to 1.98 V at -40, 27 and 125 C | 0.742 K |
+| Trim residual over 2000 input offsets across the trim range, largest magnitude | 0.1460 mV |
+| Half the DAC step at 125 C | 0.1460 mV |
 | Offsets left within half a step | 2000 of 2000 |
 
 The model holds neither mismatch nor the supply dependence of the buffer offset. The input offsets are drawn uniformly (seed 1) so that, with the fitted offset at the corner's temperature, they cover the range that the DAC can trim there.
