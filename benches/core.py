@@ -1,7 +1,5 @@
 """Extractor core bench: VT of weat_vtx, enabled, at twelve temperatures, and its distance from a straight line."""
 
-import math
-
 import dc_search
 import spice
 
@@ -53,10 +51,7 @@ def readings(text, count):
     for index in range(count):
         point = {}
         for name in ("vt", "vth", "idd"):
-            values = found.get(f"p{index}_{name}")
-            if not values or len(values) != 1 or not math.isfinite(values[0]):
-                raise dc_search.BenchError(f"point {index}: {name} printed {values!r}, not one number")
-            point[name] = values[0]
+            point[name] = dc_search.one_number(found, f"p{index}_{name}", f"point {index}: {name}")
         out.append(point)
     return out
 

@@ -82,6 +82,14 @@ def deck(header, netlist, points, codes=(), injected=None):
             + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
 
 
+def one_number(found, key, label=None):
+    """The single finite value printed under key, or an error that names it as label."""
+    values = found.get(key)
+    if not values or len(values) != 1 or not math.isfinite(values[0]):
+        raise BenchError(f"{label or key} printed {values!r}, not one number")
+    return values[0]
+
+
 def results(text, count, codes=()):
     """Per point: code, vout, vt and the closed-loop offsets at the extra codes. Anything missing is an error."""
     found = spice.values(text)
@@ -90,10 +98,7 @@ def results(text, count, codes=()):
         tag = f"p{index}"
 
         def one(name):
-            values = found.get(f"{tag}_{name}")
-            if not values or len(values) != 1 or not math.isfinite(values[0]):
-                raise BenchError(f"point {index}: {name} printed {values!r}, not one number")
-            return values[0]
+            return one_number(found, f"{tag}_{name}", f"point {index}: {name}")
 
         bits = [one(f"b{bit}") for bit in range(BITS)]
         if any(bit not in (0, 1) for bit in bits):

@@ -61,7 +61,8 @@ def trimmed(temp, vdd):
 
 def slope_lines():
     """A temperature sweep at the found code, for the corner's slope."""
-    return ["dc temp -40 125 15", "let slope_vout = v(vout)", "print slope_vout"]
+    temps = dc_search.TEMPERATURES
+    return [f"dc temp {temps[0]} {temps[-1]} {temps[1] - temps[0]}", "let slope_vout = v(vout)", "print slope_vout"]
 
 
 def control(temp, vdd, fdecision):
@@ -103,16 +104,9 @@ def deck(env, control_lines, title):
             + "\n.control\n" + "\n".join(control_lines) + "\n.endc\n.end\n")
 
 
-def one(found, name):
-    values = found.get(name)
-    if not values or len(values) != 1 or not math.isfinite(values[0]):
-        raise dc_search.BenchError(f"{name} printed {values!r}, not one number")
-    return values[0]
-
-
 def step_and_unit(found):
-    unit = abs(one(found, "unit_current"))
-    step = abs(one(found, "vout_flipped") - one(found, "vout_trimmed"))
+    unit = abs(dc_search.one_number(found, "unit_current"))
+    step = abs(dc_search.one_number(found, "vout_flipped") - dc_search.one_number(found, "vout_trimmed"))
     if unit <= 0 or step <= 0:
         raise dc_search.BenchError(f"unit current {unit!r} A or step {step!r} V is not positive")
     return step, unit
@@ -125,18 +119,18 @@ def kelvin_per_volt(text):
 
 def figures(text, release_s):
     found = spice.values(text)
-    full = one(found, "full_out")
-    bands = {name: one(found, f"{name}_out") for name in BANDS}
+    full = dc_search.one_number(found, "full_out")
+    bands = {name: dc_search.one_number(found, f"{name}_out") for name in BANDS}
     step, unit = step_and_unit(found)
     kelvin, slope = kelvin_per_volt(text)
 
     # noise held on the filter at its release, decayed by ready
-    tau = 1 / (2 * math.pi * one(found, "filter_corner"))
-    released = one(found, "release_out")
+    tau = 1 / (2 * math.pi * dc_search.one_number(found, "filter_corner"))
+    released = dc_search.one_number(found, "release_out")
     residual = released * math.exp(-release_s / tau)
 
     # preamplifier noise as an offset at the input, by the step that one unit makes
-    preamp = one(found, "preamp_in") / unit * step
+    preamp = dc_search.one_number(found, "preamp_in") / unit * step
     reading = math.hypot(full, residual)
     toggle = step / 2 * kelvin
     spread = toggle_spread(step, preamp) * kelvin

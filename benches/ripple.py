@@ -22,7 +22,7 @@ def figures(text):
     kelvin, _ = noise.kelvin_per_volt(text)
     out = {}
     for name in FREQUENCIES:
-        gain = noise.one(found, f"ripple_{name}")
+        gain = dc_search.one_number(found, f"ripple_{name}")
         if gain <= 0:
             raise dc_search.BenchError(f"ripple at {name} is {gain!r}")
         out[f"ripple_{name}_db"] = 20 * math.log10(gain)

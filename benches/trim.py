@@ -1,7 +1,5 @@
 """Trim bench: offset before and after the search at the corner's own temperature and supply, and the DAC's code steps."""
 
-import math
-
 import dc_search
 import dac_netlist
 import spice
@@ -55,10 +53,7 @@ def offsets_from(text, codes):
     found = spice.values(text)
     offsets = {}
     for code in codes:
-        values = found.get(f"code_offset_{code}")
-        if not values or len(values) != 1 or not math.isfinite(values[0]):
-            raise dc_search.BenchError(f"offset at code {code} printed {values!r}, not one number")
-        offsets[code] = values[0]
+        offsets[code] = dc_search.one_number(found, f"code_offset_{code}", f"offset at code {code}")
     return offsets
 
 
