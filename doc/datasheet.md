@@ -146,7 +146,7 @@ A pfet_01v8_lvt pair (gm/ID 16 at 5 uA, 90 um2 a device) drives a cascoded secon
 
     f_u = gm1 / (2 pi Cc)
 
-about 5 MHz, and the loop bench on the 2 pF sample capacitor reads a phase margin of 70.3 deg and an open-loop gain of 94.4 dB at tt (`signoff sim signoff/weat.toml loop --corner tt`, extracted core). A low-pass of about 203 kohm (four res_high_po strips) and a 3 pF MIM sits between INP and the pair's gate, with a corner near 250 kHz, so that the extractor's white noise above it does not reach VOUT. A switch bypasses the resistor while FILT is low, so that VT settles at its own speed, and half-size dummies on both sides of it and of the INN switch take back their channel charge when FILT rises and when CAL falls. During the search CAL switches both capacitors out, so the buffer runs open loop as the preamplifier, and it must read a quarter step within a bit period. The preamp bench leaves 78 ns of the 1000 ns bit at the slow corner, and -422 ns at one clock a bit (CI, extracted core), which is why the fast setting is not the product's.
+about 5 MHz, and the loop bench on the 2 pF sample capacitor reads a phase margin of 73.2 deg and an open-loop gain of 94.4 dB at tt (loop bench, CI, extracted core). A low-pass of about 203 kohm (four res_high_po strips) and a 3 pF MIM sits between INP and the pair's gate, with a corner near 250 kHz, so that the extractor's white noise above it does not reach VOUT. A switch bypasses the resistor while FILT is low, so that VT settles at its own speed, and half-size dummies on both sides of it and of the INN switch take back their channel charge when FILT rises and when CAL falls. During the search CAL switches both capacitors out, so the buffer runs open loop as the preamplifier, and it must read a quarter step within a bit period. The preamp bench leaves 67 ns of the 1000 ns bit at the slow corner, and -433 ns at one clock a bit (CI, extracted core), which is why the fast setting is not the product's.
 
 ### Trim DAC (weat_dac)
 
@@ -158,7 +158,7 @@ which is 0.25 mV nominally and 0.24 mV by the model bench's fit at tt, over a ra
 
 ### Logic (weat_ctrl)
 
-rtl/weat_ctrl.sv holds the synchroniser, the wake sequence and the search, about 110 kit cells with 21 flops. EN low clears every flop asynchronously, and the clear is released through the synchroniser. A count above its phase's load, or bit index 7, restarts the wake sequence, so a flop upset ends in READY over a fresh search within one wake-up. Through the kit's stock OpenROAD flow on sky130hd at a 500 ns period (`signoff sim signoff/weat.toml flow --corner tt`) it routes with no violation in 1520 um2, and with a 5 % derate its worst slack is 0.59 ns at the slow corner and 0.11 ns at the fast one, both on hold.
+rtl/weat_ctrl.sv holds the synchroniser, the wake sequence, the search and the filter release, about 120 kit cells with 22 flops. EN low clears every flop asynchronously, and the clear is released through the synchroniser. A count above its phase's load, or bit index 7, restarts the wake sequence, so a flop upset ends in READY over a fresh search within one wake-up. Through the kit's stock OpenROAD flow on sky130hd at a 500 ns period (flow bench, CI) it routes with no violation in 1496 um2, and with a 5 % derate its worst slack is 0.59 ns at the slow corner and 0.11 ns at the fast one, both on hold.
 
 ## Results
 
