@@ -111,7 +111,7 @@ The datasheet is doc/datasheet.md.
 
 The wake benches run the logic as its synthesised gate-level netlist in Icarus inside ngspice (d_cosim, build/logic/weat_ctrl_cosim.spice), because the kit's flop netlists lose state bits in a transient. The power-down bench runs the same netlist typed out as kit-cell transistors (build/logic/weat_ctrl.spice) for the logic's leakage. Every other bench has no logic, and drives the trim bits and CAL through kit buffers.
 
-One wake run takes about 2.5 minutes of one core at tt, and a noise run about 40 s. A trim sample takes about 30 s of one core. The clean-clone CI run of commit 60be61c took 1817 s of wall time and 198 CPU-minutes on 8 cores (user time, `time bash .ci/run`), and that of commit 94ab239, which adds the ripple and energy rows, took 1983 s and 202 CPU-minutes. A crossing run of two lower-priority processes shared the machine with each of them. That is over the aim of about 150 CPU-minutes. Every bench now simulates the scaled extractor core, with about four times the devices of the first, and the crossing run took part of the machine. The share of each was not measured.
+One wake run takes about 2.5 minutes of one core at tt, and a noise run about 40 s. A trim sample takes about 30 s of one core. The clean-clone CI run of commit 60be61c took 1817 s of wall time and 198 CPU-minutes on 8 cores (user time, `time bash .ci/run`), and that of commit 94ab239, which adds the ripple and energy rows, took 1983 s and 202 CPU-minutes. A crossing run of two lower-priority processes shared the machine with each of them. Commit b104ada, with the machine to itself, took 1515 s and 168 CPU-minutes. That is over the aim of about 150 CPU-minutes. Every bench now simulates the scaled extractor core, with about four times the devices of the first, and the crossing run took part of the machine. The share of each was not measured.
 
 ## Sign-off and tests
 
