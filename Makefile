@@ -3,7 +3,7 @@ CORNER ?= tt
 CELLS_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELLS_VERILOG = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
-.PHONY: build gmid logic layout layout-png model model-records sim test signoff pending unit logic-sim crossings clean flow wake-fast plots
+.PHONY: build gmid logic layout layout-png model model-records sim test signoff pending unit logic-sim crossings clean flow wake-two-clock plots
 
 build: gmid logic layout model
 
@@ -24,34 +24,35 @@ build/logic/weat_ctrl.spice: build/logic/weat_ctrl.json scripts/logic_netlist.py
 
 build/logic/weat_ctrl_cosim.spice: build/logic/weat_ctrl.json scripts/logic_netlist.py
 	$(PYTHON) scripts/logic_netlist.py build/logic/weat_ctrl.json $@ --flops phase=2 \
-	  --cosim '$$ROOT/build/logic/weat_ctrl.vvp' --setting fast_setting
+	  --cosim '$$ROOT/build/logic/weat_ctrl.vvp' --setting two_clock
 
-# the fast setting, one clock a bit with 4 clocks of wait and settle, runs beside the default in the
-# co-simulated view, and a wake deck selects it with fast_setting=1
-FAST_SETTING = -G CLOCKS_PER_BIT=1 -G WAIT_CLOCKS=4 -G SETTLE_CLOCKS=4
+# the two-clock setting, two clocks a bit with 8 clocks of wait and 6 of settle, runs beside the default in
+# the co-simulated view, and a wake deck selects it with two_clock=1
+TWO_CLOCK_PARAMS = CLOCKS_PER_BIT=2 WAIT_CLOCKS=8 SETTLE_CLOCKS=6
+TWO_CLOCK = $(addprefix -G ,$(TWO_CLOCK_PARAMS))
 
-build/logic/fast/weat_ctrl_fast.json: rtl/weat_ctrl.sv scripts/synth.ys build/logic/weat_ctrl.json
-	mkdir -p build/logic/fast
-	sed -e 's|build/logic/weat_ctrl|build/logic/fast/weat_ctrl_fast|g' -e 's|build/logic/synth|build/logic/fast/synth|g' \
-	  -e 's|--top weat_ctrl$$|--top weat_ctrl $(FAST_SETTING)|' -e 's|^write_verilog|rename weat_ctrl weat_ctrl_fast\nwrite_verilog|' \
-	  scripts/synth.ys > build/logic/fast/synth.ys
-	grep -q -- '$(FAST_SETTING)' build/logic/fast/synth.ys
-	TMPDIR=/tmp yosys -q -l build/logic/fast/synth.log -s build/logic/fast/synth.ys
-	$(PYTHON) scripts/logic_netlist.py $@ build/logic/fast/weat_ctrl_fast.spice --top weat_ctrl_fast --flops phase=2
+build/logic/two_clock/weat_ctrl_two_clock.json: rtl/weat_ctrl.sv scripts/synth.ys build/logic/weat_ctrl.json
+	mkdir -p build/logic/two_clock
+	sed -e 's|build/logic/weat_ctrl|build/logic/two_clock/weat_ctrl_two_clock|g' -e 's|build/logic/synth|build/logic/two_clock/synth|g' \
+	  -e 's|--top weat_ctrl$$|--top weat_ctrl $(TWO_CLOCK)|' -e 's|^write_verilog|rename weat_ctrl weat_ctrl_two_clock\nwrite_verilog|' \
+	  scripts/synth.ys > build/logic/two_clock/synth.ys
+	grep -q -- '$(TWO_CLOCK)' build/logic/two_clock/synth.ys
+	TMPDIR=/tmp yosys -q -l build/logic/two_clock/synth.log -s build/logic/two_clock/synth.ys
+	$(PYTHON) scripts/logic_netlist.py $@ build/logic/two_clock/weat_ctrl_two_clock.spice --top weat_ctrl_two_clock --flops phase=2
 
 build/logic/weat_ctrl_settings.v: build/logic/weat_ctrl.json scripts/logic_netlist.py
-	$(PYTHON) scripts/logic_netlist.py build/logic/weat_ctrl.json $@ --wrapper weat_ctrl_fast --setting fast_setting
+	$(PYTHON) scripts/logic_netlist.py build/logic/weat_ctrl.json $@ --wrapper weat_ctrl_two_clock --setting two_clock
 
-build/logic/weat_ctrl_params.spice: rtl/weat_ctrl.sv scripts/logic_params.py
+build/logic/weat_ctrl_params.spice: rtl/weat_ctrl.sv scripts/logic_params.py Makefile
 	mkdir -p build/logic
-	$(PYTHON) scripts/logic_params.py rtl/weat_ctrl.sv $@
+	$(PYTHON) scripts/logic_params.py rtl/weat_ctrl.sv $@ --alternative two_clock $(TWO_CLOCK_PARAMS)
 
 # Icarus counts in seconds without a timescale, so one is compiled first
-build/logic/weat_ctrl.vvp: build/logic/weat_ctrl.json build/logic/fast/weat_ctrl_fast.json build/logic/weat_ctrl_settings.v Makefile
+build/logic/weat_ctrl.vvp: build/logic/weat_ctrl.json build/logic/two_clock/weat_ctrl_two_clock.json build/logic/weat_ctrl_settings.v Makefile
 	printf '`timescale 1ns/1ps\n' > build/logic/timescale.v
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s weat_ctrl_fast_setting -o $@ build/logic/timescale.v \
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s weat_ctrl_settings -o $@ build/logic/timescale.v \
 	  $(CELLS_VERILOG)/primitives.v $(CELLS_VERILOG)/sky130_fd_sc_hd.v build/logic/weat_ctrl.v \
-	  build/logic/fast/weat_ctrl_fast.v build/logic/weat_ctrl_settings.v
+	  build/logic/two_clock/weat_ctrl_two_clock.v build/logic/weat_ctrl_settings.v
 
 # the drawn extractor core; signoff extracts it
 layout: build/layout/weat_vtx_core.gds
@@ -108,11 +109,12 @@ logic-sim:
 flow:
 	signoff sim signoff/weat.toml flow --corner tt
 
-# the whole wake-up at the fast setting, every case of the wake rows, at three corners; outside CI
-wake-fast: build
+# the whole wake-up at the two-clock setting, every case of the wake rows, at three corners; outside CI
+wake-two-clock: build
+	mkdir -p build/wake_two_clock
 	for corner in tt slow fast; do \
-	  signoff sim signoff/weat.toml wake --corner $$corner --at fast_setting=1 -j 2 --out build/wake_fast/$$corner \
-	    | tee build/wake_fast/$$corner.log || exit 1; \
+	  signoff sim signoff/weat.toml wake --corner $$corner --at two_clock=1 -j 2 --out build/wake_two_clock/$$corner \
+	    | tee build/wake_two_clock/$$corner.log || exit 1; \
 	done
 
 # the wake-up plot of the datasheet, from a run at tt; outside CI

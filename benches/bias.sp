@@ -1,6 +1,7 @@
 WEAT bias with its real loads, enable step and supply ramp
 .include ../circuit/bias.spice
 .include ../circuit/trim_dac.spice
+.include ../build/logic/weat_ctrl_params.spice
 
 * bias, dac and ten buffer mirror gates, with the loads' own supply so that VDDA carries the bias alone
 .subckt bias_fixture vdda vloads en pbias ndac lb
@@ -30,6 +31,9 @@ vsense drain sense 0
 vdrain sense 0 0.9
 .ends bias_probe
 
+* first trial bit after enable, from the logic
+vfirst_trial first_trial 0 {first_trial_ns}
+
 * enable step at 1 us
 vdda_step vdda_step 0 {vdd}
 vloads_step vloads_step 0 {vdd}
@@ -50,7 +54,7 @@ xprobe_ramp vloads_ramp pbias_ramp sense_ramp bias_probe
 * Gear integration avoids a slowly decaying false current in the mirror probe after the start-up kick.
 .options method=gear
 .tran 5n 30u
-.save v(vbench) v(en_step) i(vdda_step) v.xprobe_step.vsense#branch v.xstep.vlbsense#branch
+.save v(vbench) v(en_step) v(first_trial) i(vdda_step) v.xprobe_step.vsense#branch v.xstep.vlbsense#branch
 + v.xprobe_ramp.vsense#branch v.xramp.vlbsense#branch
 
 .control
@@ -75,6 +79,11 @@ meas tran t_unit when unit_error=0.01 fall=last
 let iu_na = iunit_final * 1e9
 let ndac_us = (t_unit - t_enable) * 1e6
 
+* the first trial's 64 units to a tenth of a unit, before that trial
+meas tran t_step when unit_error=1.5625e-3 fall=last
+let ndac_step_us = (t_step - t_enable) * 1e6
+let first_trial_us = v(first_trial)[0] / 1000
+
 * supply current of the bias alone
 meas tran idda_final avg i(vdda_step) from=28u to=29.9u
 meas tran idda_off avg i(vdda_step) from=0.5u to=0.95u
@@ -91,6 +100,6 @@ if abs(ramp_ratio - 1) < 0.01 & abs(unit_ratio - 1) < 0.01
   let ramp_ok = 1
 end
 
-print ibias_ua bias_us ramp_ok idd_ua ndac_us iu_na idd_off_na ramp_ratio unit_ratio
+print ibias_ua bias_us ramp_ok idd_ua ndac_us ndac_step_us first_trial_us iu_na idd_off_na ramp_ratio unit_ratio
 .endc
 .end

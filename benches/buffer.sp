@@ -23,6 +23,7 @@ vready ready_time 0 {ready_at}
 xen_driver en_source 0 0 vbench vbench en sky130_fd_sc_hd__buf_2
 xcal_driver cal_source 0 0 vddd vddd cal sky130_fd_sc_hd__buf_1
 xfilt_driver filt_source 0 0 vddd vddd filt sky130_fd_sc_hd__buf_1
+xeq_driver 0 0 0 vddd vddd eq sky130_fd_sc_hd__buf_1
 
 * trim code 0 until the search, then 127, 0 and 64
 vmsb msb_source 0 pwl(0 0 5u 0 5.002u {vddd} 7.5u {vddd} 7.502u 0 9.5u 0 9.502u {vddd})
@@ -38,7 +39,7 @@ xt6_driver msb_source 0 0 vddd vddd t6 sky130_fd_sc_hd__buf_1
 * analog blocks
 xbias vdda 0 en pbias nbias ndac weat_bias
 xvtx vdda 0 en vt weat_vtx
-xbuf vdda 0 en cal filt vt vout vout sense pbias la lb weat_buf
+xbuf vdda 0 en cal filt eq vt vout vout sense sign pbias la lb weat_buf
 xdac vdda 0 en cal ndac t0 t1 t2 t3 t4 t5 t6 la lb weat_dac
 xsample vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xsign sense 0 0 vddd vddd sign sky130_fd_sc_hd__inv_1

@@ -33,20 +33,20 @@ def environment():
 
 
 def circuit(netlist, injected=False):
-    """weat_analog with EN, CAL, FILT and the trim code from bench sources through kit buffers, in place of the logic.
+    """weat_analog with EN, CAL, FILT, EQ (held low) and the trim code from bench sources through kit buffers, in place of the logic.
 
     With injected, a test current sunk from the buffer's LA adds a known offset, as a mismatch of the input
     pair would. Its source reaches LA by the node's flattened name.
     """
     wrappers = "\n".join((ROOT / "circuit" / name).read_text() for name in ("vtx.spice", "weat_analog.spice"))
     trims = " ".join(f"t{bit}" for bit in range(BITS))
-    inputs = ["en", "cal", "filt", *(f"t{bit}" for bit in range(BITS))]
+    inputs = ["en", "cal", "filt", "eq", *(f"t{bit}" for bit in range(BITS))]
     lines = [netlist, wrappers,
              "vdda vdda 0 1.8", "vddd vddd 0 1.8", "ven en_source 0 1.8", "vcal cal_source 0 1.8",
-             "vfilt filt_source 0 1.8",
+             "vfilt filt_source 0 1.8", "veq eq_source 0 0",
              *[f"vt{bit} t{bit}_source 0 0" for bit in range(BITS)],
              *[f"x{name}_driver {name}_source 0 0 vddd vddd {name} sky130_fd_sc_hd__buf_1" for name in inputs],
-             f"xanalog vdda vddd 0 en en cal filt {trims} vout sign weat_analog",
+             f"xanalog vdda vddd 0 en en cal filt eq {trims} vout sign weat_analog",
              *(["iinjected xanalog.la 0 dc 0"] if injected else []),
              "xload vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6"]
     text = "\n".join(lines) + "\n"

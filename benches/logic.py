@@ -9,7 +9,7 @@ from pathlib import Path
 
 SETTINGS = {
     "default": {},
-    "fast": {"CLOCKS_PER_BIT": 1, "WAIT_CLOCKS": 4, "SETTLE_CLOCKS": 4},
+    "two_clock": {"CLOCKS_PER_BIT": 2, "WAIT_CLOCKS": 8, "SETTLE_CLOCKS": 6},
 }
 RESET_SITES = 2
 
@@ -17,7 +17,7 @@ RESET_SITES = 2
 RUN_TIMEOUT = 600
 SHOWN_LINES = 20
 
-OUTPUT_FIELDS = ("en_analog", "cal", "filt", "trim", "ready")
+OUTPUT_FIELDS = ("en_analog", "cal", "filt", "eq", "trim", "ready")
 
 
 class BenchError(RuntimeError):

@@ -10,7 +10,6 @@ import spice
 LOWEST = 0.1
 HIGHEST = 100e6
 BANDS = {"band_low": (0.1, 1e3), "band_mid": (1e3, 100e3), "band_high": (100e3, 10e6)}
-CLOCK_PERIOD = 500e-9
 PARAMS = dc_search.ROOT / "build" / "logic" / "weat_ctrl_params.spice"
 FILTERED = "xanalog.xbuf.inf"
 
@@ -26,17 +25,17 @@ def logic_params(path=PARAMS):
     except OSError as error:
         raise dc_search.BenchError(f"no logic parameters: {error}") from error
     found = {name: int(value) for name, value in re.findall(r"^\.param\s+(\w+)\s*=\s*(\d+)\s*$", text, re.MULTILINE)}
-    missing = [name for name in ("clocks_per_bit", "release_ns") if name not in found]
+    missing = [name for name in ("clocks_per_bit", "release_ns", "clock_ns") if name not in found]
     if missing:
         raise dc_search.BenchError(f"{path} gives no {', '.join(missing)}")
     return found
 
 
-def decision_bandwidth(clocks_per_bit):
+def decision_bandwidth(clocks_per_bit, clock_ns):
     """Noise bandwidth of a decision that integrates over one bit period."""
-    if clocks_per_bit < 1:
-        raise dc_search.BenchError(f"clocks_per_bit {clocks_per_bit} is below one")
-    return 1 / (2 * clocks_per_bit * CLOCK_PERIOD)
+    if clocks_per_bit < 1 or clock_ns <= 0:
+        raise dc_search.BenchError(f"a bit of {clocks_per_bit} clocks of {clock_ns} ns")
+    return 1 / (2 * clocks_per_bit * clock_ns * 1e-9)
 
 
 def noise_lines(name, output, source, start, stop):
@@ -179,7 +178,7 @@ def slope_values(text, count):
 def bench():
     env = dc_search.environment()
     params = logic_params()
-    lines = control(env["temp"], env["vdd"], decision_bandwidth(params["clocks_per_bit"]))
+    lines = control(env["temp"], env["vdd"], decision_bandwidth(params["clocks_per_bit"], params["clock_ns"]))
     text = spice.run(deck(env, lines, "weat noise of one reading"), env["folder"], "noise")
     return figures(text, 1e-9 * params["release_ns"])
 

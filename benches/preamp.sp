@@ -11,11 +11,19 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vbench vbench 0 {vddd}
 vclocks clocks 0 {clocks_per_bit}
+vperiod period 0 {clock_ns}
+vsetup setup 0 {setup_ns}
 
 * enable, cal and filt high, as in the last bits of the search
 xen_driver vbench 0 0 vbench vbench en sky130_fd_sc_hd__buf_2
 xcal_driver vbench 0 0 vddd vddd cal sky130_fd_sc_hd__buf_1
 xfilt_driver vbench 0 0 vddd vddd filt sky130_fd_sc_hd__buf_1
+
+* bit-start pulse for the clock's high phase after each code change, as the logic gives it
+veq eq_source 0 dc 0 pwl(0 0 1u 0 1.002u {vddd} {1u+clock_ns*0.5n} {vddd} {1.002u+clock_ns*0.5n} 0
++ 3u 0 3.002u {vddd} {3u+clock_ns*0.5n} {vddd} {3.002u+clock_ns*0.5n} 0
++ 5u 0 5.002u {vddd} {5u+clock_ns*0.5n} {vddd} {5.002u+clock_ns*0.5n} 0)
+xeq_driver eq_source 0 0 vddd vddd equalise sky130_fd_sc_hd__buf_1
 
 * trim code 64 for the dc analyses, then 0, 64, 127 and 64 in the transient
 vmsb msb_source 0 dc {vddd} pwl(0 0 1u 0 1.002u {vddd})
@@ -31,7 +39,7 @@ xt6_driver msb_source 0 0 vddd vddd t6 sky130_fd_sc_hd__buf_1
 * analog blocks in search mode
 xbias vdda 0 en pbias nbias ndac weat_bias
 xvtx vdda 0 en vt weat_vtx
-xbuf vdda 0 en cal filt vt vout vout sense pbias la lb weat_buf
+xbuf vdda 0 en cal filt equalise vt vout vout sense sign pbias la lb weat_buf
 xdac vdda 0 en cal ndac t0 t1 t2 t3 t4 t5 t6 la lb weat_dac
 xsample vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
@@ -48,18 +56,25 @@ vunit_supply unit_supply 0 0.6
 itrip la 0 dc 0
 iquarter la 0 dc 0 pwl(0 0 1 0)
 
+* largest setup of the trim flop (dfrtp_1) in the kit's ss_n40C_1v60 library
+.param setup_ns=1.2
+
 .control
-save v(sign) v(vddd) v(vt) v(la) v(lb) v(xbuf.tail) i(vunit_copy) v(clocks)
+save v(sign) v(vddd) v(equalise) v(sense) v(period) v(setup) v(vt) v(la) v(lb) v(xbuf.tail) i(vunit_copy) v(clocks)
 + @m.xbuf.xmpairp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xbuf.xmpairn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
 * unit current and bit period
 op
 let unit = i(vunit_copy)
 let unit_na = 1e9 * unit
-let bit_ns = 500 * v(clocks)
+let period_ns = v(period)
+let bit_ns = period_ns * v(clocks)
+let flop_setup_ns = v(setup)
 print unit_na bit_ns
 set unit = "$&unit"
+set period_ns = "$&period_ns"
 set bit_ns = "$&bit_ns"
+set setup_ns = "$&flop_setup_ns"
 
 * trip by bisection, to 6 pA
 set low = -3e-6
@@ -95,17 +110,23 @@ let step_back = -step
 alter @iquarter[pwl] = [ 0 0 1u 0 1.002u $&step 3u $&step 3.002u 0 5u 0 5.002u $&step_back 7u $&step_back ]
 tran 1n 7u
 let sgn = v(sign) - v(vddd) / 2
+let far_low = 0.25 * v(vddd)[0]
+let far_high = 0.75 * v(vddd)[0]
 meas tran settled_low find sgn at=2.99u
 meas tran settled_high find sgn at=6.99u
 if settled_low > 0 | settled_high < 0
   echo "no decision within 2 us of a quarter step"
   quit 1
 end
-meas tran fall_at when sgn=0 fall=last from=1u to=3u
-meas tran rise_at when sgn=0 rise=last from=5u to=7u
+
+* Decided once SIGN passes a quarter of the supply from its far rail for the last time, because during
+* the bit-start pulse it sits at its own trip, which may lie either side of half the supply.
+meas tran fall_at when v(sign)=$&far_low fall=last from=1u to=3u
+meas tran rise_at when v(sign)=$&far_high rise=last from=5u to=7u
 let decision_ns = 1e9 * max(fall_at - 1u, rise_at - 5u)
-let decision_slack_ns = $bit_ns - decision_ns
-let decision_slack_1clk_ns = 500 - decision_ns
-print decision_ns decision_slack_ns decision_slack_1clk_ns
+let decision_slack_ns = $bit_ns - decision_ns - $setup_ns
+let decision_slack_1clk_ns = $period_ns - decision_ns - $setup_ns
+let decision_slack_2clk_ns = 2 * $period_ns - decision_ns - $setup_ns
+print decision_ns decision_slack_ns decision_slack_1clk_ns decision_slack_2clk_ns
 .endc
 .end

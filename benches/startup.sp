@@ -5,6 +5,7 @@ WEAT analog start-up with real loads, enable step and supply ramp
 .include ../circuit/buffer.spice
 .include ../circuit/trim_dac.spice
 .include ../circuit/weat_analog.spice
+.include ../build/logic/weat_ctrl_params.spice
 
 * enable step at 1 us, closed loop at code 64, filter bypassed as while the extractor settles
 vdda vdda 0 {vdd}
@@ -14,6 +15,7 @@ xen_step en_source 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
 xen_analog_step en_source 0 0 vddd vddd en_analog sky130_fd_sc_hd__buf_1
 xcal_step 0 0 0 vddd vddd cal sky130_fd_sc_hd__buf_1
 xfilt_step 0 0 0 vddd vddd filt sky130_fd_sc_hd__buf_1
+xeq_step 0 0 0 vddd vddd eq sky130_fd_sc_hd__buf_1
 xt0_step 0 0 0 vddd vddd t0 sky130_fd_sc_hd__buf_1
 xt1_step 0 0 0 vddd vddd t1 sky130_fd_sc_hd__buf_1
 xt2_step 0 0 0 vddd vddd t2 sky130_fd_sc_hd__buf_1
@@ -21,8 +23,32 @@ xt3_step 0 0 0 vddd vddd t3 sky130_fd_sc_hd__buf_1
 xt4_step 0 0 0 vddd vddd t4 sky130_fd_sc_hd__buf_1
 xt5_step 0 0 0 vddd vddd t5 sky130_fd_sc_hd__buf_1
 xt6_step vddd 0 0 vddd vddd t6 sky130_fd_sc_hd__buf_1
-xstep vdda vddd 0 en en_analog cal filt t0 t1 t2 t3 t4 t5 t6 vout sign weat_analog
+xstep vdda vddd 0 en en_analog cal filt eq t0 t1 t2 t3 t4 t5 t6 vout sign weat_analog
 xsample vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+
+* copy of the buffer's input filter on the step's VT, released as the logic releases it
+* The copy is fed through a unity source so that its capacitor does not load the extractor a second time.
+ecopy copy_input 0 xstep.vt 0 1
+vrelease release_source 0 pulse(0 {vddd} {1u + (wake_ns - release_ns) * 1n} 5n 5n 1 2)
+xrelease_driver release_source 0 0 vddd vddd copy_filt sky130_fd_sc_hd__buf_1
+xrelease_invert copy_filt 0 0 vdda vdda copy_filtb sky130_fd_sc_hd__inv_1
+xrcopy1 copy_input copy_r1 0 sky130_fd_pr__res_high_po w=0.35 l=50
+xrcopy2 copy_r1 copy_r2 0 sky130_fd_pr__res_high_po w=0.35 l=50
+xrcopy3 copy_r2 copy_r3 0 sky130_fd_pr__res_high_po w=0.35 l=50
+xrcopy4 copy_r3 copy_filtered 0 sky130_fd_pr__res_high_po w=0.35 l=50
+xccopy copy_filtered 0 sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5
+xmcopybypass copy_input copy_filtb copy_filtered 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmcopydummyin copy_input copy_filt copy_input 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmcopydummyout copy_filtered copy_filt copy_filtered 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+cw_copy_filtb copy_filtb 0 3f
+cw_copy_filt copy_filt 0 3f
+cw_copy_r1 copy_r1 0 5f
+cw_copy_r2 copy_r2 0 5f
+cw_copy_r3 copy_r3 0 5f
+cw_copy_filtered copy_filtered 0 8f
+
+* wake-up deadline from the logic
+vwake wake 0 {wake_ns}
 
 * supply ramp from 0 in 10 us with enable high
 vdda_ramp vdda_ramp 0 pwl(0 0 10u {vdd})
@@ -31,6 +57,7 @@ xen_ramp vddd_ramp 0 0 vddd_ramp vddd_ramp en_ramp sky130_fd_sc_hd__buf_2
 xen_analog_ramp vddd_ramp 0 0 vddd_ramp vddd_ramp en_analog_ramp sky130_fd_sc_hd__buf_1
 xcal_ramp 0 0 0 vddd_ramp vddd_ramp cal_ramp sky130_fd_sc_hd__buf_1
 xfilt_ramp 0 0 0 vddd_ramp vddd_ramp filt_ramp sky130_fd_sc_hd__buf_1
+xeq_ramp 0 0 0 vddd_ramp vddd_ramp eq_ramp sky130_fd_sc_hd__buf_1
 xt0_ramp 0 0 0 vddd_ramp vddd_ramp t0_ramp sky130_fd_sc_hd__buf_1
 xt1_ramp 0 0 0 vddd_ramp vddd_ramp t1_ramp sky130_fd_sc_hd__buf_1
 xt2_ramp 0 0 0 vddd_ramp vddd_ramp t2_ramp sky130_fd_sc_hd__buf_1
@@ -38,7 +65,7 @@ xt3_ramp 0 0 0 vddd_ramp vddd_ramp t3_ramp sky130_fd_sc_hd__buf_1
 xt4_ramp 0 0 0 vddd_ramp vddd_ramp t4_ramp sky130_fd_sc_hd__buf_1
 xt5_ramp 0 0 0 vddd_ramp vddd_ramp t5_ramp sky130_fd_sc_hd__buf_1
 xt6_ramp vddd_ramp 0 0 vddd_ramp vddd_ramp t6_ramp sky130_fd_sc_hd__buf_1
-xramp vdda_ramp vddd_ramp 0 en_ramp en_analog_ramp cal_ramp filt_ramp t0_ramp t1_ramp t2_ramp t3_ramp t4_ramp
+xramp vdda_ramp vddd_ramp 0 en_ramp en_analog_ramp cal_ramp filt_ramp eq_ramp t0_ramp t1_ramp t2_ramp t3_ramp t4_ramp
 + t5_ramp t6_ramp vout_ramp sign_ramp weat_analog
 xsample_ramp vout_ramp 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
@@ -59,7 +86,7 @@ vreference reference_drain 0 0.61
 * gear integration, as in the bias bench
 .options method=gear
 .tran 5n 30u
-.save v(en) v(vddd) v(xstep.vt) v(xramp.vt) v(vout) v(xstep.pbias) i(vsink_step) i(vsink_ramp)
+.save v(en) v(vddd) v(wake) v(copy_filtered) v(xstep.vt) v(xramp.vt) v(vout) v(xstep.pbias) i(vsink_step) i(vsink_ramp)
 + @m.xreference.msky130_fd_pr__nfet_01v8[vth] @m.xstep.xbias.xmp2.msky130_fd_pr__pfet_01v8[id]
 
 .control
@@ -93,6 +120,15 @@ let vt_error = abs(v(xstep.vt) - vt_final)
 meas tran t_vt when vt_error=1m fall=last
 let vtx_us = (t_vt - t_enable) * 1e6
 print bias_us vtx_us
+
+* extractor output to 0.2 mV, and the filter copy at the deadline
+meas tran t_vt_fine when vt_error=0.2m fall=last
+let vt_fine_us = (t_vt_fine - t_enable) * 1e6
+let wake_us = v(wake)[0] / 1000
+let t_wake = t_enable + wake_us * 1e-6
+meas tran filtered_at_wake find v(copy_filtered) at=$&t_wake
+let filter_error_mv = (filtered_at_wake - vt_final) * 1e3
+print vt_fine_us wake_us filter_error_mv
 
 * the ramp must end in the state that the step reaches, and that state must be the wanted one
 meas tran iramp_final avg i(vsink_ramp) from=29u to=30u

@@ -22,10 +22,11 @@ xr3 R2 R3 VSS sky130_fd_pr__res_high_po w=0.69 l=35.5
 xr4 R3 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=35.5
 
 * start-up
-* The long pull-up has its gate on NBIAS, so it is nearly off once the core runs.
+* The pull-up has its gate on NBIAS, so it is throttled once the core runs. At l=4 a side it kicks the core
+* about 0.2 us after EN, where l=20 took 0.9 us at ss and 125 C, and it leaves some 60 nA flowing into xmsd.
 xmsu1 SU1 ENB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsu2 SU2 NBIAS SU1 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsu3 S NBIAS SU2 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsu2 SU2 NBIAS SU1 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsu3 S NBIAS SU2 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmsd S NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsk PBIAS S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmso S ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -38,37 +39,56 @@ xmod NDAC ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 
 * dac reference, 2 uA into 200 units for 10 nA a unit
 * The number of rows sets the unit current. Two mirror copies and 200 rows, in place of one and 100,
 * double the current that settles NDAC after the fast charge and cut its time constant by about a quarter.
-xmpd1 NDAC PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpd2 NDAC PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xref0 NDAC VSS weat_dac_reference_row
-xref1 NDAC VSS weat_dac_reference_row
-xref2 NDAC VSS weat_dac_reference_row
-xref3 NDAC VSS weat_dac_reference_row
-xref4 NDAC VSS weat_dac_reference_row
-xref5 NDAC VSS weat_dac_reference_row
-xref6 NDAC VSS weat_dac_reference_row
-xref7 NDAC VSS weat_dac_reference_row
-xref8 NDAC VSS weat_dac_reference_row
-xref9 NDAC VSS weat_dac_reference_row
-xref10 NDAC VSS weat_dac_reference_row
-xref11 NDAC VSS weat_dac_reference_row
-xref12 NDAC VSS weat_dac_reference_row
-xref13 NDAC VSS weat_dac_reference_row
-xref14 NDAC VSS weat_dac_reference_row
-xref15 NDAC VSS weat_dac_reference_row
-xref16 NDAC VSS weat_dac_reference_row
-xref17 NDAC VSS weat_dac_reference_row
-xref18 NDAC VSS weat_dac_reference_row
-xref19 NDAC VSS weat_dac_reference_row
+xmpd1 DREF PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpd2 DREF PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xref0 DREF NDAC VSS weat_dac_reference_row
+xref1 DREF NDAC VSS weat_dac_reference_row
+xref2 DREF NDAC VSS weat_dac_reference_row
+xref3 DREF NDAC VSS weat_dac_reference_row
+xref4 DREF NDAC VSS weat_dac_reference_row
+xref5 DREF NDAC VSS weat_dac_reference_row
+xref6 DREF NDAC VSS weat_dac_reference_row
+xref7 DREF NDAC VSS weat_dac_reference_row
+xref8 DREF NDAC VSS weat_dac_reference_row
+xref9 DREF NDAC VSS weat_dac_reference_row
+xref10 DREF NDAC VSS weat_dac_reference_row
+xref11 DREF NDAC VSS weat_dac_reference_row
+xref12 DREF NDAC VSS weat_dac_reference_row
+xref13 DREF NDAC VSS weat_dac_reference_row
+xref14 DREF NDAC VSS weat_dac_reference_row
+xref15 DREF NDAC VSS weat_dac_reference_row
+xref16 DREF NDAC VSS weat_dac_reference_row
+xref17 DREF NDAC VSS weat_dac_reference_row
+xref18 DREF NDAC VSS weat_dac_reference_row
+xref19 DREF NDAC VSS weat_dac_reference_row
 
 * fast charge of the dac gates
-* The follower charges the unit gates until the detector pulls G low near the final NDAC (a little above
-* it at typical and fast), and the reference settles the rest. Only the detector's current, about a
-* twelfth of the reference, remains after that.
-xmfp G PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The follower charges the unit gates until the detector pulls G low, which leaves the unit current
+* within some 80 % of final, and the error amplifier settles the rest. Only the detector's current remains
+* after that. The follower at l=1 and the pull-up at l=5 make the detector trip earlier where the follower
+* is strongest, which takes 0.1 us off the settling at typical.
+xmfp G PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmfd G NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmfc VDDA G NDAC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmfc VDDA G NDAC VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmfo G ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* error amplifier on the reference
+* The units' drains (DREF) reach their gates through 100 kohm, which carries only the charging current of
+* NDAC, so DREF - NDAC is the error of the reference current and is zero once settled. The amplifier feeds
+* that error back into NDAC, which settles the last percent in about a quarter of the diodes' own time.
+* Its offset moves the unit current by the offset over 100 kohm, so it is kept to a fraction of a millivolt
+* (under 0.1 % of the unit current). Nothing here switches, so NDAC is the same in the search and the loop.
+* At 200 kohm the loop rings against the capacitance of the unit drains.
+xrs1 DREF RS1 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+xrs2 RS1 NDAC VSS sky130_fd_pr__res_high_po w=0.35 l=50
+* tail, one reference copy of 1 uA
+xmet ET PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* low-threshold pair, since a standard pair at 0.54 V runs its tail into the rail at ss and -40 C
+xmea EM DREF ET VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmeb NDAC NDAC ET VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* wide mirror near the units' current density, so EM sits at NDAC and both sides see the same drain voltages
+xmem EM EM VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmeo NDAC EM VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * wire loads
 * 0.1 fF/um of span in a floorplan of about 110 by 120 um, most of it the reference array
@@ -86,19 +106,23 @@ cw_su2 SU2 VSS 1f
 cw_s S VSS 2f
 cw_g G VSS 3f
 cw_ndac NDAC VSS 70f
+cw_dref DREF VSS 70f
+cw_rs1 RS1 VSS 1f
+cw_et ET VSS 3f
+cw_em EM VSS 4f
 
 .ends weat_bias
 
-* ten dac units as diodes, the same device as in weat_dac
-.subckt weat_dac_reference_row NDAC VSS
-xu0 NDAC NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xu1 NDAC NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xu2 NDAC NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xu3 NDAC NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xu4 NDAC NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xu5 NDAC NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xu6 NDAC NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xu7 NDAC NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xu8 NDAC NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xu9 NDAC NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ten dac units, the same device as in weat_dac, with the drains apart from the gates
+.subckt weat_dac_reference_row DREF NDAC VSS
+xu0 DREF NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xu1 DREF NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xu2 DREF NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xu3 DREF NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xu4 DREF NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xu5 DREF NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xu6 DREF NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xu7 DREF NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xu8 DREF NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xu9 DREF NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends weat_dac_reference_row

@@ -1,10 +1,11 @@
 * weat_buf: two-stage Miller buffer and search preamplifier
-.subckt weat_buf VDDA VSS EN CAL FILT INP FB VOUT SENSE PBIAS LA LB
+.subckt weat_buf VDDA VSS EN CAL FILT EQ INP FB VOUT SENSE SIGN PBIAS LA LB
 
 * control complements
 xinven EN VSS VSS VDDA VDDA ENB sky130_fd_sc_hd__inv_1
 xinvcal CAL VSS VSS VDDA VDDA CALB sky130_fd_sc_hd__inv_1
 xinvfilt FILT VSS VSS VDDA VDDA FILTB sky130_fd_sc_hd__inv_1
+xinveq EQ VSS VSS VDDA VDDA EQB sky130_fd_sc_hd__inv_1
 
 * local bias gate
 * PBIAS reaches the mirrors through a switch, so an idle buffer neither loads nor drags the bias block
@@ -47,11 +48,13 @@ xmpairp LA INF TAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=60 l=1.5 ad=17.4 as=17.4 
 xmpairn LB INN TAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=60 l=1.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
 
 * mirror load, gm/id 10
-* the small diodes hold the first-stage gain near 8, so LA recovers within a bit period after an overdrive
+* The small diodes hold the first-stage gain near 6, so LA recovers from an overdrive within the bit-start
+* pulse at slow. At w=0.8 (gain near 8) LA was still 2 mV short at the release and the one-clock decision
+* missed by 95 ns at slow; wider diodes cost open-loop gain at fast (w=1.2 left 74.8 dB).
 xmloadb LB LB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmloadbd LB LB VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xmloadbd LB LB VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=2 ad=0.319 as=0.319 pd=2.78 ps=2.78
 xmloada LA LB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmloadad LA LA VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xmloadad LA LA VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=2 ad=0.319 as=0.319 pd=2.78 ps=2.78
 
 * second stage, 20 uA
 * gm/id 17
@@ -109,15 +112,31 @@ xmsensen SENSE CAL AMP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 xmsensep SENSE CALB AMP VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsenseoff SENSE CALB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* bit-start reset
+* EQ is high for the clock's high phase after each new trial code. It joins SENSE, and AMP through the
+* search switches, to the sign inverter's output, which holds AMP at the inverter's own trip, so no trial
+* starts from the last one's overdrive. The inverter conducts only while EQ is high, so power-down and the
+* closed loop never see it. The switch sits on SENSE, which the search switches cut from AMP in the closed
+* loop, because its leakage on AMP itself cost 6 dB of open-loop gain at fast. LA is not equalised with
+* LB, because LA's balance lies an offset times the first-stage gain away from LB, and an equalised LA
+* started each trial 5 mV from it. At minimum length the switch leaked 0.2 uA from SIGN to the grounded
+* SENSE in power-down at fast, so it is l=0.5.
+xmtripn SENSE EQ SIGN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtripp SENSE EQB SIGN VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * la floor
 * a follower from the pair's common source stops LA about 0.2 V under its trip level after an overdrive
 * and is off at the operating point
 xmlaclamp VDDA TAIL LA VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * amp clamps for the search, off near the trip point
+* The high clamp is wide to keep AMP low enough for the load PMOS to stay near saturation at slow. With
+* w=2 they came out of triode as AMP was reset and kicked 14 mV onto PGATE, which took some 300 ns to
+* recover. Both clamps are cut off by CAL in the closed loop, so the wide one adds no leakage on AMP there.
 xmclampen CLAMPD CAL VDDA VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmclamplo CLAMPD NCASC AMP VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmclamphi VSS VCP AMP VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmclamphi CLAMPS VCP AMP VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmclampens CLAMPS CAL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pull-downs in off
 xmampoff AMP ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -132,6 +151,9 @@ cw_cal CAL VSS 6f
 cw_calb CALB VSS 10f
 cw_filt FILT VSS 3f
 cw_filtb FILTB VSS 3f
+cw_eq EQ VSS 3f
+cw_eqb EQB VSS 3f
+cw_sign SIGN VSS 2f
 cw_pbias PBIAS VSS 2f
 cw_pgate PGATE VSS 10f
 cw_tail TAIL VSS 4f
@@ -155,5 +177,6 @@ cw_millb MILLB VSS 4f
 cw_vout VOUT VSS 3f
 cw_sense SENSE VSS 1f
 cw_clampd CLAMPD VSS 1f
+cw_clamps CLAMPS VSS 1f
 
 .ends weat_buf

@@ -1,9 +1,9 @@
 * weat analog: the analog blocks and the sign inverter, joined once
-.subckt weat_analog VDDA VDDD VSS EN EN_ANALOG CAL FILT T0 T1 T2 T3 T4 T5 T6 VOUT SIGN
+.subckt weat_analog VDDA VDDD VSS EN EN_ANALOG CAL FILT EQ T0 T1 T2 T3 T4 T5 T6 VOUT SIGN
 
 xbias VDDA VSS EN PBIAS NBIAS NDAC weat_bias
 xvtx VDDA VSS EN VT weat_vtx
-xbuf VDDA VSS EN_ANALOG CAL FILT VT VOUT VOUT SENSE PBIAS LA LB weat_buf
+xbuf VDDA VSS EN_ANALOG CAL FILT EQ VT VOUT VOUT SENSE SIGN PBIAS LA LB weat_buf
 xdac VDDA VSS EN_ANALOG CAL NDAC T0 T1 T2 T3 T4 T5 T6 LA LB weat_dac
 
 * sign of the preamplifier, on the logic supply
@@ -23,6 +23,7 @@ cw_en EN VSS 15f
 cw_en_analog EN_ANALOG VSS 10f
 cw_cal CAL VSS 12f
 cw_filt FILT VSS 10f
+cw_eq EQ VSS 10f
 cw_t0 T0 VSS 8f
 cw_t1 T1 VSS 8f
 cw_t2 T2 VSS 8f

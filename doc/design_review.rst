@@ -47,20 +47,20 @@ The plan was reviewed before design work, and a second reading of the plan and t
      - A short EN low pulse, during the search or during Ready, or a stopped clock, could leave READY high over a wrong output or restart with an old trim.
      - high
      - EN low clears every flop at once; the flops stay cleared until the two-flop synchroniser releases them.
-     - The logic bench (benches/logic.py, rows logic_bench and logic_reset) runs tests/logic/weat_ctrl_tb.sv in Icarus at the default and the fast setting. It drops EN after every clock of a wake-up for 300 ns across an edge and for 40 ns between edges, and stops the clock with EN in the wait, the search and Ready. The reset test runs the gate-level netlist from unknown flops.
-     - run in CI; the whole circuit with a 300 ns EN pulse in the search (row wake_pulse, wake_pulse_ready at tt) gives READY 14.6 us after the last rise of EN and 0.035 mV
+     - The logic bench (benches/logic.py, rows logic_bench and logic_reset) runs tests/logic/weat_ctrl_tb.sv in Icarus at the default and the two-clock setting. It drops EN after every clock of a wake-up for 300 ns across an edge and for 40 ns between edges, and stops the clock with EN in the wait, the search and Ready. The reset test runs the gate-level netlist from unknown flops.
+     - run in CI; the whole circuit with a 300 ns EN pulse in the search gives READY 9.10 us after the last rise of EN and 0.108 mV at the default (rows wake_pulse_default, wake_pulse_default_ready at tt) and 14.85 us and 0.108 mV at two clocks a bit (wake_pulse, wake_pulse_ready), wake sim at tt
    * - R7
      - One clock a bit with the default counts misses the 10 us stretch.
      - low
-     - The wait and settle counts are parameters; the fast setting is one clock a bit, 4 of wait and 4 of settle.
-     - The logic bench runs at the fast setting. The preamp bench prints decision_slack_1clk_ns (stretch row). `make wake-fast` runs the whole wake-up at the fast setting at three corners.
-     - the fast setting settles in 6.8 to 7.0 us, but at slow it ends 0.56 mV from the extractor and 10.8 mV with the +0.75 test offset (make wake-fast), which agrees with the slack of -399 ns at one clock a bit; the default stays at two clocks a bit
+     - The wait and settle counts are parameters. The default is one clock a bit with 6 of wait and 4 of settle, once the bit-start reset (R21) made the preamplifier fast enough, and two clocks a bit with 8 and 6 is the alternative netlist.
+     - The logic bench runs at both settings. The preamp bench prints decision_slack_1clk_ns (stretch row) and decision_slack_2clk_ns. `make wake-two-clock` runs every wake case at the two-clock setting at three corners.
+     - settle_stretch met: 7.46 us (tt), 7.78 us (slow), 7.49 us (fast), wake sim at each corner; the one-clock slack is 221 ns (tt), 80 ns (slow), 215 ns (fast), preamp sim
    * - R8
      - The DAC's 128 unit gates slow the bias start-up if they hang on the main bias branch.
      - high
-     - The DAC has its own reference branch (two mirror copies into 200 unit rows) with a fast-charge follower.
-     - The startup bench loads the bias with the whole of weat_analog and the 2 pF capacitor; the bias bench prints ndac_us.
-     - bias start-up 1.23 us at worst over three corners; NDAC settles in 1.50 us at slow
+     - The DAC has its own reference branch (two mirror copies into 200 unit rows) with a fast-charge follower, and an error amplifier that drives NDAC until the rows' drains agree with their gates.
+     - The startup bench loads the bias with the whole of weat_analog and the 2 pF capacitor; the bias bench prints ndac_us and ndac_step_us.
+     - bias start-up 0.95 us at worst over three corners (startup sim); 64 units within a tenth of a unit 1.40 us (tt), 1.59 us (slow), 1.10 us (fast) after EN, bias sim
    * - R9
      - Re-trimming at each supply can add a step and a DNL gap to the extractor's own supply shift.
      - medium
@@ -132,7 +132,7 @@ The plan was reviewed before design work, and a second reading of the plan and t
      - high
      - The preamp bench takes its bit period from the logic's clocks-a-bit parameter (typed out from the RTL by scripts/logic_params.py) and prints the slack at one clock a bit as well.
      - preamp bench at both settings.
-     - one clock a bit misses at tt and slow; the default stays at two clocks a bit
+     - one clock a bit is the default and its slack is met at three corners (R21)
    * - R18
      - A 12 mV test offset lay outside the trim range at slow.
      - medium
@@ -154,21 +154,21 @@ The plan was reviewed before design work, and a second reading of the plan and t
    * - R21
      - A replica of the sign inverter's trip conducts about 50 uA whatever its input, which breaks the power-down row on VDDA or hides energy on VDDD.
      - high
-     - No replica. A bit-start reset of SENSE through a switch from SIGN belongs to the one-clock preamplifier, which is not built yet.
-     - pd at fast; wake prints energy_nj from VDDA and energy_vddd_pj from VDDD
-     - energy printed by the wake bench; the reset is not built, and the one-clock setting stays a stretch row
+     - No replica. For the clock's high phase after each new trial, EQ from weat_ctrl closes a switch from SIGN back to SENSE, so the sign inverter itself holds AMP at its trip, and it conducts only then. The switch sits on SENSE, cut from AMP by the search switches in the closed loop. LA is not equalised with LB (doc/failures.md, "LA equalised with LB at the bit start"); the first-stage gain is lowered to 6 so that LA recovers within the pulse.
+     - pd at fast; wake prints energy_nj from VDDA and energy_vddd_pj from VDDD; preamp at three corners and the crossings
+     - power-down 0.30 uA at fast (pd sim); VDDD 35 pJ at tt and 142 pJ at fast for a reading (wake sim); one-clock slack 80 ns at slow, the least of the corners
    * - R22
      - A first stage boosted during the search only trims the offset at the wrong bias.
      - high
-     - The tail, loads and NDAC stay the same in the search and the closed loop. No boost is built.
+     - The tail, loads and NDAC stay the same in the search and the closed loop. No boost is built. The wider LA and LB diodes and NDAC's error amplifier are the same in both, and the wide AMP clamp acts after the first stage and only while CAL is high.
      - wake with the test offsets of each sign; trim
-     - run in CI
+     - run in CI; the wake with three quarters of the range on LA reads 0.086 mV (tt), 0.105 mV (slow), 0.125 mV (fast) at worst, wake sim
    * - R23
      - The wake bench never raises EN just before a clock edge, and its pulse time follows the old default.
      - medium
-     - Part of the one-clock default, which is not built yet.
-     - wake with EN just before an edge, pulse rows at both settings
-     - not built; the two-clock default and its pulse rows stand
+     - The wake bench takes the first trial, the search and the wake-up length of both settings from build/logic/weat_ctrl_params.spice, places the EN pulse in the middle of the search, and with en_before_edge=1 raises EN 10 ns before a clock edge. The bias bench prints ndac_step_us beside first_trial_us, and the startup bench vt_fine_us and a bench-side copy of the input filter's error at READY beside wake_us.
+     - wake with EN just before an edge (rows wake_edge, wake_edge_settled), pulse rows at both settings; bias and startup at three corners and the crossings
+     - with EN 10 ns before an edge the output reads 0.152 mV from the extractor and 0.104 mV from final at READY at slow, wake sim; NDAC in 1.10 to 1.59 us against the first trial at 3.5 us
    * - R24
      - Probes of devices inside a drawn block stop ngspice once the block is listed with its layout.
      - high
@@ -202,9 +202,9 @@ The plan was reviewed before design work, and a second reading of the plan and t
    * - R29
      - At one clock a bit the filter must be released while VT is still settling.
      - high
-     - The release is a count of the logic (RELEASE_CLOCKS, 7 clocks, 3.5 us before READY), four of the longest time constants (0.88 us) over the passive corners. The reading wins over the fast setting, so the two-clock default stays.
-     - wake rows at three corners with the filter; logic bench
-     - met at the two-clock default in CI; the fast setting is not the default
+     - The release is a count of the logic (RELEASE_CLOCKS, 7 clocks, 3.5 us before READY), four of the longest time constants (0.88 us) over the passive corners. At one clock a bit 6 clocks of wait put the release 5.5 us after EN, once VT at slow is within about 1.5 mV of final, because with 4 the filter copy still read 1.56 mV at READY.
+     - wake rows at three corners with the filter; startup bench with its filter copy; logic bench
+     - filter copy 0.034 mV from final at READY at slow (startup sim); ready_settled 0.002 mV (tt), 0.016 mV (slow), 0.002 mV (fast), wake sim
    * - R30
      - The INN-to-INP switch dumps its channel charge on the filter capacitor when CAL falls.
      - medium

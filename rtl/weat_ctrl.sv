@@ -1,11 +1,11 @@
 module weat_ctrl #(
-    parameter int CLOCKS_PER_BIT = 2,
-    parameter int WAIT_CLOCKS = 8,
-    parameter int SETTLE_CLOCKS = 6,
+    parameter int CLOCKS_PER_BIT = 1,
+    parameter int WAIT_CLOCKS = 6,
+    parameter int SETTLE_CLOCKS = 4,
     // The buffer's input filter is released 7 clocks (3.5 us) before READY at every setting. Its longest
     // time constant, 0.88 us with res and cap high at 125 C, must pass about 4 times so that the noise
     // sampled at the release has decayed by READY. An earlier release would come before the extractor
-    // has settled at the fast setting.
+    // has settled at one clock a bit.
     parameter int RELEASE_CLOCKS = 7
 ) (
     input  logic       clk,
@@ -14,6 +14,7 @@ module weat_ctrl #(
     output logic       en_analog,
     output logic       cal,
     output logic       filt,
+    output logic       eq,
     output logic [6:0] trim,
     output logic       ready
 );
@@ -145,5 +146,22 @@ module weat_ctrl #(
     else if (!enable_sync || illegal) filt <= 1'b0;
     else if (release_now) filt <= 1'b1;
   end
+
+  // Bit-start pulse: high for the clock's high phase after each edge that sets a new trial code with cal
+  // high, the first trial's included and the last bit's decision not, because that edge drops cal. The
+  // buffer clears its memory of the previous trial in it. The arm latch is transparent while clk is low,
+  // so the gate never glitches and an upset late in the low phase still reaches it, and en low clears it.
+  logic eq_next;
+  logic eq_arm;
+
+  assign eq_next = enable_sync && !illegal && last_clock
+                 && (phase == WAIT || (phase == SEARCH && bit_index != 3'd0));
+
+  always_latch begin
+    if (!en) eq_arm <= 1'b0;
+    else if (!clk) eq_arm <= eq_next;
+  end
+
+  assign eq = clk & eq_arm;
 
 endmodule

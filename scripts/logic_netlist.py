@@ -126,7 +126,7 @@ def wrapper(design, top, other, setting):
     """Verilog of a module that runs both synthesised settings side by side and passes on the one selected."""
     ports, inputs, outputs = split_ports(design, top)
     names = [*inputs, setting, *outputs]
-    lines = [f"module {top}_{setting} ({', '.join(names)});",
+    lines = [f"module {top}_settings ({', '.join(names)});",
              *[f"  input {name};" for name in [*inputs, setting]],
              *[f"  output {name};" for name in outputs],
              *[f"  wire {name}_default, {name}_{setting};" for name in outputs]]

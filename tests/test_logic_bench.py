@@ -13,17 +13,17 @@ checks = 1091
 failures = 0
 """
 
-FAILING = """FAIL at 16501000: en low: outputs cleared (en_analog 0 cal 0 filt 0 trim 0 ready 1)
-FAIL at 33001000: 40 ns pulse after 3 clocks: ready after 31 clocks, expected 30 (en_analog 1 cal 0 filt 1 trim 87 ready 1)
+FAILING = """FAIL at 16501000: en low: outputs cleared (en_analog 0 cal 0 filt 0 eq 0 trim 0 ready 1)
+FAIL at 33001000: 40 ns pulse after 3 clocks: ready after 31 clocks, expected 30 (en_analog 1 cal 0 filt 1 eq 0 trim 87 ready 1)
 weat_ctrl_tb CLOCKS_PER_BIT 2 WAIT_CLOCKS 8 SETTLE_CLOCKS 6 RELEASE_CLOCKS 7
 checks = 1091
 failures = 2
 """
 
-RESET = """UNKNOWN at 250000: site 1 en_analog 0 cal x filt x trim xxxxxxx ready x
-UNKNOWN at 250000: site 0 en_analog 0 cal 0 filt 0 trim 00000z0 ready 0
+RESET = """UNKNOWN at 250000: site 1 en_analog 0 cal x filt x eq x trim xxxxxxx ready x
+UNKNOWN at 250000: site 0 en_analog 0 cal 0 filt 0 eq 0 trim 00000z0 ready 0
 sites_ready = 2
-reset_unknowns = 11
+reset_unknowns = 12
 """
 
 
@@ -36,7 +36,7 @@ def test_missing_summary_fails():
     with pytest.raises(logic.BenchError):
         logic.bench_failures(PASSING.replace("failures = 0\n", ""))
     with pytest.raises(logic.BenchError):
-        logic.reset_unknowns(RESET.replace("reset_unknowns = 11\n", ""))
+        logic.reset_unknowns(RESET.replace("reset_unknowns = 12\n", ""))
 
 
 @pytest.mark.parametrize("line", ["failures = ", "failures = two", "failures = -1", "failures = 0.5", "failures = 1 1"])
@@ -63,26 +63,37 @@ def test_no_checks_fails():
 
 
 def test_unknown_bits_counted():
-    assert logic.unknown_bits("UNKNOWN at 250000: site 1 en_analog 0 cal x filt x trim xxxxxxx ready x") == 10
-    assert logic.unknown_bits("UNKNOWN at 250000: site 0 en_analog x cal 0 filt 0 trim 1000z01 ready 1") == 2
-    assert logic.unknown_bits("UNKNOWN at 250000: site 0 en_analog 1 cal 0 filt 1 trim 1010111 ready 1") == 0
+    assert logic.unknown_bits("UNKNOWN at 250000: site 1 en_analog 0 cal x filt x eq x trim xxxxxxx ready x") == 11
+    assert logic.unknown_bits("UNKNOWN at 250000: site 0 en_analog x cal 0 filt 0 eq 0 trim 1000z01 ready 1") == 2
+    assert logic.unknown_bits("UNKNOWN at 250000: site 0 en_analog 1 cal 0 filt 1 eq 0 trim 1010111 ready 1") == 0
     with pytest.raises(logic.BenchError):
-        logic.unknown_bits("UNKNOWN at 250000: site 0 en_analog 1 cal 0 filt 1 ready x")
+        logic.unknown_bits("UNKNOWN at 250000: site 0 en_analog 1 cal 0 filt 1 eq 0 ready x")
     with pytest.raises(logic.BenchError):
-        logic.unknown_bits("UNKNOWN at 250000: site 0 en_analog 1 cal 0 trim 1010111 ready 1")
+        logic.unknown_bits("UNKNOWN at 250000: site 0 en_analog 1 cal 0 eq 0 trim 1010111 ready 1")
+
+
+@pytest.mark.parametrize("bits, count", [("x", 1), ("z", 1), ("X", 1), ("0", 0), ("1", 0)])
+def test_unknown_eq_counted(bits, count):
+    line = f"UNKNOWN at 250000: site 0 en_analog 1 cal 1 filt 0 eq {bits} trim 1000000 ready 0"
+    assert logic.unknown_bits(line) == count
+
+
+def test_line_without_eq_fails():
+    with pytest.raises(logic.BenchError):
+        logic.unknown_bits("UNKNOWN at 250000: site 0 en_analog 1 cal 0 filt 1 trim 1010111 ready 1")
 
 
 def test_reset_unknowns_of_a_known_log():
-    assert logic.reset_unknowns(RESET) == 11
+    assert logic.reset_unknowns(RESET) == 12
     clean = "sites_ready = 2\nreset_unknowns = 0\n"
     assert logic.reset_unknowns(clean) == 0
 
 
 def test_reset_count_must_agree_with_listed_bits():
     with pytest.raises(logic.BenchError):
-        logic.reset_unknowns(RESET.replace("reset_unknowns = 11", "reset_unknowns = 5"))
+        logic.reset_unknowns(RESET.replace("reset_unknowns = 12", "reset_unknowns = 11"))
     with pytest.raises(logic.BenchError):
-        logic.reset_unknowns(RESET.replace("reset_unknowns = 11", "reset_unknowns = 20"))
+        logic.reset_unknowns(RESET.replace("reset_unknowns = 12", "reset_unknowns = 20"))
 
 
 def test_reset_test_that_stopped_short_fails():

@@ -95,8 +95,8 @@ def test_no_step_fails():
 
 def test_logic_params_need_the_release(tmp_path):
     path = tmp_path / "params.spice"
-    path.write_text(".param clocks_per_bit=2\n.param release_ns=3500\n")
-    assert noise.logic_params(path) == {"clocks_per_bit": 2, "release_ns": 3500}
+    path.write_text(".param clocks_per_bit=2\n.param release_ns=3500\n.param clock_ns=500\n")
+    assert noise.logic_params(path) == {"clocks_per_bit": 2, "release_ns": 3500, "clock_ns": 500}
     path.write_text(".param clocks_per_bit=2\n")
     with pytest.raises(dc_search.BenchError):
         noise.logic_params(path)
@@ -105,10 +105,10 @@ def test_logic_params_need_the_release(tmp_path):
 
 
 def test_decision_bandwidth():
-    assert noise.decision_bandwidth(2) == pytest.approx(500e3)
-    assert noise.decision_bandwidth(1) == pytest.approx(1e6)
+    assert noise.decision_bandwidth(2, 500) == pytest.approx(500e3)
+    assert noise.decision_bandwidth(1, 500) == pytest.approx(1e6)
     with pytest.raises(dc_search.BenchError):
-        noise.decision_bandwidth(0)
+        noise.decision_bandwidth(0, 500)
 
 
 def ripple_values(gains):

@@ -105,10 +105,10 @@ def test_cosim_view_keeps_inputs_then_outputs_in_port_order():
 
 
 def test_cosim_view_drives_the_setting_input_from_its_parameter():
-    lines = logic_netlist.cosim(design({}), "top", "$ROOT/top.vvp", "fast_setting")
-    assert lines[1] == "vfast_setting fast_setting_level VSS {vddd*fast_setting}"
-    assert lines[2] == "ain [clk en fast_setting_level] [d_clk d_en d_fast_setting_level] to_logic"
-    assert lines[3] == "alogic [d_clk d_en d_fast_setting_level] [d_q0 d_q1] logic"
+    lines = logic_netlist.cosim(design({}), "top", "$ROOT/top.vvp", "two_clock")
+    assert lines[1] == "vtwo_clock two_clock_level VSS {vddd*two_clock}"
+    assert lines[2] == "ain [clk en two_clock_level] [d_clk d_en d_two_clock_level] to_logic"
+    assert lines[3] == "alogic [d_clk d_en d_two_clock_level] [d_q0 d_q1] logic"
 
 
 def split_design():
@@ -119,11 +119,11 @@ def split_design():
 
 
 def test_wrapper_escapes_split_ports_and_selects_by_the_setting():
-    text = logic_netlist.wrapper(split_design(), "top", "top_fast", "setting")
-    assert "module top_setting (clk, setting, q0, q1);" in text
+    text = logic_netlist.wrapper(split_design(), "top", "top_two_clock", "two_clock")
+    assert "module top_settings (clk, two_clock, q0, q1);" in text
     assert "  top default_netlist (.clk(clk), .\\q[0] (q0_default), .\\q[1] (q1_default));" in text
-    assert "  top_fast setting_netlist (.clk(clk), .\\q[0] (q0_setting), .\\q[1] (q1_setting));" in text
-    assert "  assign q1 = setting ? q1_setting : q1_default;" in text
+    assert "  top_two_clock two_clock_netlist (.clk(clk), .\\q[0] (q0_two_clock), .\\q[1] (q1_two_clock));" in text
+    assert "  assign q1 = two_clock ? q1_two_clock : q1_default;" in text
 
 
 def test_wrapper_refuses_an_unknown_port():
@@ -146,3 +146,18 @@ def test_logic_params_reads_the_defaults():
 def test_logic_params_refuses_missing_or_repeated_parameters(text):
     with pytest.raises(ValueError):
         logic_params.defaults(text)
+
+
+def test_logic_params_time_the_earliest_phase():
+    one_clock = {"CLOCKS_PER_BIT": 1, "WAIT_CLOCKS": 4, "SETTLE_CLOCKS": 4}
+    assert logic_params.timing_lines(one_clock, 500) == [
+        ".param clock_ns=500", ".param first_trial_ns=2500", ".param search_ns=3500", ".param wake_ns=8000"]
+    two_clock = logic_params.overrides(["CLOCKS_PER_BIT=2", "WAIT_CLOCKS=8", "SETTLE_CLOCKS=6"], one_clock)
+    assert logic_params.timing_lines(two_clock, 500, "two_clock_") == [
+        ".param two_clock_first_trial_ns=4500", ".param two_clock_search_ns=7000", ".param two_clock_wake_ns=14500"]
+
+
+@pytest.mark.parametrize("pair", ["CLOCKS=2", "CLOCKS_PER_BIT=two", "WAIT_CLOCKS"])
+def test_logic_params_refuse_unknown_overrides(pair):
+    with pytest.raises(ValueError):
+        logic_params.overrides([pair], {"CLOCKS_PER_BIT": 1, "WAIT_CLOCKS": 4, "SETTLE_CLOCKS": 4})

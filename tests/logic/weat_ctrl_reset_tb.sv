@@ -2,13 +2,13 @@
 
 module weat_ctrl_reset_tb;
   localparam real HALF_PERIOD = 250.0;
-  localparam int WAKE_CLOCKS = 2 + 8 + 7 * 2 + 6;
+  localparam int WAKE_CLOCKS = 2 + 6 + 7 * 1 + 4;
   localparam int LOW_CLOCKS = 10;
   localparam real OFFSET_CODE = 86.8;
 
   logic clk = 1'b0;
   logic [1:0] en;
-  logic [1:0] en_analog, cal, filt, ready, sign;
+  logic [1:0] en_analog, cal, filt, eq, ready, sign;
   logic [6:0] trim[2];
   logic [1:0] sampling = 2'b00;
   int unknowns = 0;
@@ -23,6 +23,7 @@ module weat_ctrl_reset_tb;
         .en_analog(en_analog[i]),
         .cal(cal[i]),
         .filt(filt[i]),
+        .eq(eq[i]),
         .\trim[0] (trim[i][0]),
         .\trim[1] (trim[i][1]),
         .\trim[2] (trim[i][2]),
@@ -38,19 +39,19 @@ module weat_ctrl_reset_tb;
 
     // every bit, both clock edges, from the first edge after the clear has acted
     always @(clk) begin
-      if (sampling[i]) count_unknowns(i, {en_analog[i], cal[i], filt[i], trim[i], ready[i]});
+      if (sampling[i]) count_unknowns(i, {en_analog[i], cal[i], filt[i], eq[i], trim[i], ready[i]});
     end
   end
 
   always #(HALF_PERIOD) clk = ~clk;
 
-  task automatic count_unknowns(input int i, input logic [10:0] outputs);
+  task automatic count_unknowns(input int i, input logic [11:0] outputs);
     int bad = 0;
     foreach (outputs[b]) if (outputs[b] !== 1'b0 && outputs[b] !== 1'b1) bad++;
     if (bad > 0) begin
       unknowns += bad;
-      $display("UNKNOWN at %0t: site %0d en_analog %b cal %b filt %b trim %b ready %b", $realtime, i,
-               en_analog[i], cal[i], filt[i], trim[i], ready[i]);
+      $display("UNKNOWN at %0t: site %0d en_analog %b cal %b filt %b eq %b trim %b ready %b", $realtime, i,
+               en_analog[i], cal[i], filt[i], eq[i], trim[i], ready[i]);
     end
   endtask
 

@@ -1,26 +1,31 @@
 `timescale 1ns / 1ps
 
 module weat_ctrl_tb;
-  parameter int CLOCKS_PER_BIT = 2;
-  parameter int WAIT_CLOCKS = 8;
-  parameter int SETTLE_CLOCKS = 6;
+  parameter int CLOCKS_PER_BIT = 1;
+  parameter int WAIT_CLOCKS = 6;
+  parameter int SETTLE_CLOCKS = 4;
   parameter int RELEASE_CLOCKS = 7;
 
   localparam real HALF_PERIOD = 250.0;
   localparam int WAKE_CLOCKS = 2 + WAIT_CLOCKS + 7 * CLOCKS_PER_BIT + SETTLE_CLOCKS;
+  localparam int FIRST_TRIAL_CLOCKS = 2 + WAIT_CLOCKS;
   localparam int RANDOM_WAKES = 24;
   localparam int CLOCK_LIMIT = 60_000;
 
   logic clk = 1'b0;
   logic clock_on = 1'b1;
   logic en;
-  logic en_analog, cal, filt, ready;
+  logic en_analog, cal, filt, eq, ready;
   logic [6:0] trim;
   real offset_code;
   logic sign;
   int failures = 0;
   int checks = 0;
   int unsigned seed = 32'd20261;
+  bit watching = 1'b0;
+  realtime clock_edge_time = 0.0;
+  logic cal_before;
+  logic [6:0] trim_before;
   logic [4:0] forced_count;
   int rounding_points[9] = '{0, 1, 15, 31, 32, 63, 64, 95, 126};
   real end_codes[8] = '{-6.0, -0.4, 0.0, 0.2, 126.8, 127.0, 127.4, 133.0};
@@ -38,11 +43,18 @@ module weat_ctrl_tb;
       .en_analog(en_analog),
       .cal(cal),
       .filt(filt),
+      .eq(eq),
       .trim(trim),
       .ready(ready)
   );
 
-  always #(HALF_PERIOD) if (clock_on) clk = ~clk;
+  // the edge time is taken before the toggle, so that it is current for every event the edge causes
+  always #(HALF_PERIOD) begin
+    if (clock_on) begin
+      clock_edge_time = $realtime;
+      clk = ~clk;
+    end
+  end
 
   // buffer and dac: the rounding unit lowers the trial point by half a step while cal is high
   always_comb sign = (real'(trim) - (cal ? 0.5 : 0.0)) < offset_code;
@@ -51,19 +63,24 @@ module weat_ctrl_tb;
     checks++;
     if (!condition) begin
       failures++;
-      $display("FAIL at %0t: %s (en_analog %b cal %b filt %b trim %0d ready %b)", $realtime, what,
-               en_analog, cal, filt, trim, ready);
+      $display("FAIL at %0t: %s (en_analog %b cal %b filt %b eq %b trim %0d ready %b)", $realtime, what,
+               en_analog, cal, filt, eq, trim, ready);
     end
   endtask
 
   task automatic expect_known(input string what);
     // reduction xor, because this icarus gives $isunknown of a concatenation as 1
-    check((^{en_analog, cal, filt, trim, ready}) !== 1'bx, {what, ": outputs known"});
+    check((^{en_analog, cal, filt, eq, trim, ready}) !== 1'bx, {what, ": outputs known"});
   endtask
 
   task automatic expect_cleared(input string what);
-    check(!ready && !cal && !filt && trim == 0 && !en_analog, {what, ": outputs cleared"});
+    check(!ready && !cal && !filt && !eq && trim == 0 && !en_analog, {what, ": outputs cleared"});
   endtask
+
+  function automatic bit trial_edge(input int clocks);
+    int trial = clocks - FIRST_TRIAL_CLOCKS;
+    return trial >= 0 && trial < 7 * CLOCKS_PER_BIT && trial % CLOCKS_PER_BIT == 0;
+  endfunction
 
   function automatic int nearest(input real code);
     int rounded = int'($floor(code + 0.5));
@@ -78,6 +95,24 @@ module weat_ctrl_tb;
     return code;
   endfunction
 
+  // eq rises only at a rising clock edge and falls only at a falling one, or at once with en
+  always @(posedge eq) begin
+    if (watching) check(clk && $realtime == clock_edge_time, "eq rises only at a rising edge");
+  end
+
+  always @(negedge eq) begin
+    if (watching) check(!en || (!clk && $realtime == clock_edge_time), "eq falls only with clk or en");
+  end
+
+  // after every rising edge eq is high exactly if the edge set a new trial code with cal high
+  always @(posedge clk) begin
+    cal_before = cal;
+    trim_before = trim;
+    #1 if (watching) check(eq === (cal && (!cal_before || trim != trim_before)), "eq after a rising edge");
+  end
+
+  always @(negedge clk) #1 if (watching) check(eq === 1'b0, "eq low while clk is low");
+
   task automatic start_wake(input real code);
     @(negedge clk);
     offset_code = code;
@@ -90,20 +125,26 @@ module weat_ctrl_tb;
     repeat (3) @(posedge clk);
   endtask
 
-  // READY must rise at exactly the given clock and not before, over the expected code, and filt exactly
-  // RELEASE_CLOCKS clocks before it
+  // READY must rise at exactly the given clock and not before, over the expected code, filt exactly
+  // RELEASE_CLOCKS clocks before it, and eq only after the 7 edges that set a trial code
   task automatic expect_ready_at(input int clocks, input real code, input string what);
     int count = 0;
     int filt_wrong = -1;
+    int eq_wrong = -1;
     if (filt) filt_wrong = 0;
+    if (eq) eq_wrong = 0;
     while (!ready && count < clocks + 4) begin
       @(posedge clk);
       #1 count++;
       if (filt_wrong < 0 && filt != (count >= clocks - RELEASE_CLOCKS)) filt_wrong = count;
+      if (eq_wrong < 0 && eq != trial_edge(count)) eq_wrong = count;
     end
     check(count == clocks, $sformatf("%s: ready after %0d clocks, expected %0d", what, count, clocks));
     check(filt_wrong < 0, $sformatf("%s: filt wrong after %0d clocks, expected its rise after %0d", what,
                                     filt_wrong, clocks - RELEASE_CLOCKS));
+    check(eq_wrong < 0, $sformatf("%s: eq wrong after %0d clocks, expected after %0d and every %0d to %0d",
+                                  what, eq_wrong, FIRST_TRIAL_CLOCKS, CLOCKS_PER_BIT,
+                                  FIRST_TRIAL_CLOCKS + 6 * CLOCKS_PER_BIT));
     check(ready && trim == nearest(code), $sformatf("%s: offset %.3f codes gave %0d, expected %0d", what,
                                                     code, trim, nearest(code)));
     check(!cal && filt, {what, ": cal low and filt high in ready"});
@@ -145,7 +186,7 @@ module weat_ctrl_tb;
     offset_code = second;
     en = 1'b1;
     if (!together) begin
-      #5000 check(!ready && !cal && !filt && trim == 0, {what, ": en without a clock asserts nothing"});
+      #5000 check(!ready && !cal && !filt && !eq && trim == 0, {what, ": en without a clock asserts nothing"});
     end
     clock_on = 1'b1;
     expect_ready_at(WAKE_CLOCKS, second, what);
@@ -160,7 +201,11 @@ module weat_ctrl_tb;
     string what;
     start_wake(code);
     repeat (clocks) @(posedge clk);
+
+    // the upset lands just after the falling edge, once the arm flop has taken its prediction, to keep the
+    // result independent of the order in which the simulator runs the two
     @(negedge clk);
+    #1;
     case (dut.phase)
       2'd0: load = WAIT_CLOCKS - 1;
       2'd1: load = CLOCKS_PER_BIT - 1;
@@ -188,7 +233,7 @@ module weat_ctrl_tb;
       @(posedge clk);
       #1 count++;
       if (count == 1 && dut.phase == 2'd0)
-        check(!cal && !filt && !ready, {what, ": restart clears cal, filt and ready"});
+        check(!cal && !filt && !eq && !ready, {what, ": restart clears cal, filt, eq and ready"});
       if (ready && trim != nearest(code)) begin
         check(0, $sformatf("%s: ready over code %0d, expected %0d", what, trim, nearest(code)));
         count = WAKE_CLOCKS;
@@ -197,7 +242,7 @@ module weat_ctrl_tb;
     check(ready && trim == nearest(code), $sformatf("%s: no ready over code %0d within %0d clocks",
                                                     what, nearest(code), WAKE_CLOCKS));
     repeat (2) @(posedge clk);
-    #1 check(ready && !cal && filt && trim == nearest(code), {what, ": ready holds"});
+    #1 check(ready && !cal && filt && !eq && trim == nearest(code), {what, ": ready holds"});
     power_down();
   endtask
 
@@ -206,6 +251,7 @@ module weat_ctrl_tb;
     en = 1'b0;
     #1 expect_known("power-up with en low");
     expect_cleared("power-up with en low");
+    watching = 1'b1;
     repeat (3) @(posedge clk);
 
     // both sides of rounding points, both ends and beyond them

@@ -24,7 +24,7 @@ WEAT is an on-die temperature sensor for a SKY130 microcontroller, delivered as 
 
 ## Operation
 
-EN high starts the bias and the extractor at once. The logic sees EN through a two-flop synchroniser, waits 8 clocks, and then runs the search for 14 clocks (two clocks a bit) with CAL high: the Miller and sample capacitors are switched out, both buffer inputs sit on VT, and a kit inverter on VDDD reads the sign of the open-loop output. An input low-pass between VT and the buffer's pair is bypassed until FILT rises, 7 clocks before READY. CAL then falls, the loop closes onto the sample capacitor, and READY rises after 6 more clocks, 15 us after EN with a 2 MHz clock. EN low turns every current off, pulls VOUT to VSS and clears the logic at once.
+EN high starts the bias and the extractor at once. The logic sees EN through a two-flop synchroniser, waits 6 clocks, and then runs the search for 7 clocks (one clock a bit) with CAL high: the Miller and sample capacitors are switched out, both buffer inputs sit on VT, and a kit inverter on VDDD reads the sign of the open-loop output. For the clock's high phase after each new trial code, EQ holds the buffer's output at the inverter's own trip, so that each trial starts clean. An input low-pass between VT and the buffer's pair is bypassed until FILT rises, 7 clocks before READY. CAL then falls, the loop closes onto the sample capacitor, and READY rises after 4 more clocks, 9.0 to 9.5 us after EN with a 2 MHz clock. EN low turns every current off, pulls VOUT to VSS and clears the logic at once. Two clocks a bit (8 of wait, 6 of settle, READY after 15 us) remains the co-simulated view's alternative setting.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -47,7 +47,7 @@ EN high starts the bias and the extractor at once. The logic sees EN through a t
 | weat_vtx_core | circuit/vtx_core.spice, layout/vtx_core.py | extracting block, offset generator and current feedback mirror, 16 units a group, drawn in common centroid |
 | weat_buf | circuit/buffer.spice | input low-pass with its bypass, pfet_01v8_lvt pair, switched Miller capacitor, search and output switches, feedback taken from FB |
 | weat_dac | circuit/trim_dac.spice | 7-bit current-steering trim DAC, 4 thermometer and 3 binary bits, with the rounding unit (typed out by scripts/dac_netlist.py) |
-| weat_ctrl | rtl/weat_ctrl.sv | synchroniser, wake sequence, search, filter release and READY |
+| weat_ctrl | rtl/weat_ctrl.sv | synchroniser, wake sequence, search, bit-start pulse, filter release and READY |
 | model | model/weat.va | Verilog-A model of VOUT(T, VDD), the trim residual and settling, compiled by OpenVAF |
 
 The SPICE subcircuits are written by hand except weat_dac, which scripts/dac_netlist.py types out, and the logic netlist, which `make build` synthesises with Yosys and types out with scripts/logic_netlist.py. Device sizes come from the gm/ID tables that scripts/gmid.py writes into build/gmid/.
@@ -91,7 +91,7 @@ weat_vtx_core is drawn, and every bench simulates its extracted netlist (capacit
 | Routing violations | 0 | 0 | flow, CI |
 | Worst slack, 5 % derate | 0 ns | 0.59 ns (slow), 0.11 ns (fast) | flow, CI |
 
-The noise row is a project row. The noise and its bands come from .noise at the trimmed closed loop, so they are estimates, integrated from 0.1 Hz (the datasheet, "The reading"). The wake-up takes 12.0 us against the 10 us stretch row at the default setting, and the preamplifier needs about 900 ns at slow to resolve a quarter step, so one clock a bit is not usable. The crossings of process, supply, temperature and passives are in doc/crossings.md (`make crossings`).
+The noise row is a project row. The noise and its bands come from .noise at the trimmed closed loop, so they are estimates, integrated from 0.1 Hz (the datasheet, "The reading"). The crossings of process, supply, temperature and passives are in doc/crossings.md (`make crossings`).
 
 ## Layout
 
@@ -103,7 +103,7 @@ signoff/weat_vtx_core.toml signs the core off on its own: DRC in KLayout's deck 
 
 model/weat.va holds VOUT as a quartic in temperature with a supply term, the buffer offset and DAC step (quadratics in temperature) with the code that the rounded search ends on, and first-order settling once CAL falls. `make model` compiles it with OpenVAF into build/model/weat.osdi. The model bench (benches/model.py) fits its parameters from block runs of the extractor and the buffer at its corner, runs the trimmed transistors at twelve temperatures, and prints the largest difference. `make model-records` runs the model over the long records, and doc/model_records.md keeps their results.
 
-The logic bench (benches/logic.py) runs the self-checking testbench tests/logic/weat_ctrl_tb.sv in Icarus at the default and the fast setting, around a model of the offset, the DAC step and the sign. It covers offsets on both sides of every rounding point, EN pulses after every clock of a wake-up, the clock stopped with EN, and flop upsets forced into the count and the bit index. It then synthesises the RTL and runs the reset test tests/logic/weat_ctrl_reset_tb.sv on the gate-level netlist, which fails on any unknown output. benches/flow.py runs the stock OpenROAD flow on sky130hd with flow/config.mk and flow/weat_ctrl.sdc and times the routed design at the slow and fast corners one at a time.
+The logic bench (benches/logic.py) runs the self-checking testbench tests/logic/weat_ctrl_tb.sv in Icarus at the default and the two-clock setting, around a model of the offset, the DAC step and the sign. It covers offsets on both sides of every rounding point, EN pulses after every clock of a wake-up, the clock stopped with EN, and flop upsets forced into the count and the bit index. It then synthesises the RTL and runs the reset test tests/logic/weat_ctrl_reset_tb.sv on the gate-level netlist, which fails on any unknown output. benches/flow.py runs the stock OpenROAD flow on sky130hd with flow/config.mk and flow/weat_ctrl.sdc and times the routed design at the slow and fast corners one at a time.
 
 The datasheet is doc/datasheet.md.
 
@@ -126,7 +126,7 @@ The project needs `signoff`, the sign-off command installed on the build machine
 | `make model` | compiles the Verilog-A model |
 | `make model-records` | fits the model at three corners and writes doc/model_records.md and its plots, outside CI |
 | `make flow` | runs the stock OpenROAD flow on the logic |
-| `make wake-fast` | runs the whole wake-up at the fast setting at three corners, outside CI |
+| `make wake-two-clock` | runs the whole wake-up at the two-clock setting at three corners, outside CI |
 | `make plots` | runs the wake-up at tt and writes doc/wake_transient.png |
 | `make test` | builds from source, prints signoff/pending, runs the unit tests and the logic testbench, and runs `signoff run` on each configuration in signoff/ |
 

@@ -2,7 +2,7 @@
 
 WEAT puts the threshold voltage of a local nfet_01v8 on the sample capacitor of the MCU's ADC. The threshold falls by about 0.9 mV/K and is linear in temperature to within about 1 K from -40 to 125 C, so firmware reads the die temperature with one ADC conversion. A threshold-voltage extractor biases a reference device so that its threshold appears at node VT. A two-stage Miller buffer copies VT onto VOUT, and its offset is trimmed at every wake-up by a successive-approximation search that uses the buffer itself as the preamplifier. No separate comparator offset enters the result.
 
-The sensor draws no current between readings. Firmware raises EN, waits for READY (or a fixed 20 us), converts VOUT and the supply, and lowers EN again.
+The sensor draws no current between readings. Firmware raises EN, waits for READY (9.5 us at most with a 2 MHz clock, or a fixed 20 us), converts VOUT and the supply, and lowers EN again.
 
 ## Ports
 
@@ -30,18 +30,20 @@ EN must be low while VDDD ramps. The logic is cleared only by EN low, and flops 
 
 ## Wake-up sequence
 
-EN high starts the bias and the extractor at once. The logic sees EN through a two-flop synchroniser and waits while the bias and the DAC reference settle. It then asserts CAL, which switches the Miller and sample capacitors out and ties both buffer inputs to VT, and searches the 7-bit trim code from the MSB down. A kit inverter reads the sign of the open-loop buffer output at the end of each bit. The buffer's input low-pass is bypassed until 7 clocks (3.5 us) before READY, when the logic raises FILT. CAL then falls, the loop closes onto the sample capacitor, and READY rises after the settle count. EN low at any time clears every flop, pulls VOUT to VSS and stops every current. The next rise of EN runs a whole new wake-up and never reuses the old trim.
+EN high starts the bias and the extractor at once. The logic sees EN through a two-flop synchroniser and waits while the bias, the DAC reference and the extractor settle. It then asserts CAL, which switches the Miller and sample capacitors out and ties both buffer inputs to VT, and searches the 7-bit trim code from the MSB down, one clock a bit. For the clock's high phase after each edge that sets a new trial code, the logic raises EQ, which holds the buffer's output at the sign inverter's own trip so that no trial starts from the previous one's overdrive. A kit inverter reads the sign of the open-loop buffer output at the end of each bit. The buffer's input low-pass is bypassed until 7 clocks (3.5 us) before READY, when the logic raises FILT. CAL then falls, the loop closes onto the sample capacitor, and READY rises after the settle count. EN low at any time clears every flop, pulls VOUT to VSS and stops every current. The next rise of EN runs a whole new wake-up and never reuses the old trim.
 
-| Setting | Clocks a bit | Wait clocks | Settle clocks | READY after EN | Status |
-|---|---|---|---|---|---|
-| default | 2 | 8 | 6 | 14.9 us | product setting |
-| fast | 1 | 4 | 4 | 8.4 us | not usable at the slow corner |
+EN is asynchronous, so the times below run from the earliest phase of EN, just before the clock edge that catches it, and a rise just after an edge adds one clock period.
 
-The READY times are those of the wake bench at tt (`signoff sim signoff/weat.toml wake --corner tt`, with `--at fast_setting=1` for the fast setting), extracted core, and follow (2 + wait + 7 x bits + settle) clock periods plus the edge that catches EN. The settings are the parameters CLOCKS_PER_BIT, WAIT_CLOCKS and SETTLE_CLOCKS of rtl/weat_ctrl.sv.
+| Setting | Clocks a bit | Wait clocks | Settle clocks | First trial after EN | READY after EN | Status |
+|---|---|---|---|---|---|---|
+| default | 1 | 6 | 4 | 3.5 us | 9.0 to 9.5 us | product setting |
+| two-clock | 2 | 8 | 6 | 4.5 us | 14.5 to 15.0 us | the co-simulated view's alternative netlist |
+
+The times follow (wait + 1) clock periods to the first trial and (wait + 1 + 7 x bits + settle) to READY, and the wake bench reads READY 9.01 us after an EN raised 10 ns before an edge and 9.40 us after one raised 0.4 us before it (`signoff sim signoff/weat.toml wake --corner tt`, extracted core). The settings are the parameters CLOCKS_PER_BIT, WAIT_CLOCKS and SETTLE_CLOCKS of rtl/weat_ctrl.sv. The wait covers the extractor, which at the slow corner charges the bypassed filter capacitor for some 5 us (VT within 0.2 mV of final 6.28 us after EN, startup bench), and the DAC reference, whose 64 units lie within a tenth of a unit of final 1.1 to 1.6 us after EN at every corner and crossing (bias bench).
 
 ![Wake-up at tt](wake_transient.png)
 
-The plot is made by `make plots` from a wake run at tt (extracted core). VOUT follows the extractor as the loop starts, is held while CAL is high, and settles onto VT within 0.2 mV (grey band) 12.0 us after EN. The short step of VT at 12.5 us is the bypass switch's charge as FILT rises, while CAL still holds the buffer in the search.
+The plot is made by `make plots` from a wake run at tt (extracted core). VOUT follows the extractor as the loop starts, is held while CAL is high, and settles onto VT within 0.2 mV (grey band) 7.5 us after EN. The short step of VT 5.9 us after EN is the bypass switch's charge as FILT rises, while CAL still holds the buffer in the search.
 
 ## Output and temperature
 
@@ -73,10 +75,10 @@ One ADC conversion of VOUT carries the extractor's noise as filtered by the buff
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| One conversion, 0.1 Hz to 100 MHz | 0.174 mV (0.196 K) | 0.148 mV (0.170 K) | 0.209 mV (0.235 K) |
+| One conversion, 0.1 Hz to 100 MHz | 0.173 mV (0.195 K) | 0.148 mV (0.169 K) | 0.208 mV (0.234 K) |
 | of which 0.1 Hz to 1 kHz | 0.051 mV | 0.052 mV | 0.053 mV |
 | of which 1 to 100 kHz | 0.070 mV | 0.067 mV | 0.076 mV |
-| of which 0.1 to 10 MHz | 0.123 mV | 0.104 mV | 0.150 mV |
+| of which 0.1 to 10 MHz | 0.122 mV | 0.103 mV | 0.150 mV |
 | Filter time constant | 0.72 us | 0.85 us | 0.60 us |
 | Noise held by the filter at its release, left at READY | 1.3 uV | 2.4 uV | 0.6 uV |
 | Slope at the trimmed code | -0.885 mV/K | -0.871 mV/K | -0.891 mV/K |
@@ -85,17 +87,17 @@ The filter is released 3.5 us before READY, so the noise that it holds at the re
 
 ### Repeatability between wake-ups
 
-The trim is searched afresh at every wake-up. A part whose offset lies close to a rounding boundary of the 7-bit search can end on either of two codes, and its reading then moves by one step from one wake-up to the next. The preamplifier's input-referred noise over its decision bandwidth (500 kHz at two clocks a bit) is about the size of a quarter step, so this toggle is common:
+The trim is searched afresh at every wake-up. A part whose offset lies close to a rounding boundary of the 7-bit search can end on either of two codes, and its reading then moves by one step from one wake-up to the next. The preamplifier's input-referred noise over its decision bandwidth (1 MHz at one clock a bit) is larger than a quarter step, so this toggle is common:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Preamplifier noise, input-referred | 63 uV | 63 uV | 66 uV |
+| Preamplifier noise, input-referred | 84 uV | 82 uV | 89 uV |
 | Quarter step | 61 uV | 52 uV | 73 uV |
 | Toggle of a part on a boundary, half a step | 0.138 K | 0.118 K | 0.164 K |
-| Toggle, rms over parts spread evenly between boundaries | 0.104 K | 0.094 K | 0.117 K |
-| One conversion with the toggle, rms over parts | 0.222 K | 0.194 K | 0.262 K |
+| Toggle, rms over parts spread evenly between boundaries | 0.114 K | 0.102 K | 0.131 K |
+| One conversion with the toggle, rms over parts | 0.226 K | 0.198 K | 0.268 K |
 
-A reading repeated in a new wake-up therefore spreads by about 0.26 K rms at fast, more than one conversion within a wake-up.
+A reading repeated in a new wake-up therefore spreads by about 0.27 K rms at fast, more than one conversion within a wake-up. The one-clock search doubles the decision bandwidth and the lower first-stage gain raises the second stage's share, which together added about 0.01 K to the spread at fast over the two-clock design.
 
 ### Averaging
 
@@ -116,7 +118,7 @@ The extractor passes ripple above its own loop bandwidth, and the input low-pass
 
 ### Energy
 
-The wake bench integrates the supply current from EN to READY. A reading draws 1.22 nJ from VDDA at tt (`signoff sim signoff/weat.toml wake --corner tt`, extracted core), an average of 45.6 uA over the 14.9 us to READY. VDDD gives 0.8 pJ in the same run, which counts the kit buffers and the sign inverter only, because the co-simulated logic draws no current in the simulation.
+The wake bench integrates the supply current from EN to READY. A reading draws 0.77 nJ from VDDA at tt, 0.50 nJ at slow and 1.07 nJ at fast (`signoff sim signoff/weat.toml wake --corner C`, extracted core), over the 9.4 us from EN to READY. At two clocks a bit it drew 1.22 nJ at tt. VDDD gives 35 pJ at tt and 142 pJ at fast in the same runs. Most of it is the sign inverter, which conducts at its own trip for the 250 ns of each bit-start pulse. The figure counts the kit buffers and the sign inverter only, because the co-simulated logic draws no current in the simulation.
 
 ## Blocks
 
@@ -126,7 +128,7 @@ A self-biased beta multiplier with a 1:4 nfet pair and a res_high_po source resi
 
     I = n UT ln(4) / R
 
-which gives 0.67 uA at 27 C with n = 1.3. The pair runs at a gm/ID of 14, in moderate inversion, and the bias bench reads 1.00 uA at tt (`signoff sim signoff/weat.toml bias --corner tt`, schematic), 4.2 uA from VDDA in all with the DAC reference, and 0.89 us from EN to within 1 % of final. A start-up kicker leaves the zero-current state, and a separate reference branch of 200 unit rows gives the DAC its 10.1 nA unit current.
+which gives 0.67 uA at 27 C with n = 1.3. The pair runs at a gm/ID of 14, in moderate inversion, and the bias bench reads 1.00 uA at tt (`signoff sim signoff/weat.toml bias --corner tt`, schematic), 5.3 uA from VDDA in all with the DAC reference, and 0.42 us from EN to within 1 % of final. A start-up kicker leaves the zero-current state, and a separate reference branch of 200 unit rows gives the DAC its 10.1 nA unit current. The rows' drains reach their gates (NDAC) through 100 kohm, and a small error amplifier drives NDAC until the two agree, which settles the last percent that the fast-charge follower leaves. The 64 units of the first trial lie within a tenth of a unit of final 1.40 us after EN at tt and 1.59 us at slow.
 
 ### Extractor (weat_vtx around weat_vtx_core)
 
@@ -146,7 +148,7 @@ A pfet_01v8_lvt pair (gm/ID 16 at 5 uA, 90 um2 a device) drives a cascoded secon
 
     f_u = gm1 / (2 pi Cc)
 
-about 5 MHz, and the loop bench on the 2 pF sample capacitor reads a phase margin of 73.2 deg and an open-loop gain of 94.4 dB at tt (loop bench, CI, extracted core). A low-pass of about 203 kohm (four res_high_po strips) and a 3 pF MIM sits between INP and the pair's gate, with a corner near 250 kHz, so that the extractor's white noise above it does not reach VOUT. A switch bypasses the resistor while FILT is low, so that VT settles at its own speed, and half-size dummies on both sides of it and of the INN switch take back their channel charge when FILT rises and when CAL falls. During the search CAL switches both capacitors out, so the buffer runs open loop as the preamplifier, and it must read a quarter step within a bit period. The preamp bench leaves 67 ns of the 1000 ns bit at the slow corner, and -433 ns at one clock a bit (CI, extracted core), which is why the fast setting is not the product's.
+about 5 MHz, and the loop bench on the 2 pF sample capacitor reads a phase margin of 70.5 deg and an open-loop gain of 81.1 dB at fast (`signoff sim signoff/weat.toml loop --corner fast`, extracted core). A low-pass of about 203 kohm (four res_high_po strips) and a 3 pF MIM sits between INP and the pair's gate, with a corner near 250 kHz, so that the extractor's white noise above it does not reach VOUT. A switch bypasses the resistor while FILT is low, so that VT settles at its own speed, and half-size dummies on both sides of it and of the INN switch take back their channel charge when FILT rises and when CAL falls. During the search CAL switches both capacitors out, so the buffer runs open loop as the preamplifier, and it must read a quarter step within one 500 ns bit. Its memory of the previous trial is cleared by EQ, which for the first 250 ns of the bit joins SENSE to the sign inverter's output and so holds AMP at the inverter's own trip, while LA recovers by itself. The first stage's gain is held near 6 so that LA's time constant is short enough for that, and a wide clamp keeps AMP low enough during an overdrive that the load PMOS do not kick the bias line. The preamp bench, a quarter step after an opposite full-scale code, leaves 221 ns at tt, 80 ns at slow and 215 ns at fast, less the flop's setup (`signoff sim signoff/weat.toml preamp --corner C`, extracted core).
 
 ### Trim DAC (weat_dac)
 
@@ -158,7 +160,7 @@ which is 0.25 mV nominally and 0.24 mV by the model bench's fit at tt, over a ra
 
 ### Logic (weat_ctrl)
 
-rtl/weat_ctrl.sv holds the synchroniser, the wake sequence, the search and the filter release, about 120 kit cells with 22 flops. EN low clears every flop asynchronously, and the clear is released through the synchroniser. A count above its phase's load, or bit index 7, restarts the wake sequence, so a flop upset ends in READY over a fresh search within one wake-up. Through the kit's stock OpenROAD flow on sky130hd at a 500 ns period (flow bench, CI) it routes with no violation in 1496 um2, and with a 5 % derate its worst slack is 0.59 ns at the slow corner and 0.11 ns at the fast one, both on hold.
+rtl/weat_ctrl.sv holds the synchroniser, the wake sequence, the search, the filter release and the bit-start pulse, about 120 kit cells with 22 flops and one latch. EQ is the clock gated by a latch that is transparent while the clock is low, so it is glitch-free and is high only for the clock's high phase after each edge that sets a new trial. EN low clears every flop asynchronously, and the clear is released through the synchroniser. A count above its phase's load, or bit index 7, restarts the wake sequence, so a flop upset ends in READY over a fresh search within one wake-up. Through the kit's stock OpenROAD flow on sky130hd at a 500 ns period (flow bench, CI) it routes with no violation in 1496 um2, and with a 5 % derate its worst slack is 0.59 ns at the slow corner and 0.11 ns at the fast one, both on hold.
 
 ## Results
 
@@ -193,20 +195,13 @@ Each figure names its run. `sim` is `signoff sim signoff/weat.toml BENCH --corne
 
 The noise row is a project row of signoff/weat.toml. The supply rejection of the section on the reading comes from sim runs of the ripple bench, which joins the CI run with reported rows after commit 60be61c.
 
-## Fast setting
+## Two-clock setting
 
-The fast setting (one clock a bit, 4 clocks of wait and 4 of settle) remains a parameter of the logic and the co-simulated view's alternative netlist. On the first whole design, `make wake-fast` settled in 6.8 us at tt, 7.0 us at slow and 6.9 us at fast. On the design with the input filter and the scaled extractor, the wake bench at slow with the fast setting (`--at fast_setting=1`) still misreads bits: the output ends 0.56 mV from the extractor, and 10.8 mV with a test offset of three quarters of the trim range, because the preamplifier needs about 900 ns to read a quarter step there. VT is also still 0.36 mV from final when the filter is released at that setting. The fast setting is therefore not the product's default.
+The two-clock setting (two clocks a bit, 8 clocks of wait and 6 of settle) was the product's default until the bit-start reset was added, and remains a parameter of the logic and the co-simulated view's alternative netlist (`--at two_clock=1`, and `make wake-two-clock` for every wake case at three corners). The rows wake_pulse and wake_pulse_ready keep judging it, and at tt it reads READY 14.85 us after the last rise of EN and the output 0.108 mV from the extractor (`signoff sim signoff/weat.toml wake --corner tt`). It leaves the preamplifier a 1000 ns bit, 580 ns more than it needs at slow.
 
 ## Unmet rows
 
-The binding rows and the project row on the reading's noise are met. One stretch row and one stretch figure are not:
-
-| Row | Limit | Best figure | Reason |
-|---|---|---|---|
-| Enable to 0.2 mV of final, stretch | 10 us | 11.99 us (tt), 12.03 us (slow), CI | The default setting needs 14 clocks for the search and 6 for settling. The one-clock setting misreads bits at the slow corner. |
-| Preamplifier slack at one clock a bit | stretch | -433 ns (slow), -149 ns (tt), 146 ns (fast), CI | The open-loop buffer needs about 900 ns at slow to read a quarter step after an opposite full-scale overdrive. |
-
-The linearity stretch row of 1 K is met at every corner over ten samples (0.49 K at worst, tt, CI). No row is claimed out of reach, and signoff/pending lists every open item, including the blocks that are not drawn yet.
+The binding rows, the stretch rows and the project row on the reading's noise are met at tt, slow and fast. No row is claimed out of reach, and signoff/pending lists every open item, which are the blocks not drawn yet.
 
 ## Model
 

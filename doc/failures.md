@@ -198,3 +198,35 @@ The core alone bent by 0.68 K from its best-fit line, because the feedback curre
 ## Schematic amplifier in another model bin
 
 The schematic's extractor amplifier used single w=2 devices, while the layout draws each as two w=1 fingers. The binned models gave the w=2 devices an offset of +0.49 mV at 125 C at fast, which straightened the hot end on the schematic only (0.465 K against 0.679 K extracted). The schematic now writes the fingers as drawn, and both views agree to 0.001 K.
+
+## LA equalised with LB at the bit start
+
+The first bit-start reset shorted LA to LB as well as SENSE to SIGN. LA's balance point lies the first stage's offset times its gain away from LB (5 mV in the preamp bench), so every trial started from the wrong side, and the switch's channel charge, left on LA alone because LB is a diode, pushed AMP 0.25 V the wrong way at the release (slack at one clock -81 ns at tt). Without the LA-LB switch LA recovers by itself during the pulse, and the reset only holds AMP at the inverter's trip.
+
+## Bias kick from the high-clamped AMP
+
+With the trip reset alone the one-clock slack was still -353 ns at slow. A waveform run showed PGATE 14 mV low after the reset, recovering over some 300 ns, because at VDDA = 1.62 V the high clamp held AMP near 1.5 V, the load PMOS went into triode, and their channel charge fell onto PGATE as AMP was pulled back to the trip. A clamp five times wider holds AMP lower and cut the kick to 4 mV. A local low-impedance PGATE diode was tried and left out, because it gained only 24 ns.
+
+## Reset switch on AMP
+
+Moving the trip reset switch from SENSE to AMP, to drive AMP directly, cost 6 dB of open-loop gain at fast (76.1 dB against 81.8 dB), because its off-state leakage from SIGN loads the high-impedance AMP in the closed loop. The switch stays on SENSE, which the search switches cut from AMP when CAL is low.
+
+## First-stage gain and the one-clock decision
+
+The last memory after the reset was LA's own tail: at slow LA was still 2 mV short of its balance when the pulse ended (slack -95 ns at one clock). Wider LA and LB diodes lower the first-stage gain and LA's time constant with it. At w=1.6 the slack at slow was +195 ns, but the open-loop gain at fast fell to 74.8 dB against 80 dB. w=1.1 (gain near 6) gives +103 ns at slow and 81.1 dB at fast.
+
+## Extractor still slewing in the one-clock search
+
+With 4 clocks of wait, the one-clock wake-up at slow ended 2.8 mV from the extractor when EN rose just before a clock edge, and 0.55 mV with the +0.75 test offset. VT, which charges the bypassed filter capacitor, was still 150 mV below final at 4.5 us, so the search ran on a moving common mode. 6 clocks of wait put the first trial 3.5 us after EN at its earliest phase and READY at 9.0 us.
+
+## Bit-start arm flop after an upset
+
+The first bit-start pulse was armed by a falling-edge flop. When a forced upset of the count came later in the same low phase, the next rising edge restarted the logic with CAL low while the armed flop still pulsed EQ for one high phase. A latch transparent while the clock is low follows the upset until the rising edge, and the logic bench's eq checks pass at both settings. In the flow the latch's output gets a hold buffer before the gate, so the constraint file finds the gate through buffers.
+
+## NDAC settling at one clock a bit
+
+The DAC reference settled to a tenth of a unit in 64 in 2.8 to 5.2 us, against a first trial 2.5 us after the earliest EN. Better aiming of the fast charge could not close it, because the landing spread was -33 % to +61 % over the corners and the tail after it is set by the reference diodes' own time constant of 0.5 to 0.74 us. An error amplifier on the reference, which compares the units' drains with their gates through 100 kohm, settles the last percent and brings it to 1.1 to 1.6 us at every corner and crossing. The amplifier's pair is low-threshold, because a standard pair ran its tail into the rail at ss and -40 C, and its mirror is wide, because a narrow one sat 0.3 V above NDAC and shifted the unit current by up to 1 %. With 200 kohm in place of 100 kohm the loop rang.
+
+## Reset switch leakage in power-down
+
+At minimum length the bit-start reset switch between SIGN and SENSE leaked from VDDD in power-down, where SIGN sits at VDDD and SENSE is held at VSS, and the logic supply's power-down current rose from 0.12 to 0.33 uA at fast. At l=0.5 it reads 0.12 uA again, and the one-clock slack at slow is unchanged (80 ns).
