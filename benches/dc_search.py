@@ -74,11 +74,16 @@ def point(index, temp, vdd, codes=(), injected=None):
     return lines
 
 
+# Every operating point of the whole circuit failed its plain Newton start and fell back to gmin stepping,
+# so the decks go straight to it, which takes a quarter off a temperature sweep with the same figures.
+OPTIONS = ".option noopiter"
+
+
 def deck(header, netlist, points, codes=(), injected=None):
     control = []
     for index, (temp, vdd) in enumerate(points):
         control += point(index, temp, vdd, codes, None if injected is None else injected[index])
-    return ("* weat trim search at dc\n" + header + "\n" + circuit(netlist, injected is not None)
+    return ("* weat trim search at dc\n" + header + "\n" + OPTIONS + "\n" + circuit(netlist, injected is not None)
             + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
 
 
