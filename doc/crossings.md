@@ -1,6 +1,6 @@
 # Crossings
 
-The corners of the specification pair slow transistors with the low supply and cold, and fast transistors with the high supply and hot. The crossings below take some of those settings from the other extreme. Each block bench ran once at each crossing, outside CI, with scripts/crossings.py (`make crossings`), on the extracted extractor core with the other blocks as schematics with estimated wire loads, at the one-clock default. The bias, dac, buffer, startup, loop, preamp, noise and ripple benches ran on 2026-12-25 between 08:33 and 09:00 UTC (`python3 scripts/crossings.py --jobs 2 --bench bias --bench dac --bench buffer --bench startup --bench loop --bench preamp --bench noise --bench ripple`). The buffer bench's runs at slow_1v98 to fast_rc_high began before the bit-start reset switch was lengthened from 0.15 to 0.5 um, which its closed-loop settling does not involve, and every other run came after it. The vtx rows come from the run of 2026-12-25 between 05:18 and 05:21 UTC, because neither the extractor nor its bench has changed since. The full table with every printed figure is written to build/crossings/table.md.
+The corners of the specification pair slow transistors with the low supply and cold, and fast transistors with the high supply and hot. The crossings below take some of those settings from the other extreme. Each block bench ran once at each crossing, outside CI, with scripts/crossings.py (`make crossings`), on the extracted extractor core with the other blocks as schematics with estimated wire loads, at the one-clock default. The bias, dac, buffer, startup, loop, preamp, noise and ripple benches ran on 2026-12-25 between 08:33 and 09:00 UTC (`python3 scripts/crossings.py --jobs 2 --bench bias --bench dac --bench buffer --bench startup --bench loop --bench preamp --bench noise --bench ripple`). The buffer bench's rows come from a second run between 09:03 and 09:11 UTC (`python3 scripts/crossings.py --bench buffer`), because its first runs began before the bit-start reset switch was lengthened from 0.15 to 0.5 um. The vtx rows come from the run of 2026-12-25 between 05:18 and 05:21 UTC, because neither the extractor nor its bench has changed since. The full table with every printed figure is written to build/crossings/table.md.
 
 | Crossing | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -27,8 +27,8 @@ The corners of the specification pair slow transistors with the low supply and c
 | vtx | vtx_fine_us | 5.86 | 4.66 | 4.62 | 5.90 | 7.13 | 4.35 |
 | vtx | idd_off_ua | 0.0005 | 0.2671 | 0.0004 | 0.2816 | 0.0125 | 0.0004 |
 | vtx | vt_v | 0.603 | 0.417 | 0.609 | 0.403 | 0.459 | 0.564 |
-| buffer | settle_ns | 181 | 84 | 81 | 168 | 253 | 82 |
-| buffer | ready_error_mv | 0.0053 | 0.0020 | 0.0008 | 0.0058 | 0.0194 | 0.0014 |
+| buffer | settle_ns | 181 | 82 | 80 | 168 | 253 | 82 |
+| buffer | ready_error_mv | 0.0055 | 0.0020 | 0.0008 | 0.0057 | 0.0193 | 0.0014 |
 | startup | bias_us | 0.87 | 0.89 | 0.82 | 1.00 | 1.01 | 0.80 |
 | startup | vtx_us | 4.98 | 3.23 | 3.88 | 4.33 | 5.75 | 3.74 |
 | startup | vt_fine_us | 5.60 | 3.95 | 4.30 | 5.43 | 6.76 | 3.89 |

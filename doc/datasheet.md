@@ -109,10 +109,10 @@ Ripple on VDDA and VDDD together reaches VOUT as follows (ripple bench, `signoff
 
 | Ripple frequency | tt | slow | fast |
 |---|---|---|---|
-| 10 kHz | -38.2 dB (0.014 K/mV) | -37.4 dB (0.016 K/mV) | -37.4 dB (0.015 K/mV) |
+| 10 kHz | -38.2 dB (0.014 K/mV) | -37.4 dB (0.015 K/mV) | -37.4 dB (0.015 K/mV) |
 | 100 kHz | -19.1 dB (0.126 K/mV) | -19.1 dB (0.127 K/mV) | -18.0 dB (0.141 K/mV) |
-| 1 MHz | -14.6 dB (0.211 K/mV) | -16.7 dB (0.169 K/mV) | -12.9 dB (0.255 K/mV) |
-| 10 MHz | -32.6 dB (0.026 K/mV) | -28.1 dB (0.045 K/mV) | -35.0 dB (0.020 K/mV) |
+| 1 MHz | -14.5 dB (0.213 K/mV) | -16.6 dB (0.170 K/mV) | -12.8 dB (0.257 K/mV) |
+| 10 MHz | -32.6 dB (0.026 K/mV) | -28.3 dB (0.044 K/mV) | -34.7 dB (0.021 K/mV) |
 
 The extractor passes ripple above its own loop bandwidth, and the input low-pass divides it above 250 kHz. One millivolt of ripple between 100 kHz and 1 MHz therefore reads as 0.13 to 0.26 K. Firmware should convert with the CPU in its wait state and with switching regulators, charge pumps and busy peripherals quiet, and where a ripple of known frequency cannot be stopped, average two conversions half its period apart.
 

@@ -4,44 +4,44 @@ These records come from the Verilog-A model (model/weat.va) in ngspice, with the
 
 ## tt
 
-Fitted by the model bench at tt (1.8 V, 27 C), which printed: model tt: vout_error_mv=0.0114, vt_error_mv=0.01027, code_misses=0, model_slope_mv_per_k=-0.87209, model_supply_mv_per_v=1.742, model_offset_mv=0.15893, model_step_mv=0.24355, model_tau_us=0.033605, settle_us=0.26452, model_settle_us=0.26341
+Fitted by the model bench at tt (1.8 V, 27 C), which printed: model tt: vout_error_mv=0.0128, vt_error_mv=0.01027, code_misses=0, model_slope_mv_per_k=-0.87209, model_supply_mv_per_v=1.742, model_offset_mv=0.50481, model_step_mv=0.2437, model_tau_us=0.033112, settle_us=0.26066, model_settle_us=0.25945
 
-Its verdict on the agreement row: row model_agreement, met on the schematic: 0.0114 mV (at most 0.3) at tt
+Its verdict on the agreement row: row model_agreement, met on the schematic: 0.0128 mV (at most 0.3) at tt
 
 | Record | Figure |
 |---|---|
-| Deviation from the best-fit line, -40 to 125 C at 1 K steps | 0.369 K |
-| Slope of that line | -0.8779 mV/K |
+| Deviation from the best-fit line, -40 to 125 C at 1 K steps | 0.387 K |
+| Slope of that line | -0.8783 mV/K |
 | Largest output shift from 1.62 to 1.98 V at -40, 27 and 125 C | 0.825 K |
 | Trim residual over 2000 input offsets across the trim range, largest magnitude | 0.1218 mV |
-| Half the DAC step at 27 C | 0.1218 mV |
+| Half the DAC step at 27 C | 0.1219 mV |
 | Offsets left within half a step | 2000 of 2000 |
 
 ## slow
 
-Fitted by the model bench at slow (1.62 V, -40 C), which printed: model slow: vout_error_mv=0.0116, vt_error_mv=0.010866, code_misses=0, model_slope_mv_per_k=-0.85823, model_supply_mv_per_v=2.0809, model_offset_mv=0.1897, model_step_mv=0.24123, model_tau_us=0.042153, settle_us=0.33766, model_settle_us=0.33664
+Fitted by the model bench at slow (1.62 V, -40 C), which printed: model slow: vout_error_mv=0.2467, vt_error_mv=0.010866, code_misses=1, model_slope_mv_per_k=-0.85823, model_supply_mv_per_v=2.0809, model_offset_mv=0.52433, model_step_mv=0.24137, model_tau_us=0.043992, settle_us=0.35241, model_settle_us=0.35159
 
-Its verdict on the agreement row: row model_agreement, met on the schematic: 0.0116 mV (at most 0.3) at slow
+Its verdict on the agreement row: row model_agreement, met on the schematic: 0.2467 mV (at most 0.3) at slow
 
 | Record | Figure |
 |---|---|
-| Deviation from the best-fit line, -40 to 125 C at 1 K steps | 0.377 K |
-| Slope of that line | -0.8645 mV/K |
+| Deviation from the best-fit line, -40 to 125 C at 1 K steps | 0.468 K |
+| Slope of that line | -0.8646 mV/K |
 | Largest output shift from 1.62 to 1.98 V at -40, 27 and 125 C | 0.934 K |
-| Trim residual over 2000 input offsets across the trim range, largest magnitude | 0.1028 mV |
-| Half the DAC step at -40 C | 0.1028 mV |
+| Trim residual over 2000 input offsets across the trim range, largest magnitude | 0.1029 mV |
+| Half the DAC step at -40 C | 0.1029 mV |
 | Offsets left within half a step | 2000 of 2000 |
 
 ## fast
 
-Fitted by the model bench at fast (1.98 V, 125 C), which printed: model fast: vout_error_mv=0.007, vt_error_mv=0.0064321, code_misses=0, model_slope_mv_per_k=-0.87899, model_supply_mv_per_v=1.4824, model_offset_mv=0.070641, model_step_mv=0.24866, model_tau_us=0.027045, settle_us=0.20672, model_settle_us=0.20522
+Fitted by the model bench at fast (1.98 V, 125 C), which printed: model fast: vout_error_mv=0.0057, vt_error_mv=0.0064321, code_misses=0, model_slope_mv_per_k=-0.87899, model_supply_mv_per_v=1.4824, model_offset_mv=0.42021, model_step_mv=0.24883, model_tau_us=0.027433, settle_us=0.20971, model_settle_us=0.2082
 
-Its verdict on the agreement row: row model_agreement, met on the schematic: 0.007 mV (at most 0.3) at fast
+Its verdict on the agreement row: row model_agreement, met on the schematic: 0.0057 mV (at most 0.3) at fast
 
 | Record | Figure |
 |---|---|
-| Deviation from the best-fit line, -40 to 125 C at 1 K steps | 0.462 K |
-| Slope of that line | -0.8847 mV/K |
+| Deviation from the best-fit line, -40 to 125 C at 1 K steps | 0.379 K |
+| Slope of that line | -0.8845 mV/K |
 | Largest output shift from 1.62 to 1.98 V at -40, 27 and 125 C | 0.742 K |
 | Trim residual over 2000 input offsets across the trim range, largest magnitude | 0.1460 mV |
 | Half the DAC step at 125 C | 0.1460 mV |
