@@ -90,7 +90,7 @@ The plan was reviewed before design work, and a second reading of the plan and t
      - high
      - Every transient of the whole circuit runs the synthesised gate-level netlist in Icarus through d_cosim, behind kit buffers on VDDD in weat_top. The transistor view of the logic stays for the power-down bench.
      - Locked rows function_tt, function, settle and wake_current; the wake bench prints ready_us.
-     - met at three corners: READY 14.9 us after EN, VOUT within 0.036 mV (tt), 0.046 mV (slow) and 0.105 mV (fast) of VT, 1.9 minutes of one core a run
+     - met at three corners in the CI run of commit 3466306: READY 9.40 us after EN, VOUT within 0.108 mV (tt), 0.072 mV (slow) and 0.017 mV (fast) of VT
    * - R11
      - Yosys re-encoded the phase register one-hot and the case default held, so an illegal phase froze CAL high.
      - medium
@@ -102,13 +102,13 @@ The plan was reviewed before design work, and a second reading of the plan and t
      - high
      - weat_buf has a feedback-sense port FB, which weat_analog ties to VOUT. The loop bench breaks the loop there (inductor at DC, capacitor for AC) and reads the phase unwrapped from DC.
      - loop bench at three corners; the planted fault tests/faults/miller_switch_on_cal.patch ties the Miller switches to CAL and must fail buffer_phase_margin.
-     - 69.2, 72.7 and 65.5 degrees at tt, slow and fast; the fault reads -24 to -17 degrees
+     - 73.8, 76.1 and 70.5 degrees at tt, slow and fast; the fault reads -21.2 to -14.1 degrees (CI run of commit 3466306)
    * - R13
      - The preamp, loop and buffer benches drove LA and LB from behavioural sources and PBIAS and VT from ideal ones.
      - high
      - The benches instantiate weat_bias, weat_vtx, weat_buf and weat_dac with the trim bits through kit buffers. The overdrive comes from DAC codes and the quarter step is half the unit current of a bench copy of the DAC unit on NDAC, measured in the same run.
      - preamp and loop benches at three corners and at the crossings (doc/crossings.md).
-     - slack 377, 101 and 655 ns at tt, slow and fast at two clocks a bit
+     - slack 221, 80 and 215 ns at tt, slow and fast at one clock a bit, CI run of commit 3466306; at least 144 ns at every crossing
    * - R14
      - The binary DAC's major carry was as wide as its mismatch.
      - high
@@ -186,13 +186,13 @@ The plan was reviewed before design work, and a second reading of the plan and t
      - high
      - Four times the extractor's current and area, and a 250 kHz low-pass (200 kohm of res_high_po and a 3 pF MIM) between VT and the pair's gate, bypassed until 3.5 us before READY. The project row reading_noise holds noise.reading_k to 0.25 K.
      - noise bench at three corners
-     - 0.196 K (tt), 0.170 K (slow), 0.235 K (fast), noise bench, extracted core
+     - 0.195 K (tt), 0.169 K (slow), 0.234 K (fast), noise bench, extracted core, CI run of commit 3466306
    * - R27
      - Supply ripple passed to VOUT at 0 dB near 1 MHz.
      - medium
      - The ripple bench prints the rejection at 10 kHz, 100 kHz, 1 MHz and 10 MHz, and the datasheet gives it in kelvin per millivolt. The input low-pass divides the ripple above its corner.
      - ripple bench at three corners
-     - -14.6 dB at 1 MHz at tt, -12.9 dB at fast (ripple bench, extracted core); no row holds it
+     - -14.5 dB at 1 MHz at tt, -12.8 dB at fast (ripple bench, extracted core, CI run of commit 3466306); reported rows without a limit
    * - R28
      - A part near a rounding boundary toggles between two codes from one wake-up to the next.
      - high

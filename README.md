@@ -54,39 +54,40 @@ The SPICE subcircuits are written by hand except weat_dac, which scripts/dac_net
 
 ## Results
 
-weat_vtx_core is drawn, and every bench simulates its extracted netlist (capacitance only). The other blocks are schematics with estimated wire loads. Every figure below comes from the clean-clone CI run of commit 60be61c (`signoff run` on both configurations, tt, slow and fast, with each row's mismatch samples), which ended in SIGNOFF PASS for both, unless its run says `sim` (`signoff sim signoff/weat.toml BENCH --corner C` on the same design).
+weat_vtx_core is drawn, and every bench simulates its extracted netlist (capacitance only). The other blocks are schematics with estimated wire loads. Every figure below comes from the clean-clone CI run of commit 3466306 (`signoff run` on both configurations, tt, slow and fast, with each row's mismatch samples), which ended in SIGNOFF PASS for both, unless its run says `sim` (`signoff sim signoff/weat.toml BENCH --corner C` on the same design).
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | Extractor core deviation from line, -40 to 125 C | 2 K | 0.294 K (tt), 0.324 K (slow), 0.278 K (fast) | core, CI |
 | Extractor core slope | reported | -0.879 (tt), -0.865 (slow), -0.885 (fast) mV/K | core, CI |
-| Enable to 0.2 mV of final | 20 us | 11.99 us (tt), 12.03 us (slow), 12.02 us (fast) | wake, CI |
-| Wake-up current, tt | 60 uA | 45.6 uA | wake, CI |
-| Output against extractor | 0.5 mV | 0.035 mV (tt), 0.062 mV (slow), 0.110 mV (fast) | wake, CI |
-| Output at READY against final | 0.2 mV | 0.0008 mV (tt), 0.001 mV (slow), 0.0004 mV (fast) | wake, CI |
-| Output with 0.75 of the trim range on LA | 0.5 mV | 0.111 mV at worst (tt, +0.75) | wake, CI |
-| READY after an EN pulse in the search | 14 to 20 us | 14.6 us | wake pulse=1, CI |
-| Offset after trim | 0.5 mV | 0.115 mV (tt), 0.100 mV (slow), 0.134 mV (fast) | trim, CI 30 samples |
-| Offset before trim, sigma | reported | 1.72 mV (tt), 1.74 mV (slow), 1.70 mV (fast) | trim, CI 30 samples |
-| DAC code step, share of nominal | 0.5 to 1.5 | 0.76 to 1.17 (tt), 0.71 to 1.22 (slow), 0.80 to 1.12 (fast) | trim, CI 30 samples |
-| Deviation from line, -40 to 125 C | 2 K, stretch 1 K | 0.49 K (tt), 0.39 K (slow), 0.42 K (fast) | temp, CI 10 samples |
-| Supply shift, 1.62 to 1.98 V | 3 K | 1.06 K (tt), 1.15 K (slow), 0.94 K (fast) | supply, CI |
+| Enable to 0.2 mV of final | 20 us, stretch 10 us | 7.46 us (tt), 7.78 us (slow), 7.49 us (fast) | wake, CI |
+| READY after EN | reported | 9.01 us (EN 10 ns before an edge), 9.40 us (EN 0.4 us before an edge) | wake, CI |
+| Wake-up current, tt | 60 uA | 46.4 uA | wake, CI |
+| Output against extractor | 0.5 mV | 0.108 mV (tt), 0.072 mV (slow), 0.017 mV (fast) | wake, CI |
+| Output at READY against final | 0.2 mV | 0.002 mV (tt), 0.016 mV (slow), 0.002 mV (fast) | wake, CI |
+| Output with 0.75 of the trim range on LA | 0.5 mV | 0.125 mV at worst (fast, +0.75) | wake, CI |
+| Output with EN 10 ns before a clock edge | 0.5 mV; 0.2 mV at READY | 0.151 mV; 0.104 mV at READY (slow, the worst) | wake en_before_edge=1, CI |
+| READY after an EN pulse in the search | 9 to 20 us (default), 14 to 20 us (two clocks a bit) | 9.10 us, 14.85 us | wake pulse=1, CI |
+| Offset after trim | 0.5 mV | 0.122 mV (tt), 0.098 mV (slow), 0.147 mV (fast) | trim, CI 30 samples |
+| Offset before trim, sigma | reported | 1.92 mV (tt), 1.96 mV (slow), 1.89 mV (fast) | trim, CI 30 samples |
+| DAC code step, share of nominal | 0.5 to 1.5 | 0.76 to 1.16 (tt), 0.71 to 1.21 (slow), 0.79 to 1.10 (fast) | trim, CI 30 samples |
+| Deviation from line, -40 to 125 C | 2 K, stretch 1 K | 0.49 K (tt), 0.46 K (slow), 0.41 K (fast) | temp, CI 10 samples |
+| Supply shift, 1.62 to 1.98 V | 3 K | 1.07 K (tt), 1.17 K (slow), 0.95 K (fast) | supply, CI |
 | Power-down current, VDDA | 1 uA | 0.301 uA (fast) | pd, CI |
-| Logic leakage, VDDD | reported | 0.123 uA (fast) | pd, CI |
-| Buffer phase margin, 2 pF | 45 deg | 73.2 (tt), 75.7 (slow), 69.7 (fast) | loop, CI |
-| Buffer gain margin | 10 dB | 24.9 dB (fast) | loop, CI |
-| Buffer open-loop gain | 80 dB | 83.3 dB (fast) | loop, CI |
-| Input pair saturation margin | 0 mV | 182 mV (fast) | loop, CI |
+| Logic leakage, VDDD | reported | 0.122 uA (fast) | pd, CI |
+| Buffer phase margin, 2 pF | 45 deg | 73.8 (tt), 76.1 (slow), 70.5 (fast) | loop, CI |
+| Buffer gain margin | 10 dB | 25.3 dB (fast) | loop, CI |
+| Buffer open-loop gain | 80 dB | 81.1 dB (fast) | loop, CI |
+| Input pair saturation margin | 0 mV | 186 mV (fast) | loop, CI |
 | Extractor phase margin, filter capacitor on VT | 45 deg | 60.6 (tt), 67.4 (slow), 58.3 (fast) | loop, CI |
-| Bias start-up | 5 us | 1.29 us (tt), 1.32 us (slow) | startup, CI |
-| Extractor start-up | 10 us | 4.69 us (tt), 5.67 us (slow) | startup, CI |
-| Preamplifier slack, two clocks a bit | 0 ns | 67.2 ns (slow) | preamp, CI |
-| Preamplifier slack, one clock a bit | stretch | -433 ns (slow), -149 ns (tt), 146 ns (fast) | preamp, CI |
-| Noise of one conversion | 0.25 K | 0.196 K (tt), 0.170 K (slow), 0.235 K (fast) | noise, CI |
-| Supply ripple passed at 1 MHz | reported | -14.6 dB (tt), -16.7 dB (slow), -12.9 dB (fast) | ripple, sim at each corner |
-| Energy from VDDA, EN to READY | reported | 1.22 nJ (tt), 0.77 nJ (slow), 1.62 nJ (fast) | wake, CI |
-| Model against transistors, Vout over temperature | 0.3 mV | 0.011 mV (tt), 0.012 mV (slow), 0.007 mV (fast) | model, CI |
-| Logic testbench, failed checks | 0 | 0 of 1091 (default), 0 of 781 (fast) | logic, CI |
+| Bias start-up | 5 us | 0.88 us (tt), 0.95 us (slow), 0.85 us (fast) | startup, CI |
+| Extractor start-up | 10 us | 4.69 us (tt), 5.67 us (slow), 2.86 us (fast) | startup, CI |
+| Preamplifier slack, one clock a bit (the default) | 0 ns | 221 ns (tt), 80 ns (slow), 215 ns (fast) | preamp, CI |
+| Noise of one conversion | 0.25 K | 0.195 K (tt), 0.169 K (slow), 0.234 K (fast) | noise, CI |
+| Supply ripple passed at 1 MHz | reported | -14.5 dB (tt), -16.6 dB (slow), -12.8 dB (fast) | ripple, CI |
+| Energy from VDDA, EN to READY | reported | 0.77 nJ (tt), 0.50 nJ (slow), 1.07 nJ (fast) | wake, CI |
+| Model against transistors, Vout over temperature | 0.3 mV | 0.013 mV (tt), 0.247 mV (slow), 0.006 mV (fast) | model, CI |
+| Logic testbench, failed checks | 0 | 0 of 13575 (default), 0 of 25103 (two clocks a bit) | logic, CI |
 | Unknown outputs after reset | 0 | 0 | logic, CI |
 | Routing violations | 0 | 0 | flow, CI |
 | Worst slack, 5 % derate | 0 ns | 0.59 ns (slow), 0.11 ns (fast) | flow, CI |
@@ -111,7 +112,7 @@ The datasheet is doc/datasheet.md.
 
 The wake benches run the logic as its synthesised gate-level netlist in Icarus inside ngspice (d_cosim, build/logic/weat_ctrl_cosim.spice), because the kit's flop netlists lose state bits in a transient. The power-down bench runs the same netlist typed out as kit-cell transistors (build/logic/weat_ctrl.spice) for the logic's leakage. Every other bench has no logic, and drives the trim bits and CAL through kit buffers.
 
-One wake run takes about 2.5 minutes of one core at tt, and a noise run about 40 s. A trim sample takes about 30 s of one core. The clean-clone CI run of commit 60be61c took 1817 s of wall time and 198 CPU-minutes on 8 cores (user time, `time bash .ci/run`), and that of commit 94ab239, which adds the ripple and energy rows, took 1983 s and 202 CPU-minutes. A crossing run of two lower-priority processes shared the machine with each of them. Commit b104ada, with the machine to itself, took 1515 s and 168 CPU-minutes. That is over the aim of about 150 CPU-minutes. Every bench now simulates the scaled extractor core, with about four times the devices of the first, and the crossing run took part of the machine. The share of each was not measured.
+A wake run at one clock a bit takes about 2 minutes of one core, a noise run about 1 minute, a temperature sample about 1.5 minutes and a trim sample about 35 s. The clean-clone CI run of commit 3466306 took 1583 s of wall time and 171 CPU-minutes on 8 cores (user time, `time bash .ci/run`), with the machine to itself. That is over the aim of about 150 CPU-minutes. By the run folders' times, the trim bench's 90 samples took about 56 CPU-minutes, the temperature bench's 30 samples 45 and the 14 wake runs 28. Skipping the plain Newton start that every operating point of the search decks failed took about a quarter off a temperature sample (temp sim at tt, 113 s before and 81 s after, with the same figures). The trim bench's own deck does not take the option, because two thirds of its operating points converge without gmin stepping (18 of 27 in a sample at tt).
 
 ## Sign-off and tests
 

@@ -164,36 +164,40 @@ rtl/weat_ctrl.sv holds the synchroniser, the wake sequence, the search, the filt
 
 ## Results
 
-Each figure names its run. `sim` is `signoff sim signoff/weat.toml BENCH --corner C`, and `CI` is the sign-off run (`signoff run`, tt, slow and fast, with the row's mismatch samples) of a clean clone of commit 60be61c, made on 25 December 2026, which ended in SIGNOFF PASS for both configurations. The view is the extracted core with the other blocks as schematics unless it says model.
+Each figure names its run. `sim` is `signoff sim signoff/weat.toml BENCH --corner C`, and `CI` is the sign-off run (`signoff run`, tt, slow and fast, with the row's mismatch samples) of a clean clone of commit 3466306, made on 25 December 2026, which ended in SIGNOFF PASS for both configurations. The view is the extracted core with the other blocks as schematics unless it says model.
 
 | Row | Limit | Figure | View | Run |
 |---|---|---|---|---|
-| Enable to 0.2 mV of final | 20 us | 11.99 us (tt), 12.03 us (worst, slow) | extracted core | wake, CI |
-| Offset after trim | 0.5 mV | 0.134 mV (worst of 30 samples, fast) | extracted core | trim, CI |
-| Offset before trim, sigma | reported | 1.72 mV (tt), 1.74 mV (slow), 1.70 mV (fast) | extracted core | trim, CI 30 samples |
-| Deviation from line, -40 to 125 C | 2 K | 0.49 K (worst of 10 samples, tt), 0.39 K (slow), 0.42 K (fast) | extracted core | temp, CI 10 samples |
-| Supply shift, 1.62 to 1.98 V | 3 K | 1.15 K (slow) | extracted core | supply, CI |
-| Wake-up current, tt | 60 uA | 45.6 uA | extracted core | wake, CI |
+| Enable to 0.2 mV of final | 20 us, stretch 10 us | 7.46 us (tt), 7.78 us (worst, slow) | extracted core | wake, CI |
+| Offset after trim | 0.5 mV | 0.147 mV (worst of 30 samples, fast) | extracted core | trim, CI |
+| Offset before trim, sigma | reported | 1.92 mV (tt), 1.96 mV (slow), 1.89 mV (fast) | extracted core | trim, CI 30 samples |
+| Deviation from line, -40 to 125 C | 2 K, stretch 1 K | 0.49 K (worst of 10 samples, tt), 0.46 K (slow), 0.41 K (fast) | extracted core | temp, CI 10 samples |
+| Supply shift, 1.62 to 1.98 V | 3 K | 1.17 K (slow) | extracted core | supply, CI |
+| Wake-up current, tt | 60 uA | 46.4 uA | extracted core | wake, CI |
 | Power-down current, VDDA | 1 uA | 0.301 uA (fast, 1.98 V, 125 C) | extracted core | pd, CI |
-| Logic leakage, VDDD | reported | 0.123 uA (fast) | extracted core | pd, CI |
-| Output against the extractor | 0.5 mV | 0.035 mV (tt), 0.110 mV (worst, fast) | extracted core | wake, CI |
-| Output at READY against final | 0.2 mV | 0.001 mV (worst, slow) | extracted core | wake, CI |
-| Buffer phase margin, 2 pF | 45 deg | 73.2 deg (tt), 69.7 deg (worst, fast) | extracted core | loop, CI |
-| Buffer gain margin | 10 dB | 24.9 dB (worst, fast) | extracted core | loop, CI |
+| Logic leakage, VDDD | reported | 0.122 uA (fast) | extracted core | pd, CI |
+| Output against the extractor | 0.5 mV | 0.108 mV (worst, tt) | extracted core | wake, CI |
+| Output at READY against final | 0.2 mV | 0.016 mV (worst, slow) | extracted core | wake, CI |
+| Output with EN 10 ns before a clock edge | 0.5 mV; 0.2 mV at READY | 0.151 mV; 0.104 mV (worst, slow) | extracted core | wake, CI |
+| Buffer phase margin, 2 pF | 45 deg | 73.8 deg (tt), 70.5 deg (worst, fast) | extracted core | loop, CI |
+| Buffer gain margin | 10 dB | 25.3 dB (worst, fast) | extracted core | loop, CI |
+| Buffer open-loop gain | 80 dB | 81.1 dB (worst, fast) | extracted core | loop, CI |
 | Extractor phase margin, filter capacitor on VT | 45 deg | 60.6 deg (tt), 58.3 deg (worst, fast) | extracted core | loop, CI |
-| Bias start-up | 5 us | 1.29 us (tt), 1.32 us (worst, slow) | extracted core | startup, CI |
+| Bias start-up | 5 us | 0.88 us (tt), 0.95 us (worst, slow) | extracted core | startup, CI |
 | Extractor start-up | 10 us | 4.69 us (tt), 5.67 us (worst, slow) | extracted core | startup, CI |
-| Preamplifier slack, two clocks a bit | 0 ns | 67.2 ns (worst, slow) | extracted core | preamp, CI |
-| DAC code step, share of nominal | 0.5 to 1.5 | 0.71 to 1.22 over 30 samples at three corners | extracted core | trim, CI |
-| Model against transistors, Vout over temperature | 0.3 mV | 0.011 mV (tt), 0.012 mV (slow), 0.007 mV (fast) | model and extracted core | model, CI |
-| Noise of one conversion | 0.25 K | 0.196 K (tt), 0.170 K (slow), 0.235 K (fast) | extracted core | noise, CI |
-| Energy from VDDA, EN to READY | reported | 1.22 nJ (tt), 0.77 nJ (slow), 1.62 nJ (fast) | extracted core | wake, CI |
+| Preamplifier slack, one clock a bit | 0 ns | 221 ns (tt), 80 ns (worst, slow) | extracted core | preamp, CI |
+| DAC code step, share of nominal | 0.5 to 1.5 | 0.71 to 1.21 over 30 samples at three corners | extracted core | trim, CI |
+| Model against transistors, Vout over temperature | 0.3 mV | 0.013 mV (tt), 0.247 mV (slow), 0.006 mV (fast) | model and extracted core | model, CI |
+| Noise of one conversion | 0.25 K | 0.195 K (tt), 0.169 K (slow), 0.234 K (fast) | extracted core | noise, CI |
+| Energy from VDDA, EN to READY | reported | 0.77 nJ (tt), 0.50 nJ (slow), 1.07 nJ (fast) | extracted core | wake, CI |
 | Logic testbench, failed checks | 0 | 0 | RTL | logic, CI |
 | Unknown outputs after reset | 0 | 0 | gate-level netlist | logic, CI |
 | Routing violations | 0 | 0 | routed logic | flow, CI |
 | Worst slack with 5 % derate | 0 ns | 0.59 ns (slow), 0.11 ns (fast) | routed logic | flow, CI |
 
-The noise row is a project row of signoff/weat.toml. The supply rejection of the section on the reading comes from sim runs of the ripple bench, which joins the CI run with reported rows after commit 60be61c.
+At slow the model's rounding lands one code away from the transistors' at one of the twelve temperatures, which is what brings its agreement to 0.247 mV there. The transistors' search ended on code 61 and the model's rounding on 62 at the sixth temperature, so that point lies near the boundary between the two codes.
+
+The noise row is a project row of signoff/weat.toml. The supply rejection of the section on the reading comes from sim runs of the ripple bench on the same design, which the CI run also prints as reported rows.
 
 ## Two-clock setting
 
