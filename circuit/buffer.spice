@@ -48,9 +48,10 @@ xmpairp LA INF TAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=60 l=1.5 ad=17.4 as=17.4 
 xmpairn LB INN TAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=60 l=1.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
 
 * mirror load, gm/id 10
-* The small diodes hold the first-stage gain near 6, so LA recovers from an overdrive within the bit-start
-* pulse at slow. At w=0.8 (gain near 8) LA was still 2 mV short at the release and the one-clock decision
-* missed by 95 ns at slow; wider diodes cost open-loop gain at fast (w=1.2 left 74.8 dB).
+* The small diodes set the first-stage gain, and at w=1.1 they lower it enough for LA to recover from an
+* overdrive within the bit-start pulse at slow. At w=0.8 LA was still 2 mV short at the release and the
+* one-clock decision missed by 95 ns at slow. Each step wider costs open-loop gain at fast (83.3 dB at
+* w=0.8, 81.8 dB at w=1.0, 81.1 dB at w=1.1).
 xmloadb LB LB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmloadbd LB LB VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=2 ad=0.319 as=0.319 pd=2.78 ps=2.78
 xmloada LA LB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -154,7 +154,7 @@ The plan was reviewed before design work, and a second reading of the plan and t
    * - R21
      - A replica of the sign inverter's trip conducts about 50 uA whatever its input, which breaks the power-down row on VDDA or hides energy on VDDD.
      - high
-     - No replica. For the clock's high phase after each new trial, EQ from weat_ctrl closes a switch from SIGN back to SENSE, so the sign inverter itself holds AMP at its trip, and it conducts only then. The switch sits on SENSE, cut from AMP by the search switches in the closed loop. LA is not equalised with LB (doc/failures.md, "LA equalised with LB at the bit start"); the first-stage gain is lowered to 6 so that LA recovers within the pulse.
+     - No replica. For the clock's high phase after each new trial, EQ from weat_ctrl closes a switch from SIGN back to SENSE, so the sign inverter itself holds AMP at its trip, and it conducts only then. The switch sits on SENSE, cut from AMP by the search switches in the closed loop. LA is not equalised with LB (doc/failures.md, "LA equalised with LB at the bit start"); the first-stage gain is lowered, by wider LA and LB diodes, so that LA recovers within the pulse.
      - pd at fast; wake prints energy_nj from VDDA and energy_vddd_pj from VDDD; preamp at three corners and the crossings
      - power-down 0.30 uA at fast (pd sim); VDDD 35 pJ at tt and 142 pJ at fast for a reading (wake sim); one-clock slack 80 ns at slow, the least of the corners
    * - R22

@@ -112,7 +112,7 @@ The datasheet is doc/datasheet.md.
 
 The wake benches run the logic as its synthesised gate-level netlist in Icarus inside ngspice (d_cosim, build/logic/weat_ctrl_cosim.spice), because the kit's flop netlists lose state bits in a transient. The power-down bench runs the same netlist typed out as kit-cell transistors (build/logic/weat_ctrl.spice) for the logic's leakage. Every other bench has no logic, and drives the trim bits and CAL through kit buffers.
 
-A wake run at one clock a bit takes about 2 minutes of one core, a noise run about 1 minute, a temperature sample about 1.5 minutes and a trim sample about 35 s. The clean-clone CI run of commit 3466306 took 1583 s of wall time and 171 CPU-minutes on 8 cores (user time, `time bash .ci/run`), with the machine to itself. That is over the aim of about 150 CPU-minutes. By the run folders' times, the trim bench's 90 samples took about 56 CPU-minutes, the temperature bench's 30 samples 45 and the 14 wake runs 28. Skipping the plain Newton start that every operating point of the search decks failed took about a quarter off a temperature sample (temp sim at tt, 113 s before and 81 s after, with the same figures). The trim bench's own deck does not take the option, because two thirds of its operating points converge without gmin stepping (18 of 27 in a sample at tt).
+A wake run at one clock a bit takes about 2 minutes of one core, a noise run about 1 minute, a temperature sample about 1.5 minutes and a trim sample about 35 s. The clean-clone CI run of commit 3466306 took 1583 s of wall time and 171 CPU-minutes on 8 cores (user time, `time bash .ci/run`), with the machine to itself. The run of commit a5743fe, which changed documents only, took 1876 s and 202 CPU-minutes, also with nothing else of the project running, so the same work varies by about a fifth from run to run on this machine. Both are over the aim of about 150 CPU-minutes, and the second is over the 30 minutes of wall time. By the run folders' times, the trim bench's 90 samples took about 56 CPU-minutes, the temperature bench's 30 samples 45 and the 14 wake runs 28. Skipping the plain Newton start that every operating point of the search decks failed took about a quarter off a temperature sample (temp sim at tt, 113 s before and 81 s after, with the same figures). The trim bench's own deck does not take the option, because two thirds of its operating points converge without gmin stepping (18 of 27 in a sample at tt).
 
 ## Sign-off and tests
 

@@ -56,7 +56,7 @@ Every block works at every crossing, and every row that these benches print hold
 
 ## Thin figures
 
-- The buffer's open-loop gain reads 80.5 dB at fast_1v62 against 80 dB, because the first stage's gain was lowered to about 6 for the one-clock preamplifier. The loop bench at the fast corner reads 81.1 dB.
+- The buffer's open-loop gain reads 80.5 dB at fast_1v62 against 80 dB, because the first stage's gain was lowered for the one-clock preamplifier. The loop bench at the fast corner reads 81.1 dB.
 - The preamplifier's slack at one clock a bit is least at slow_hot (144 ns) among the crossings, and 80 ns at the slow corner itself. No mismatch has been run at the crossings.
 - The input pair keeps 131 mV of saturation margin at fast_1v62.
 - The 64 units of the DAC's first trial are within a tenth of a unit of final 1.55 us after EN at slow_1v98, against the first trial at 3.5 us.

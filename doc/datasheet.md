@@ -148,7 +148,7 @@ A pfet_01v8_lvt pair (gm/ID 16 at 5 uA, 90 um2 a device) drives a cascoded secon
 
     f_u = gm1 / (2 pi Cc)
 
-about 5 MHz, and the loop bench on the 2 pF sample capacitor reads a phase margin of 70.5 deg and an open-loop gain of 81.1 dB at fast (`signoff sim signoff/weat.toml loop --corner fast`, extracted core). A low-pass of about 203 kohm (four res_high_po strips) and a 3 pF MIM sits between INP and the pair's gate, with a corner near 250 kHz, so that the extractor's white noise above it does not reach VOUT. A switch bypasses the resistor while FILT is low, so that VT settles at its own speed, and half-size dummies on both sides of it and of the INN switch take back their channel charge when FILT rises and when CAL falls. During the search CAL switches both capacitors out, so the buffer runs open loop as the preamplifier, and it must read a quarter step within one 500 ns bit. Its memory of the previous trial is cleared by EQ, which for the first 250 ns of the bit joins SENSE to the sign inverter's output and so holds AMP at the inverter's own trip, while LA recovers by itself. The first stage's gain is held near 6 so that LA's time constant is short enough for that, and a wide clamp keeps AMP low enough during an overdrive that the load PMOS do not kick the bias line. The preamp bench, a quarter step after an opposite full-scale code, leaves 221 ns at tt, 80 ns at slow and 215 ns at fast, less the flop's setup (`signoff sim signoff/weat.toml preamp --corner C`, extracted core).
+about 5 MHz, and the loop bench on the 2 pF sample capacitor reads a phase margin of 70.5 deg and an open-loop gain of 81.1 dB at fast (`signoff sim signoff/weat.toml loop --corner fast`, extracted core). A low-pass of about 203 kohm (four res_high_po strips) and a 3 pF MIM sits between INP and the pair's gate, with a corner near 250 kHz, so that the extractor's white noise above it does not reach VOUT. A switch bypasses the resistor while FILT is low, so that VT settles at its own speed, and half-size dummies on both sides of it and of the INN switch take back their channel charge when FILT rises and when CAL falls. During the search CAL switches both capacitors out, so the buffer runs open loop as the preamplifier, and it must read a quarter step within one 500 ns bit. Its memory of the previous trial is cleared by EQ, which for the first 250 ns of the bit joins SENSE to the sign inverter's output and so holds AMP at the inverter's own trip, while LA recovers by itself. The first stage's gain is held low enough for LA's time constant to allow that, and a wide clamp keeps AMP low enough during an overdrive that the load PMOS do not kick the bias line. The preamp bench, a quarter step after an opposite full-scale code, leaves 221 ns at tt, 80 ns at slow and 215 ns at fast, less the flop's setup (`signoff sim signoff/weat.toml preamp --corner C`, extracted core).
 
 ### Trim DAC (weat_dac)
 

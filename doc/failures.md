@@ -213,7 +213,7 @@ Moving the trip reset switch from SENSE to AMP, to drive AMP directly, cost 6 dB
 
 ## First-stage gain and the one-clock decision
 
-The last memory after the reset was LA's own tail: at slow LA was still 2 mV short of its balance when the pulse ended (slack -95 ns at one clock). Wider LA and LB diodes lower the first-stage gain and LA's time constant with it. At w=1.6 the slack at slow was +195 ns, but the open-loop gain at fast fell to 74.8 dB against 80 dB. w=1.1 (gain near 6) gives +103 ns at slow and 81.1 dB at fast.
+The last memory after the reset was LA's own tail: at slow LA was still 2 mV short of its balance when the pulse ended (slack -95 ns at one clock). Wider LA and LB diodes lower the first-stage gain and LA's time constant with it, and every step wider costs open-loop gain at fast: 83.3 dB at w=0.8, 81.8 dB at w=1.0 and 81.1 dB at w=1.1, against 80 dB. w=1.6 gave +195 ns at slow, in a variant whose reset switch sat on AMP and cost gain of its own. w=1.1 gives +80 ns at slow in the final design.
 
 ## Extractor still slewing in the one-clock search
 
