@@ -60,7 +60,7 @@ iquarter la 0 dc 0 pwl(0 0 1 0)
 .param setup_ns=1.2
 
 .control
-save v(sign) v(vddd) v(equalise) v(sense) v(period) v(setup) v(vt) v(la) v(lb) v(xbuf.tail) i(vunit_copy) v(clocks)
+save v(sign) v(vddd) v(period) v(setup) v(vt) v(la) v(lb) v(xbuf.tail) i(vunit_copy) v(clocks)
 + @m.xbuf.xmpairp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xbuf.xmpairn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
 * unit current and bit period
