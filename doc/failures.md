@@ -230,3 +230,15 @@ The DAC reference settled to a tenth of a unit in 64 in 2.8 to 5.2 us, against a
 ## Reset switch leakage in power-down
 
 At minimum length the bit-start reset switch between SIGN and SENSE leaked from VDDD in power-down, where SIGN sits at VDDD and SENSE is held at VSS, and the logic supply's power-down current rose from 0.12 to 0.33 uA at fast. At l=0.5 it reads 0.12 uA again, and the one-clock slack at slow is unchanged (80 ns).
+
+## A bench node named eq
+
+The first preamp bench named the bit-start net eq. ngspice's expression parser reads eq as its equality operator, so a wrdata of v(eq) failed with a syntax error. The bench's net is named equalise.
+
+## Measures at the wake run's last point
+
+Once the wake run's length followed the logic's parameters, the measures at its last time point failed as out of interval, because the printed stop time rounds past the last point. The bench takes its end one nanosecond before the last point.
+
+## Row parameters used only in .param lines
+
+signoff refused the wake bench while en_before_edge and two_clock appeared only in .param lines ("the deck never uses {two_clock}"). The EN source now spells both out in its own expressions, which is why the mid-search pulse time is written in the source as well as in the run length.
