@@ -57,7 +57,7 @@ build/logic/weat_ctrl.vvp: build/logic/weat_ctrl.json build/logic/two_clock/weat
 # the drawn extractor core; signoff extracts it
 layout: build/layout/weat_vtx_core.gds
 
-build/layout/weat_vtx_core.gds: layout/vtx_core.py
+build/layout/weat_vtx_core.gds: layout/vtx_core.py layout/kit.py
 	$(PYTHON) layout/vtx_core.py $@
 
 # the verilog-a model, for ngspice through osdi

@@ -7,15 +7,7 @@ net's met2 track, and met3 columns at the right join the bands and carry the por
 import argparse
 from pathlib import Path
 
-import gdstk
-
-LAYER = {
-    "nwell": (64, 20), "dnwell": (64, 18), "diff": (65, 20), "tap": (65, 44),
-    "poly": (66, 20), "polyres": (66, 13), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
-    "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
-    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "rpm": (86, 20),
-}
-LABEL = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
+from kit import Drawing, Row, guard_ring, isolated_well, resistor_implants, resistor_strip, write
 
 PORTS = ["VDDA", "VSS", "VT", "H2", "FB", "X", "PG", "GON", "V2"]
 NETS = PORTS + ["H1", "XD", "TAIL"]
@@ -26,145 +18,6 @@ RES_STRIPS = 14
 RES_LENGTH = 41.67
 RES_PITCH = 0.83
 COPIES = 4
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-class Drawing:
-    def __init__(self, name):
-        self.cell = gdstk.Cell(name)
-        self.tracks = []        # (net, y, x_left)
-        self.stacks = []        # (net, x, y): a met2 pad that needs a via2 to its column
-
-    def rect(self, layer, x0, y0, x1, y1):
-        layer, datatype = LAYER[layer]
-        self.cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
-                                      (snap(max(x0, x1)), snap(max(y0, y1))), layer=layer, datatype=datatype))
-
-    def square(self, layer, x, y, size):
-        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def label(self, layer, text, x, y):
-        layer, texttype = LABEL[layer]
-        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer, texttype=texttype))
-
-    def via1(self, x, y):
-        self.square("via", x, y, 0.15)
-        self.rect("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
-        self.rect("met2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
-
-    def riser(self, x, y_bottom, y_top, width=0.23):
-        self.rect("met1", x - width / 2, y_bottom, x + width / 2, y_top)
-
-    def tap_strip(self, x0, x1, y, kind):
-        """A tap 0.41 high along x with contacts to li, its implant around it."""
-        self.rect("tap", x0, y, x1, y + 0.41)
-        count = int((x1 - x0 - 0.24 - 0.17) / 0.34) + 1
-        start = (x0 + x1) / 2 - (count - 1) * 0.34 / 2
-        for index in range(count):
-            self.square("licon", start + index * 0.34, y + 0.205, 0.17)
-        self.rect("li", x0 + 0.04, y + 0.12, x1 - 0.04, y + 0.29)
-        self.rect("psdm" if kind == "p" else "nsdm", x0 - 0.125, y - 0.125, x1 + 0.125, y + 0.535)
-
-    def tap_contact(self, x, y):
-        """mcon from a tap strip at height y to a met1 pad, for a riser at x."""
-        self.square("mcon", x, y + 0.205, 0.17)
-        self.rect("met1", x - 0.145, y + 0.09, x + 0.145, y + 0.32)
-
-
-class Mos:
-    """One finger: source contact at the left, drain at the right, gate contacted above the channel."""
-
-    def __init__(self, drawing, cx, cy, w, l, kind, drain, gate, source):
-        self.d, self.cx, self.cy, self.w, self.l, self.kind = drawing, cx, cy, w, l, kind
-        self.nets = {"s": source, "g": gate, "d": drain}
-        self.draw()
-
-    @property
-    def contact(self):
-        """Height of the gate contacts above the diffusion; a pfet's clears its p implant."""
-        return 0.19 if self.kind == "n" else 0.235
-
-    def terminals(self):
-        half = self.l / 2 + 0.145
-        return [(self.nets["s"], self.cx - half, self.cy - self.w / 2),
-                (self.nets["g"], self.cx, self.cy + self.w / 2 + self.contact - 0.03),
-                (self.nets["d"], self.cx + half, self.cy - self.w / 2)]
-
-    def draw(self):
-        d, cx, cy, w, l = self.d, self.cx, self.cy, self.w, self.l
-        top, bottom = cy + w / 2, cy - w / 2
-        d.rect("diff", cx - l / 2 - 0.29, bottom, cx + l / 2 + 0.29, top)
-        lift = self.contact
-        d.rect("poly", cx - l / 2, bottom - 0.13, cx + l / 2, top + lift + 0.25)
-
-        # gate contacts along the poly head
-        count = int((l - 0.4 - 0.17) / 0.34) + 1
-        start = cx - (count - 1) * 0.34 / 2
-        for index in range(count):
-            d.rect("licon", start + index * 0.34 - 0.085, top + lift, start + index * 0.34 + 0.085, top + lift + 0.17)
-        reach = (count - 1) * 0.34 / 2 + 0.085
-        d.rect("npc", cx - reach - 0.1, top + lift - 0.1, cx + reach + 0.1, top + lift + 0.27)
-        d.rect("li", cx - l / 2, top + lift, cx + l / 2, top + lift + 0.17)
-        d.square("mcon", cx, top + lift + 0.085, 0.17)
-        d.rect("met1", cx - 0.145, top + lift - 0.03, cx + 0.145, top + lift + 0.2)
-
-        # source and drain columns
-        for side in (-1, 1):
-            x = cx + side * (l / 2 + 0.145)
-            rows = max(1, int((w - 0.12 - 0.17) / 0.34) + 1)
-            first = cy - (rows - 1) * 0.34 / 2
-            for index in range(rows):
-                d.square("licon", x, first + index * 0.34, 0.17)
-            d.rect("li", x - 0.085, bottom - 0.02, x + 0.085, top + 0.02)
-            cuts = max(1, int((w - 0.17 - 0.12) / 0.36) + 1)
-            first = cy - (cuts - 1) * 0.36 / 2
-            for index in range(cuts):
-                d.square("mcon", x, first + index * 0.36, 0.17)
-            d.rect("met1", x - 0.115, bottom, x + 0.115, top)
-
-
-
-class Row:
-    """Matched fingers at one pitch, a tap strip below them, its contact at the right end."""
-
-    def __init__(self, units, w, l, kind, pitch, tap_net):
-        self.units, self.w, self.l, self.kind, self.pitch, self.tap_net = units, w, l, kind, pitch, tap_net
-
-    @property
-    def width(self):
-        return len(self.units) * self.pitch + 0.8
-
-    @property
-    def height(self):
-        return self.w + 1.4
-
-    def draw(self, drawing, x0, y0, tapped=True):
-        """Lower left corner at the tap strip's bottom; returns the terminals to route.
-
-        An untapped row leaves its tap strip to the body of the well without a contact of its own.
-        """
-        cy = y0 + 1.01 + self.w / 2
-        terminals = []
-        for index, (drain, gate, source) in enumerate(self.units):
-            cx = x0 + (index + 0.5) * self.pitch
-            mos = Mos(drawing, cx, cy, self.w, self.l, self.kind, drain, gate, source)
-            terminals += mos.terminals()
-        x_end = x0 + len(self.units) * self.pitch
-        first, last = x0 + self.pitch / 2 - self.l / 2, x_end - self.pitch / 2 + self.l / 2
-        bottom, top = cy - self.w / 2, cy + self.w / 2
-        drawing.rect("nsdm" if self.kind == "n" else "psdm", first - 0.415, bottom - 0.125, last + 0.415, top + 0.125)
-        if self.kind == "p":
-            drawing.rect("lvtn", first - 0.18, bottom - 0.18, last + 0.18, top + 0.18)
-        drawing.tap_strip(x0 + 0.3, x_end + 0.5, y0, "p" if self.kind == "n" else "n")
-        if tapped:
-            drawing.tap_contact(x_end + 0.3, y0)
-            terminals.append((self.tap_net, x_end + 0.3, y0 + 0.09))
-        if self.kind == "p":
-            drawing.rect("nwell", x0 - 0.2, y0 - 0.5, x_end + 1.0, cy + self.w / 2 + 0.65)
-        return terminals, cy + self.w / 2 + 0.45
 
 
 class Well:
@@ -198,18 +51,8 @@ class Well:
                                      y0 + self.MARGIN + index * (self.row.height + self.ROW_GAP),
                                      tapped=index == self.rows - 1)
             terminals += found
-        x1, y1 = x0 + self.width, y0 + self.height
-        drawing.rect("dnwell", x0, y0, x1, y1)
-        outer, inner = 0.4, 1.1
-        drawing.rect("nwell", x0 - outer, y0 - outer, x1 + outer, y0 + inner)
-        drawing.rect("nwell", x0 - outer, y1 - inner, x1 + outer, y1 + outer)
-        drawing.rect("nwell", x0 - outer, y0 - outer, x0 + inner, y1 + outer)
-        drawing.rect("nwell", x1 - inner, y0 - outer, x1 + outer, y1 + outer)
-        tap_y = y1 - 0.35 - 0.205
-        drawing.tap_strip(x0, x1, tap_y, "n")
-        drawing.tap_contact(x1 - 0.35, tap_y)
-        terminals.append(("VDDA", x1 - 0.35, tap_y + 0.09))
-        return terminals, y1 + outer
+        terminal, top = isolated_well(drawing, x0, y0, x0 + self.width, y0 + self.height)
+        return terminals + [terminal], top
 
 
 class Band:
@@ -250,18 +93,8 @@ def draw_resistor(drawing, x0, y0):
     left, right = x0 + head, x0 + head + RES_LENGTH
     centers = [y0 + 0.5 + index * RES_PITCH for index in range(strips)]
     for yc in centers:
-        drawing.rect("polyres", left, yc - 0.175, right, yc + 0.175)
-        drawing.rect("poly", left - head, yc - 0.175, right + head, yc + 0.175)
-        drawing.rect("npc", left - 2.175, yc - 0.27, right + 2.175, yc + 0.27)
-        for end, sign in ((right, 1), (left, -1)):
-            drawing.rect("licon", end, yc - 0.095, end + sign * 2.0, yc + 0.095)
-            drawing.rect("li", end - sign * 0.08, yc - 0.175, end + sign * head, yc + 0.175)
-            for index in range(6):
-                x = end + sign * (0.095 + index * 0.36)
-                drawing.square("mcon", x, yc, 0.17)
-            drawing.rect("met1", end - sign * 0.055, yc - 0.125, end + sign * 2.05, yc + 0.125)
-    drawing.rect("rpm", left - 2.28, centers[0] - 0.635, right + 2.28, centers[-1] + 0.635)
-    drawing.rect("psdm", left - 2.19, centers[0] - 0.285, right + 2.19, centers[-1] + 0.285)
+        resistor_strip(drawing, left, right, yc, head)
+    resistor_implants(drawing, left, right, centers[0], centers[-1])
 
     # series joints: strip pairs at the left end, then at the right end
     active = centers[1:-1]
@@ -319,9 +152,9 @@ def floorplan():
                                                 rows=2)], 7.2))
 
         # mirrors, in two sets of rows of the same pattern, the error amplifier's loads beside the first set
-        + repeated(2.2, 1.0, lambda: Band([Row(units("DFMFD", pmos), 4, 8, "p", 9.5, "VDDA"),
-                                           Row(units("DABBAD", pmos), 1, 2, "p", 3.2, "VDDA")], 2.0))
-        + repeated(1.0, 1.0, lambda: Band([Row(units("DFMFD", pmos), 4, 8, "p", 9.5, "VDDA")], 1.6))
+        + repeated(2.2, 1.0, lambda: Band([Row(units("DFMFD", pmos), 4, 8, "p", 9.5, "VDDA", lvt=True),
+                                           Row(units("DABBAD", pmos), 1, 2, "p", 3.2, "VDDA", lvt=True)], 2.0))
+        + repeated(1.0, 1.0, lambda: Band([Row(units("DFMFD", pmos), 4, 8, "p", 9.5, "VDDA", lvt=True)], 1.6))
     )
 
 
@@ -354,14 +187,7 @@ def build(name="weat_vtx_core"):
     # guard ring, tied to VSS at the foot of its column
     top = y + 1.0
     ring_right = column_x[NETS[-1]] + 1.5
-    for x0r, y0r, x1r, y1r in ((0.5, 0.5, ring_right, 0.91), (0.5, top, ring_right, top + 0.41),
-                               (0.5, 0.5, 0.91, top + 0.41), (ring_right - 0.41, 0.5, ring_right, top + 0.41)):
-        drawing.rect("tap", x0r, y0r, x1r, y1r)
-        drawing.rect("psdm", x0r - 0.125, y0r - 0.125, x1r + 0.125, y1r + 0.125)
-    for y_side in (0.5, top):
-        drawing.rect("li", 0.54, y_side + 0.12, ring_right - 0.04, y_side + 0.29)
-        for index in range(int((ring_right - 0.9) / 0.34)):
-            drawing.square("licon", 0.8 + index * 0.34, y_side + 0.205, 0.17)
+    guard_ring(drawing, 0.5, 0.5, ring_right, top + 0.41)
     x_vss = column_x["VSS"]
     drawing.square("mcon", x_vss, 0.705, 0.17)
     drawing.rect("met1", x_vss - 0.145, 0.55, x_vss + 0.145, 0.86)
@@ -384,11 +210,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("output", type=Path)
     args = parser.parse_args()
-    library = gdstk.Library("weat", unit=1e-6, precision=1e-9)
-    library.add(build())
-    args.output.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(args.output)
-
+    write([build()], args.output)
 
 if __name__ == "__main__":
     main()
