@@ -2,6 +2,7 @@ WEAT bias with its real loads, enable step and supply ramp
 .include ../circuit/bias.spice
 .include ../circuit/trim_dac.spice
 .include ../build/logic/weat_ctrl_params.spice
+.options klu
 
 * bias, dac and ten buffer mirror gates, with the loads' own supply so that VDDA carries the bias alone
 .subckt bias_fixture vdda vloads en pbias ndac lb

@@ -5,6 +5,7 @@ WEAT buffer search, then settling of the closed loop onto the sample capacitor
 .include ../circuit/buffer.spice
 .include ../circuit/trim_dac.spice
 .include ../build/logic/weat_ctrl_params.spice
+.options klu
 .options reltol=1e-4
 
 * supplies

@@ -40,7 +40,7 @@ def control(temps):
 
 
 def deck(header, netlist, vdd, temps=TEMPERATURES):
-    return ("* weat extractor core over temperature\n" + header + "\n" + circuit(netlist, vdd)
+    return ("* weat extractor core over temperature\n" + header + "\n.options klu\n" + circuit(netlist, vdd)
             + ".control\n" + "\n".join(control(temps)) + "\n.endc\n.end\n")
 
 

@@ -1,6 +1,7 @@
 WEAT trim dac with its bias, unit current, DNL at the carries, rounding unit and idle supply current
 .include ../circuit/bias.spice
 .include ../circuit/trim_dac.spice
+.options klu
 
 vdda vdda 0 {vdd}
 vdac vdac 0 {vdd}

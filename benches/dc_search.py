@@ -76,7 +76,8 @@ def point(index, temp, vdd, codes=(), injected=None):
 
 # Every operating point of the whole circuit failed its plain Newton start and fell back to gmin stepping,
 # so the decks go straight to it, which takes a quarter off a temperature sweep with the same figures.
-OPTIONS = ".option noopiter"
+# KLU takes about a fifth more off with the same printed values.
+OPTIONS = ".options klu noopiter"
 
 
 def deck(header, netlist, points, codes=(), injected=None):

@@ -4,6 +4,7 @@ WEAT loop gains of the buffer, broken at FB, and of the extractor
 .include ../circuit/vtx_core.spice
 .include ../circuit/buffer.spice
 .include ../circuit/trim_dac.spice
+.options klu
 
 * supplies
 vdda vdda 0 {vdd}

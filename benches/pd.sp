@@ -7,6 +7,7 @@ WEAT power-down, whole circuit with EN low
 .include ../circuit/buffer.spice
 .include ../circuit/trim_dac.spice
 .include ../build/logic/weat_ctrl.spice
+.options klu
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}

@@ -5,6 +5,7 @@ WEAT preamplifier decision on a quarter step after a full-scale overdrive
 .include ../circuit/buffer.spice
 .include ../circuit/trim_dac.spice
 .include ../build/logic/weat_ctrl_params.spice
+.options klu
 
 * supplies
 vdda vdda 0 {vdd}

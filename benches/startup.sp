@@ -6,6 +6,7 @@ WEAT analog start-up with real loads, enable step and supply ramp
 .include ../circuit/trim_dac.spice
 .include ../circuit/weat_analog.spice
 .include ../build/logic/weat_ctrl_params.spice
+.options klu
 
 * enable step at 1 us, closed loop at code 64, filter bypassed as while the extractor settles
 vdda vdda 0 {vdd}

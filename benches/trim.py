@@ -62,7 +62,7 @@ def bench():
     pairs = step_pairs()
     codes = sorted({0, FULL_SCALE, 63, 64, *(code for pair in pairs for code in pair)})
     control = dc_search.point(0, env["temp"], env["vdd"]) + code_sweep(codes, env["vdd"])
-    deck = ("* weat trim search and dac code steps\n" + env["header"] + "\n" + dc_search.circuit(env["netlist"])
+    deck = ("* weat trim search and dac code steps\n" + env["header"] + "\n.options klu\n" + dc_search.circuit(env["netlist"])
             + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
     text = spice.run(deck, env["folder"], "trim")
     result, = dc_search.results(text, 1)

@@ -1,6 +1,7 @@
 WEAT threshold extractor: enable step, supply ramp and loop gain
 .include ../circuit/vtx_core.spice
 .include ../circuit/vtx.spice
+.options klu
 
 * Every copy of the extractor carries the buffer's input filter capacitor (3 pF) beside the pair's gate
 * load, as it sees them while the filter is bypassed.

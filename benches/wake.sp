@@ -18,6 +18,7 @@ vbench vbench 0 {vddd}
 * phase. With pulse=1 it also drops for 300 ns in the middle of the search. two_clock=1 runs the co-simulated
 * view's two-clock netlist in place of the default.
 .include ../build/logic/weat_ctrl_params.spice
+.options klu
 .param pulse=0
 .param two_clock=0
 .param en_before_edge=0
