@@ -32,6 +32,17 @@ xdac vdda 0 en cal ndac t0 t1 t2 t3 t4 t5 t6 la lb weat_dac
 xsign sense 0 0 vddd vddd sign sky130_fd_sc_hd__inv_1
 xsample vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
+* pair copies for the saturation margin
+* Each copy takes its four terminal voltages from the pair's own nets through ideal sources, so it
+* carries the pair's current and loads nothing.
+ecopy_tail copy_tail 0 xbuf.tail 0 1
+ecopy_la copy_la 0 la 0 1
+ecopy_lb copy_lb 0 lb 0 1
+ecopy_inf copy_inf 0 xbuf.inf 0 1
+ecopy_inn copy_inn 0 xbuf.inn 0 1
+xpair_copy_p copy_la copy_inf copy_tail vdda sky130_fd_pr__pfet_01v8_lvt w=60 l=1.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xpair_copy_n copy_lb copy_inn copy_tail vdda sky130_fd_pr__pfet_01v8_lvt w=60 l=1.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+
 * buffer loop broken at fb
 lbreak vout fb 1e12
 cbreak fb inject 1
@@ -55,14 +66,14 @@ xsample_load vout_load 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 .control
 save v(vout) v(fb) v(h2_open) v(fb_open) v(vt) v(la) v(lb) v(xbuf.tail) v(vddd)
-+ @m.xbuf.xmpairp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xbuf.xmpairn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xpair_copy_p.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xpair_copy_n.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
 * pair saturation margin
 op
 let sd_p = v(xbuf.tail) - v(la)
 let sd_n = v(xbuf.tail) - v(lb)
-let sat_p = sd_p - abs(@m.xbuf.xmpairp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let sat_n = sd_n - abs(@m.xbuf.xmpairn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let sat_p = sd_p - abs(@m.xpair_copy_p.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let sat_n = sd_n - abs(@m.xpair_copy_n.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let pair_sat_mv = 1000 * min(sat_p, sat_n)
 let vt_mv = 1000 * v(vt)
 print vt_mv pair_sat_mv

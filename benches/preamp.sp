@@ -44,6 +44,17 @@ xbuf vdda 0 en cal filt equalise vt vout vout sense sign pbias la lb weat_buf
 xdac vdda 0 en cal ndac t0 t1 t2 t3 t4 t5 t6 la lb weat_dac
 xsample vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
+* pair copies for the saturation margin
+* Each copy takes its four terminal voltages from the pair's own nets through ideal sources, so it
+* carries the pair's current and loads nothing.
+ecopy_tail copy_tail 0 xbuf.tail 0 1
+ecopy_la copy_la 0 la 0 1
+ecopy_lb copy_lb 0 lb 0 1
+ecopy_inf copy_inf 0 xbuf.inf 0 1
+ecopy_inn copy_inn 0 xbuf.inn 0 1
+xpair_copy_p copy_la copy_inf copy_tail vdda sky130_fd_pr__pfet_01v8_lvt w=60 l=1.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xpair_copy_n copy_lb copy_inn copy_tail vdda sky130_fd_pr__pfet_01v8_lvt w=60 l=1.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+
 * sign inverter on the logic supply, with a flop-sized load
 xsign sense 0 0 vddd vddd sign sky130_fd_sc_hd__inv_1
 xsign_load sign 0 0 vddd vddd sign_load sky130_fd_sc_hd__inv_1
@@ -62,7 +73,7 @@ iquarter la 0 dc 0 pwl(0 0 1 0)
 
 .control
 save v(sign) v(vddd) v(period) v(setup) v(vt) v(la) v(lb) v(xbuf.tail) i(vunit_copy) v(clocks)
-+ @m.xbuf.xmpairp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xbuf.xmpairn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xpair_copy_p.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xpair_copy_n.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
 * unit current and bit period
 op
@@ -99,8 +110,8 @@ print trip_na
 
 * pair saturation margin at the trip
 op
-let sat_p = v(xbuf.tail) - v(la) - abs(@m.xbuf.xmpairp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let sat_n = v(xbuf.tail) - v(lb) - abs(@m.xbuf.xmpairn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let sat_p = v(xbuf.tail) - v(la) - abs(@m.xpair_copy_p.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let sat_n = v(xbuf.tail) - v(lb) - abs(@m.xpair_copy_n.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let pair_sat_mv = 1000 * min(sat_p, sat_n)
 let vt_mv = 1000 * v(vt)
 print vt_mv pair_sat_mv

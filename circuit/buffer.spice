@@ -43,25 +43,43 @@ xmbypassdummyin INP FILT INP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 
 xmbypassdummyout INF FILT INF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * input pair, n-well on VDDA
-* gm/id 16 at 5 uA, 90 um2 each
-xmpairp LA INF TAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=60 l=1.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
-xmpairn LB INN TAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=60 l=1.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+* gm/id 16 at 5 uA, 90 um2 each, drawn as eight fingers in common centroid
+xmpairp1 LA INF TAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmpairp2 LA INF TAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmpairp3 LA INF TAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmpairp4 LA INF TAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmpairp5 LA INF TAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmpairp6 LA INF TAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmpairp7 LA INF TAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmpairp8 LA INF TAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmpairn1 LB INN TAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmpairn2 LB INN TAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmpairn3 LB INN TAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmpairn4 LB INN TAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmpairn5 LB INN TAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmpairn6 LB INN TAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmpairn7 LB INN TAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmpairn8 LB INN TAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
 * mirror load, gm/id 10
 * The small diodes set the first-stage gain, and at w=1.1 they lower it enough for LA to recover from an
 * overdrive within the bit-start pulse at slow. At w=0.8 LA was still 2 mV short at the release and the
 * one-clock decision missed by 95 ns at slow. Each step wider costs open-loop gain at fast (83.3 dB at
 * w=0.8, 81.8 dB at w=1.0, 81.1 dB at w=1.1).
-xmloadb LB LB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmloadb1 LB LB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmloadb2 LB LB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmloadbd LB LB VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=2 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xmloada LA LB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmloada1 LA LB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmloada2 LA LB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmloadad LA LA VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=2 ad=0.319 as=0.319 pd=2.78 ps=2.78
 
 * second stage, 20 uA
-* gm/id 17
-xmcs CASC LA VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* gm/id 17, both drawn as two fingers
+xmcs1 CASC LA VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmcs2 CASC LA VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * cascode
-xmcasc AMP NCASC CASC VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmcasc1 AMP NCASC CASC VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmcasc2 AMP NCASC CASC VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmload21 PCASC PGATE VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmload22 PCASC PGATE VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmload23 PCASC PGATE VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -82,7 +100,8 @@ xmload217 PCASC PGATE VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 
 xmload218 PCASC PGATE VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmload219 PCASC PGATE VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmload220 PCASC PGATE VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpcasc AMP VCP PCASC VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmpcasc1 AMP VCP PCASC VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpcasc2 AMP VCP PCASC VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * cascode bias, 1 uA each
 xmcbp NCASC PGATE VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -96,7 +115,8 @@ xmcpp VCP VCP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58
 xmmilla MILLA CALB AMP VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrnull MILLA MILLR VSS sky130_fd_pr__res_high_po w=0.69 l=8
 xcmiller MILLR MILLB sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xmmillb MILLB CALB LA VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmmillb1 MILLB CALB LA VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmmillb2 MILLB CALB LA VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * inverting input, fed from the sense of VOUT
 xminfb INN CALB FB VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -142,42 +162,5 @@ xmclampens CLAMPS CAL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16
 * pull-downs in off
 xmampoff AMP ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmvoutoff VOUT ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire loads
-* estimated from a floorplan of about 80 by 60 um at 0.1 fF/um
-cw_vdda VDDA VSS 16f
-cw_en EN VSS 3f
-cw_enb ENB VSS 6f
-cw_cal CAL VSS 6f
-cw_calb CALB VSS 10f
-cw_filt FILT VSS 3f
-cw_filtb FILTB VSS 3f
-cw_eq EQ VSS 3f
-cw_eqb EQB VSS 3f
-cw_sign SIGN VSS 2f
-cw_pbias PBIAS VSS 2f
-cw_pgate PGATE VSS 10f
-cw_tail TAIL VSS 4f
-cw_inp INP VSS 3f
-cw_filtr1 FILTR1 VSS 5f
-cw_filtr2 FILTR2 VSS 5f
-cw_filtr3 FILTR3 VSS 5f
-cw_inf INF VSS 8f
-cw_inn INN VSS 3f
-cw_fb FB VSS 5f
-cw_la LA VSS 6f
-cw_lb LB VSS 4f
-cw_casc CASC VSS 1f
-cw_amp AMP VSS 8f
-cw_pcasc PCASC VSS 4f
-cw_ncasc NCASC VSS 3f
-cw_vcp VCP VSS 3f
-cw_milla MILLA VSS 1f
-cw_millr MILLR VSS 1f
-cw_millb MILLB VSS 4f
-cw_vout VOUT VSS 3f
-cw_sense SENSE VSS 1f
-cw_clampd CLAMPD VSS 1f
-cw_clamps CLAMPS VSS 1f
 
 .ends weat_buf

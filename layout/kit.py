@@ -46,7 +46,7 @@ class Drawing:
 
     def via3(self, x, y):
         self.square("via3", x, y, 0.2)
-        self.rect("met3", x - 0.16, y - 0.185, x + 0.16, y + 0.185)
+        self.rect("met3", x - 0.2, y - 0.3, x + 0.2, y + 0.3)
         self.rect("met4", x - 0.2, y - 0.3, x + 0.2, y + 0.3)
 
     def riser(self, x, y_bottom, y_top, width=0.23):
@@ -95,13 +95,17 @@ class Mos:
         d.rect("poly", cx - l / 2, bottom - 0.13, cx + l / 2, top + lift + 0.25)
 
         # gate contacts along the poly head
-        count = int((l - 0.4 - 0.17) / 0.34) + 1
+        # a gate shorter than 0.57 um gets one contact on a head widened to enclose it
+        count = max(1, int((l - 0.4 - 0.17) / 0.34) + 1)
         start = cx - (count - 1) * 0.34 / 2
         for index in range(count):
             d.rect("licon", start + index * 0.34 - 0.085, top + lift, start + index * 0.34 + 0.085, top + lift + 0.17)
         reach = (count - 1) * 0.34 / 2 + 0.085
+        head = max(l / 2, 0.165)
+        if head > l / 2:
+            d.rect("poly", cx - head, top + lift - 0.05, cx + head, top + lift + 0.25)
         d.rect("npc", cx - reach - 0.1, top + lift - 0.1, cx + reach + 0.1, top + lift + 0.27)
-        d.rect("li", cx - l / 2, top + lift, cx + l / 2, top + lift + 0.17)
+        d.rect("li", cx - head, top + lift, cx + head, top + lift + 0.17)
         d.square("mcon", cx, top + lift + 0.085, 0.17)
         d.rect("met1", cx - 0.145, top + lift - 0.03, cx + 0.145, top + lift + 0.2)
 
@@ -178,18 +182,19 @@ def isolated_well(drawing, x0, y0, x1, y1, net="VDDA"):
     return (net, x1 - 0.35, tap_y + 0.09), y1 + outer
 
 
-def resistor_strip(drawing, left, right, yc, head=2.08):
-    """One res_high_po strip 0.35 wide along x, body from left to right, a contact slot and met1 pad at each head.
+def resistor_strip(drawing, left, right, yc, head=2.08, width=0.35):
+    """One res_high_po strip along x (0.35 wide unless given), body from left to right, a contact slot and met1 pad at each head.
 
     Returns the met1 pads' outer ends (x at the left, x at the right). Several strips share one
     rpm and psdm, drawn by resistor_implants around them.
     """
-    drawing.rect("polyres", left, yc - 0.175, right, yc + 0.175)
-    drawing.rect("poly", left - head, yc - 0.175, right + head, yc + 0.175)
-    drawing.rect("npc", left - 2.175, yc - 0.27, right + 2.175, yc + 0.27)
+    half = width / 2
+    drawing.rect("polyres", left, yc - half, right, yc + half)
+    drawing.rect("poly", left - head, yc - half, right + head, yc + half)
+    drawing.rect("npc", left - 2.175, yc - half - 0.095, right + 2.175, yc + half + 0.095)
     for end, sign in ((right, 1), (left, -1)):
         drawing.rect("licon", end, yc - 0.095, end + sign * 2.0, yc + 0.095)
-        drawing.rect("li", end - sign * 0.08, yc - 0.175, end + sign * head, yc + 0.175)
+        drawing.rect("li", end - sign * 0.08, yc - half, end + sign * head, yc + half)
         for index in range(6):
             x = end + sign * (0.095 + index * 0.36)
             drawing.square("mcon", x, yc, 0.17)
