@@ -19,9 +19,13 @@ NETS = ["EN", "ENB", "CAL", "CALB", "FILT", "FILTB", "EQ", "EQB", "INP", "FB", "
         "VSS", "TAIL", "PGATE", "PBIAS", "CASC", "AMP", "PCASC", "NCASC", "VCP", "MILLA", "MILLR", "MILLB",
         "VOUT", "SENSE", "SIGN", "CLAMPD", "CLAMPS"]
 
-# LA and LB, and the two gates of the pair, get the same tracks and column spans, nested between the
-# supplies, so that their wiring loads match; any difference between them turns into offset during the search
-PAIRS = [("LA", "LB"), ("INF", "INN")]
+# LA and LB, and the two gates of the pair, get tracks of one length in every channel that holds
+# either of them, and columns of one span, so that their wiring loads match. The gates sit between
+# tracks of the two supplies in each such channel. Any difference between the two of a pair turns
+# into offset during the search.
+GATES = ("INF", "INN")
+PAIRS = [("LA", "LB"), GATES]
+FLANKS = ["VDDA", "VSS"]
 
 TRACK_PITCH = 0.56
 COLUMN_PITCH = 0.8
@@ -30,7 +34,7 @@ CELLS_GDS = "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 
 
 class Line:
-    """A row of fingers; a short channel sends its sources, drains and tap down."""
+    """A row of fingers; a short one drops its sources, drains and tap to the channel below."""
 
     def __init__(self, row):
         self.row = row
@@ -53,7 +57,10 @@ class Line:
 
 
 class Quad:
-    """Two rows of one pattern, the upper half a pitch to the right, so the lower row's risers pass between its contacts."""
+    """Two rows of one pattern, the upper half a pitch to the right.
+
+    The lower row's risers pass between the upper row's contacts, and its tap is left to the well.
+    """
 
     GAP = 0.5
 
@@ -71,7 +78,7 @@ class Quad:
 
 
 def capacitor(drawing, x0, y0, size, top_net, bottom_net):
-    """A square MIM; the bottom plate rises on a met3 tab, the top plate on met4 to a via3 past the plate's edge.
+    """A square MIM; the bottom plate rises on a met3 tab, the top plate on met4 to a via3 past its edge.
 
     The via3 sits 1.9 um off the top plate, because Magic keeps unrelated met3 1.34 um from a MIM.
     """
@@ -84,22 +91,33 @@ def capacitor(drawing, x0, y0, size, top_net, bottom_net):
     return [(bottom_net, x0 + 2.0, edge + 0.5, "met3"), (top_net, x_top, edge + 1.9, "met3")], edge + 2.2
 
 
-class Filter:
-    """The input low-pass: its MIM and four strips in series from INP to INF."""
+class Capacitor:
+    def __init__(self, size, top_net, bottom_net):
+        self.size, self.top_net, self.bottom_net = size, top_net, bottom_net
 
-    SIZE = 38.5
+    @property
+    def width(self):
+        return self.size + 1.0
+
+    def draw(self, drawing, x0, y0):
+        return capacitor(drawing, x0 + 0.7, y0 + 0.2, self.size, self.top_net, self.bottom_net)
+
+
+class Strips:
+    """The input filter's four strips in series from INP to INF, and the Miller nulling strip beside them."""
+
     LENGTH = 50.0
+    NULLING = 8.0
     PITCH = 0.83
 
     @property
     def width(self):
-        return self.SIZE + 0.7 + 2.0 + self.LENGTH + 2 * 2.08 + 5.0
+        return 2.3 + self.LENGTH + 8.0 + self.NULLING + 4.4
 
     def draw(self, drawing, x0, y0):
-        terminals, top = capacitor(drawing, x0 + 0.7, y0 + 0.2, self.SIZE, "INF", "VSS")
-        left = x0 + 0.7 + self.SIZE + 2.0 + 2.08 + 2.3
+        left = x0 + 2.3
         right = left + self.LENGTH
-        centers = [top - 3.0 + index * self.PITCH for index in range(4)]
+        centers = [y0 + 0.8 + index * self.PITCH for index in range(4)]
         for yc in centers:
             resistor_strip(drawing, left, right, yc)
         resistor_implants(drawing, left, right, centers[0], centers[-1])
@@ -111,31 +129,15 @@ class Filter:
 
         # the input end steps past the right joint to rise
         drawing.rect("met1", right + 2.0, centers[0] - 0.125, right + 2.72, centers[0] + 0.125)
-        terminals.append(("INP", right + 2.6, centers[0], "up"))
-        terminals.append(("INF", right + 1.2, centers[-1], "up"))
-        return terminals, max(top, centers[-1] + 0.5)
+        terminals = [("INP", right + 2.6, centers[0], "up"), ("INF", right + 1.2, centers[-1], "up")]
 
-
-class Miller:
-    """The Miller MIM with its nulling strip beside it."""
-
-    SIZE = 35.0
-    LENGTH = 8.0
-
-    @property
-    def width(self):
-        return self.SIZE + 0.7 + 2.0 + self.LENGTH + 2 * 2.08 + 2.3
-
-    def draw(self, drawing, x0, y0):
-        terminals, top = capacitor(drawing, x0 + 0.7, y0 + 0.2, self.SIZE, "MILLR", "MILLB")
-        left = x0 + 0.7 + self.SIZE + 2.0 + 2.08 + 2.3
-        right = left + self.LENGTH
-        yc = top - 1.5
-        resistor_strip(drawing, left, right, yc, width=0.69)
-        resistor_implants(drawing, left, right, yc - 0.17, yc + 0.17)
-        terminals.append(("MILLA", left - 1.9, yc, "up"))
-        terminals.append(("MILLR", right + 1.9, yc, "up"))
-        return terminals, top
+        # nulling strip, twice as wide
+        start = right + 8.0
+        resistor_strip(drawing, start, start + self.NULLING, centers[-1], width=0.69)
+        resistor_implants(drawing, start, start + self.NULLING, centers[-1] - 0.17, centers[-1] + 0.17)
+        terminals += [("MILLA", start - 1.9, centers[-1], "up"),
+                      ("MILLR", start + self.NULLING + 1.9, centers[-1], "up")]
+        return terminals, centers[-1] + 0.8
 
 
 class Cells:
@@ -155,8 +157,11 @@ class Cells:
         base = y0 + 1.2
         terminals = []
         x = x0
-        for name, pins in [("tapvpwrvgnd_1", {})] + [("inv_1", pins) for pins in self.instances] + [("tapvpwrvgnd_1", {})]:
+        row = [("tapvpwrvgnd_1", {})] + [("inv_1", pins) for pins in self.instances] + [("tapvpwrvgnd_1", {})]
+        for name, pins in row:
             drawing.cell.add(gdstk.Reference(self.cell(name), (x, base)))
+
+            # li pins of the kit's inv_1, lifted to met2
             for pin, (px, py) in (("A", (0.445, 1.19)), ("Y", (0.905, 1.19))):
                 if pin not in pins:
                     continue
@@ -193,9 +198,9 @@ class Band:
 
 def channel_nets(terminals):
     present = {term[0] for term in terminals}
-    for first, second in PAIRS:
-        if first in present or second in present:
-            present |= {first, second}
+    for pair in PAIRS:
+        if present & set(pair):
+            present |= set(pair) | set(FLANKS if pair == GATES else ())
     return [net for net in NETS if net in present]
 
 
@@ -215,9 +220,11 @@ def lay_tracks(drawing, terminals, base, downward):
             drawing.riser(x, y, y_track + 0.16)
             drawing.via1(x, y_track)
     lefts = {net: min([term[1] for term in terminals if term[0] == net], default=None) for net in nets}
-    for first, second in PAIRS:
-        if first in nets:
-            lefts[first] = lefts[second] = min(value for value in (lefts[first], lefts[second]) if value is not None)
+    for pair in PAIRS:
+        if pair[0] in nets:
+            start = min(lefts[net] for net in pair if lefts[net] is not None)
+            for net in list(pair) + (FLANKS if pair == GATES else []):
+                lefts[net] = start if lefts[net] is None else min(lefts[net], start)
     for net in nets:
         drawing.tracks.append((net, track_y[net], lefts[net]))
     return base + len(nets) * TRACK_PITCH
@@ -243,16 +250,16 @@ def floorplan(library):
     def p(table, pattern, w, l, pitch=None, lvt=False):
         return Line(Row(units(pattern, table), w, l, "p", pitch or l + 1.0, "VDDA", lvt=lvt))
 
-    nshort = {"g": ("PBIAS", "EN", "PGATE"), "s": ("SENSE", "CAL", "AMP"), "o": ("SENSE", "CALB", "VSS"),
-                "b": ("INP", "FILTB", "INF"), "i": ("INP", "FILT", "INP"), "f": ("INF", "FILT", "INF"),
-                "c": ("INF", "CALB", "INF"), "n": ("INN", "CAL", "INF"), "m": ("MILLA", "CALB", "AMP"),
-                "k": ("INN", "CALB", "FB"), "M": ("MILLB", "CALB", "LA"), "e": ("CLAMPD", "CAL", "VDDA"),
-                "E": ("CLAMPS", "CAL", "VSS"), "v": ("VOUT", "CALB", "AMP"), "t": ("SENSE", "EQ", "SIGN"),
-                "l": ("VDDA", "TAIL", "LA"), "a": ("AMP", "ENB", "VSS"), "V": ("VOUT", "ENB", "VSS"),
-                "C": ("CLAMPD", "NCASC", "AMP")}
-    pshort = {"g": ("PGATE", "ENB", "PBIAS"), "o": ("PGATE", "EN", "VDDA"), "s": ("SENSE", "CALB", "AMP"),
-             "t": ("SENSE", "EQB", "SIGN"), "h": ("CLAMPS", "VCP", "AMP"), "c": ("AMP", "VCP", "PCASC"),
-             "d": ("VCP", "VCP", "VDDA")}
+    nmos = {"g": ("PBIAS", "EN", "PGATE"), "s": ("SENSE", "CAL", "AMP"), "o": ("SENSE", "CALB", "VSS"),
+            "b": ("INP", "FILTB", "INF"), "i": ("INP", "FILT", "INP"), "f": ("INF", "FILT", "INF"),
+            "c": ("INF", "CALB", "INF"), "n": ("INN", "CAL", "INF"), "m": ("MILLA", "CALB", "AMP"),
+            "k": ("INN", "CALB", "FB"), "M": ("MILLB", "CALB", "LA"), "e": ("CLAMPD", "CAL", "VDDA"),
+            "E": ("CLAMPS", "CAL", "VSS"), "v": ("VOUT", "CALB", "AMP"), "t": ("SENSE", "EQ", "SIGN"),
+            "l": ("VDDA", "TAIL", "LA"), "a": ("AMP", "ENB", "VSS"), "V": ("VOUT", "ENB", "VSS"),
+            "C": ("CLAMPD", "NCASC", "AMP")}
+    pmos = {"g": ("PGATE", "ENB", "PBIAS"), "o": ("PGATE", "EN", "VDDA"), "s": ("SENSE", "CALB", "AMP"),
+            "t": ("SENSE", "EQB", "SIGN"), "h": ("CLAMPS", "VCP", "AMP"), "c": ("AMP", "VCP", "PCASC"),
+            "d": ("VCP", "VCP", "VDDA")}
 
     # The pair and its loads cross in two rows, each device split into eight and two fingers. No
     # finger is wider than 10 um, so every diffusion lies within 15 um of its tap.
@@ -261,19 +268,26 @@ def floorplan(library):
     load_rows = [Row(units(pattern, load), 5, 4, "n", 9.6, "VSS") for pattern in ("DABD", "DBAD")]
 
     return [
-        (0.8, Band([Filter()], 2.0)),
-        (1.0, Band([Quad(*load_rows), n(diode, "DABD", 1.1, 2, 3.2), n(stage, "CCKK", 12, 1, 2.7),
-                    n(cascode, "DNPD", 0.5, 5, 6.0)], 1.0)),
-        (1.6, Band([Quad(*pair_rows), p(pshort, "cc", 10, 0.5), p(pshort, "d", 2, 12, 13.7), Miller()], 2.0)),
+        # filter and Miller capacitors, then the strips
+        (0.8, Band([Capacitor(38.5, "INF", "VSS"), Capacitor(35.0, "MILLR", "MILLB")], 2.5)),
+        (1.0, Band([Strips()], 1.0)),
+
+        # loads and second stage, then the pair with the output cascode and its bias diode
+        (1.0, Band([Quad(*load_rows), n(diode, "DABD", 1.1, 2, 3.2), n(stage, "CCKK", 12, 1, 2.7)], 1.0)),
+        (1.6, Band([Quad(*pair_rows), p(pmos, "cc", 10, 0.5), p(pmos, "d", 2, 12, 13.7)], 2.0)),
+
+        # mirrors off PGATE, tail and load fingers interleaved in two rows, and the short pfets
         (1.6, Band([p(mirror, "D" + "TLL" * 5 + "D", 2, 2, 3.2)], 2.0)),
-        (1.0, Band([p(mirror, "D" + "LLT" * 5 + "D", 2, 2, 3.2), p(mirror, "C", 2, 2, 3.2)], 2.0)),
-        (1.6, Band([n(nshort, "gso", 1, 0.15), n(nshort, "b", 0.84, 0.15), n(nshort, "ifc", 0.42, 0.15),
-                    n(nshort, "n", 0.42, 0.3), n(nshort, "mk", 8, 0.15), n(nshort, "MM", 8, 0.15),
-                    n(nshort, "eE", 4, 0.15), n(nshort, "v", 6, 0.35), n(nshort, "tlaV", 1, 0.5),
-                    n(nshort, "C", 6, 0.5)], 1.0)),
-        (1.6, Band([p(pshort, "go", 1, 0.15), p(pshort, "s", 1, 0.35, lvt=True), p(pshort, "t", 1, 0.5),
-                    p(pshort, "h", 10, 0.5)], 2.0)),
-        (1.6, Band([Cells(library, [{"A": "EN", "Y": "ENB"}, {"A": "CAL", "Y": "CALB"},
+        (1.0, Band([p(mirror, "D" + "LLT" * 5 + "D", 2, 2, 3.2), p(mirror, "C", 2, 2, 3.2),
+                    p(pmos, "go", 1, 0.15), p(pmos, "s", 1, 0.35, lvt=True), p(pmos, "t", 1, 0.5),
+                    p(pmos, "h", 10, 0.5)], 2.0)),
+
+        # switches, clamps and cascode bias nfets, and the control inverters
+        (1.6, Band([n(nmos, "gso", 1, 0.15), n(nmos, "b", 0.84, 0.15), n(nmos, "ifc", 0.42, 0.15),
+                    n(nmos, "n", 0.42, 0.3), n(nmos, "mk", 8, 0.15), n(nmos, "MM", 8, 0.15),
+                    n(nmos, "eE", 4, 0.15), n(nmos, "v", 6, 0.35), n(nmos, "tlaV", 1, 0.5),
+                    n(nmos, "C", 6, 0.5), n(cascode, "DNPD", 0.5, 5, 6.0),
+                    Cells(library, [{"A": "EN", "Y": "ENB"}, {"A": "CAL", "Y": "CALB"},
                                     {"A": "FILT", "Y": "FILTB"}, {"A": "EQ", "Y": "EQB"}])], 1.0)),
     ]
 

@@ -183,10 +183,10 @@ def isolated_well(drawing, x0, y0, x1, y1, net="VDDA"):
 
 
 def resistor_strip(drawing, left, right, yc, head=2.08, width=0.35):
-    """One res_high_po strip along x (0.35 wide unless given), body from left to right, a contact slot and met1 pad at each head.
+    """One res_high_po strip along x, body from left to right, a contact slot and met1 pad at each head.
 
-    Returns the met1 pads' outer ends (x at the left, x at the right). Several strips share one
-    rpm and psdm, drawn by resistor_implants around them.
+    The strip is 0.35 wide unless width is given. Returns the met1 pads' outer ends (x at the left,
+    x at the right). Several strips share one rpm and psdm, drawn by resistor_implants around them.
     """
     half = width / 2
     drawing.rect("polyres", left, yc - half, right, yc + half)
