@@ -242,3 +242,15 @@ Once the wake run's length followed the logic's parameters, the measures at its 
 ## Row parameters used only in .param lines
 
 signoff refused the wake bench while en_before_edge and two_clock appeared only in .param lines ("the deck never uses {two_clock}"). The EN source now spells both out in its own expressions, which is why the mid-search pulse time is written in the source as well as in the run length.
+
+## First drawing of the buffer against both DRC decks
+
+The via3 landing on each MIM's top plate sat 0.4 um off the plate. Magic keeps unrelated met3 1.34 um from a MIM and KLayout keeps it 1.2 um from the bottom plate, so the via3 now lands 1.9 um off. The kit module's via3 pad was short of the 0.09 um enclosure on two adjacent sides and is now 0.4 by 0.6 um. The 15 um pair fingers and the 16 and 20 um switch and cascode fingers broke the rule that keeps every diffusion within 15 um of a tap, so no finger is now wider than 10 um, and the schematic lists the fingers as drawn.
+
+## Short gates in the kit's finger
+
+Below 0.57 um the kit module's finger drew no gate contact, and at 0.15 um a source or drain riser would also have met the gate pad. The finger now has at least one contact on a head widened to 0.33 um, and the buffer's short fingers take their sources, drains and taps down to the channel below.
+
+## Unequal wiring on LA and LB
+
+In the buffer's first drawing LA carried 154.6 fF and LB 148.1 fF (4.3 %), and the pair's INN gate about 7 % more than its INF gate, because each track had different neighbours in different channels. The two nets of each pair now get tracks of one length in every channel that holds either of them, between the two supplies, and columns of one span, which gives 0.6 % on LA and LB and 1.6 % on the gates.
