@@ -54,14 +54,17 @@ build/logic/weat_ctrl.vvp: build/logic/weat_ctrl.json build/logic/two_clock/weat
 	  $(CELLS_VERILOG)/primitives.v $(CELLS_VERILOG)/sky130_fd_sc_hd.v build/logic/weat_ctrl.v \
 	  build/logic/two_clock/weat_ctrl_two_clock.v build/logic/weat_ctrl_settings.v
 
-# the drawn extractor core and buffer; signoff extracts them
-layout: build/layout/weat_vtx_core.gds build/layout/weat_buf.gds
+# the drawn blocks; signoff extracts them
+layout: build/layout/weat_vtx_core.gds build/layout/weat_buf.gds build/layout/weat_bias.gds
 
 build/layout/weat_vtx_core.gds: layout/vtx_core.py layout/kit.py
 	$(PYTHON) layout/vtx_core.py $@
 
 build/layout/weat_buf.gds: layout/buffer.py layout/kit.py
 	$(PYTHON) layout/buffer.py $@
+
+build/layout/weat_bias.gds: layout/bias.py layout/kit.py
+	$(PYTHON) layout/bias.py $@
 
 # the verilog-a model, for ngspice through osdi
 model: build/model/weat.osdi

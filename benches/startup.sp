@@ -79,6 +79,13 @@ vsink_step probe_step 0 0.9
 xprobe_ramp probe_ramp xramp.pbias vdda_ramp vdda_ramp sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vsink_ramp probe_ramp 0 0.9
 
+* bias diode copy, drain held at the diode's own drain voltage, so it carries the diode's current
+* It stands beside the probe because the devices of an extracted bias are renumbered and can't be probed.
+* A unity source drives its drain, so only its gate sits on PBIAS.
+xdiode_step diode_step xstep.pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vdiode_step diode_step diode_drive 0
+ediode_step diode_drive 0 xstep.pbias 0 1
+
 * reference device copy, off, drain at the reference diode's drain voltage
 * It stands beside the core because the devices of an extracted core are renumbered and can't be probed.
 xreference reference_drain 0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -88,7 +95,7 @@ vreference reference_drain 0 0.61
 .options method=gear
 .tran 5n 30u
 .save v(en) v(vddd) v(wake) v(copy_filtered) v(xstep.vt) v(xramp.vt) v(vout) v(xstep.pbias) i(vsink_step) i(vsink_ramp)
-+ @m.xreference.msky130_fd_pr__nfet_01v8[vth] @m.xstep.xbias.xmp2.msky130_fd_pr__pfet_01v8[id]
++ @m.xreference.msky130_fd_pr__nfet_01v8[vth] i(vdiode_step)
 
 .control
 set num_threads=1
@@ -100,7 +107,7 @@ meas tran t_enable when v(en)=half rise=1
 * probe against the bias diode
 * A probe gate left on a node of its own would read some other current, so the run stops there.
 meas tran iprobe_end avg i(vsink_step) from=29u to=30u
-meas tran idiode_end avg @m.xstep.xbias.xmp2.msky130_fd_pr__pfet_01v8[id] from=29u to=30u
+meas tran idiode_end avg i(vdiode_step) from=29u to=30u
 let probe_ratio = iprobe_end / idiode_end
 print probe_ratio
 if abs(probe_ratio - 1) > 0.1

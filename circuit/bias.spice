@@ -68,7 +68,14 @@ xref19 DREF NDAC VSS weat_dac_reference_row
 * after that. The follower at l=1 and the pull-up at l=5 make the detector trip earlier where the follower
 * is strongest, which takes 0.1 us off the settling at typical.
 xmfp G PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmfd G NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmfd1 G NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmfd2 G NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmfd3 G NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmfd4 G NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmfd5 G NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmfd6 G NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmfd7 G NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmfd8 G NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmfc VDDA G NDAC VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmfo G ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -84,32 +91,19 @@ xrs2 RS1 NDAC VSS sky130_fd_pr__res_high_po w=0.35 l=50
 * tail, one reference copy of 1 uA
 xmet ET PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * low-threshold pair, since a standard pair at 0.54 V runs its tail into the rail at ss and -40 C
-xmea EM DREF ET VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmeb NDAC NDAC ET VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmea1 EM DREF ET VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmea2 EM DREF ET VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmeb1 NDAC NDAC ET VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmeb2 NDAC NDAC ET VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * wide mirror near the units' current density, so EM sits at NDAC and both sides see the same drain voltages
-xmem EM EM VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmeo NDAC EM VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-
-* wire loads
-* 0.1 fF/um of span in a floorplan of about 110 by 120 um, most of it the reference array
-cw_vdda VDDA VSS 12f
-cw_en EN VSS 3f
-cw_enb ENB VSS 8f
-cw_pbias PBIAS VSS 10f
-cw_nbias NBIAS VSS 6f
-cw_nr NR VSS 3f
-cw_r1 R1 VSS 1f
-cw_r2 R2 VSS 1f
-cw_r3 R3 VSS 1f
-cw_su1 SU1 VSS 1f
-cw_su2 SU2 VSS 1f
-cw_s S VSS 2f
-cw_g G VSS 3f
-cw_ndac NDAC VSS 70f
-cw_dref DREF VSS 70f
-cw_rs1 RS1 VSS 1f
-cw_et ET VSS 3f
-cw_em EM VSS 4f
+xmem1 EM EM VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmem2 EM EM VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmem3 EM EM VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmem4 EM EM VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmeo1 NDAC EM VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmeo2 NDAC EM VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmeo3 NDAC EM VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmeo4 NDAC EM VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 .ends weat_bias
 

@@ -94,18 +94,16 @@ class Mos:
         lift = self.contact
         d.rect("poly", cx - l / 2, bottom - 0.13, cx + l / 2, top + lift + 0.25)
 
-        # gate contacts along the poly head
-        # a gate shorter than 0.57 um gets one contact on a head widened to enclose it
+        # gate contacts along the poly head; a gate too short for a contact widens at its head
         count = max(1, int((l - 0.4 - 0.17) / 0.34) + 1)
+        if l < 0.33:
+            d.rect("poly", cx - 0.165, top + lift - 0.08, cx + 0.165, top + lift + 0.25)
         start = cx - (count - 1) * 0.34 / 2
         for index in range(count):
             d.rect("licon", start + index * 0.34 - 0.085, top + lift, start + index * 0.34 + 0.085, top + lift + 0.17)
         reach = (count - 1) * 0.34 / 2 + 0.085
-        head = max(l / 2, 0.165)
-        if head > l / 2:
-            d.rect("poly", cx - head, top + lift - 0.05, cx + head, top + lift + 0.25)
         d.rect("npc", cx - reach - 0.1, top + lift - 0.1, cx + reach + 0.1, top + lift + 0.27)
-        d.rect("li", cx - head, top + lift, cx + head, top + lift + 0.17)
+        d.rect("li", cx - max(l / 2, 0.17), top + lift, cx + max(l / 2, 0.17), top + lift + 0.17)
         d.square("mcon", cx, top + lift + 0.085, 0.17)
         d.rect("met1", cx - 0.145, top + lift - 0.03, cx + 0.145, top + lift + 0.2)
 
@@ -202,10 +200,11 @@ def resistor_strip(drawing, left, right, yc, head=2.08, width=0.35):
     return left - 2.055, right + 2.055
 
 
-def resistor_implants(drawing, left, right, y_low, y_high):
+def resistor_implants(drawing, left, right, y_low, y_high, width=0.35):
     """rpm and psdm around strips whose bodies run from left to right, centres from y_low to y_high."""
-    drawing.rect("rpm", left - 2.28, y_low - 0.635, right + 2.28, y_high + 0.635)
-    drawing.rect("psdm", left - 2.19, y_low - 0.285, right + 2.19, y_high + 0.285)
+    half = width / 2
+    drawing.rect("rpm", left - 2.28, y_low - half - 0.46, right + 2.28, y_high + half + 0.46)
+    drawing.rect("psdm", left - 2.19, y_low - half - 0.11, right + 2.19, y_high + half + 0.11)
 
 
 def mim(drawing, x0, y0, w, l):
