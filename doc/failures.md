@@ -254,3 +254,11 @@ Below 0.57 um the kit module's finger drew no gate contact, and at 0.15 um a sou
 ## Unequal wiring on LA and LB
 
 In the buffer's first drawing LA carried 154.6 fF and LB 148.1 fF (4.3 %), and the pair's INN gate about 7 % more than its INF gate, because each track had different neighbours in different channels. The two nets of each pair now get tracks of one length in every channel that holds either of them, between the two supplies, and columns of one span, which gives 0.6 % on LA and LB and 1.6 % on the gates.
+
+## First drawing of the bias against both DRC decks
+
+The first GDS of weat_bias failed one KLayout rule and none of Magic's. The 0.69 um strips of the beta multiplier and the 0.35 um strips of the error amplifier lay in two groups 1.0 um apart, each with its own rpm, which left the two rpm shapes 0.56 um apart against the 0.84 um of rpm.2. The groups are now 1.5 um apart.
+
+## Probe inside the drawn bias
+
+The start-up bench checked its PBIAS probe against the bias diode's current, which it read by a device probe inside the block (xmp2). The extraction renumbers devices, so that probe stops ngspice once weat_bias is listed with its layout. The bench now reads the current from a copy of xmp2 beside the probe, with its gate on PBIAS and its drain held at PBIAS by a unity controlled source, and at tt it reads the same 1.0041 uA and probe ratio (0.99707) as the device probe did.
