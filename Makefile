@@ -55,7 +55,7 @@ build/logic/weat_ctrl.vvp: build/logic/weat_ctrl.json build/logic/two_clock/weat
 	  build/logic/two_clock/weat_ctrl_two_clock.v build/logic/weat_ctrl_settings.v
 
 # the drawn blocks; signoff extracts them
-layout: build/layout/weat_vtx_core.gds build/layout/weat_buf.gds build/layout/weat_bias.gds
+layout: build/layout/weat_vtx_core.gds build/layout/weat_buf.gds build/layout/weat_bias.gds build/layout/weat_dac.gds
 
 build/layout/weat_vtx_core.gds: layout/vtx_core.py layout/kit.py
 	$(PYTHON) layout/vtx_core.py $@
@@ -65,6 +65,9 @@ build/layout/weat_buf.gds: layout/buffer.py layout/kit.py
 
 build/layout/weat_bias.gds: layout/bias.py layout/kit.py
 	$(PYTHON) layout/bias.py $@
+
+build/layout/weat_dac.gds: layout/trim_dac.py layout/kit.py scripts/dac_netlist.py
+	$(PYTHON) layout/trim_dac.py $@
 
 # the verilog-a model, for ngspice through osdi
 model: build/model/weat.osdi

@@ -58,14 +58,6 @@ DECODE = {
     15: ("and4_1", "T6 T5 T4 T3"),
 }
 
-# wire loads in fF, from a floorplan of about 60 by 110 um: the unit array (16 by 8 units) with the
-# switch row and the decoder along one side
-WIRE_FF = {"VDDA": 6, "EN": 1, "CAL": 3, "NDAC": 47, "LA": 6, "LB": 6, "DR": 2,
-           "T0": 3, "T1": 3, "T2": 3, "T3": 6, "T4": 7, "T5": 8, "T6": 9,
-           "TB0": 2, "TB1": 2, "TB2": 2, "D0": 2, "D1": 3, "D2": 4}
-SEGMENT_WIRE_FF = {"S": 3, "SB": 3, "DS": 8}
-
-
 class NetlistError(ValueError):
     pass
 
@@ -103,25 +95,18 @@ def netlist():
     lines += ["", "* rounding unit, sunk from LB during the search and left open otherwise",
               f"xsr LB CAL DR VSS {SWITCH}", f"xur DR NDAC VSS VSS {UNIT}"]
 
-    loads = dict(WIRE_FF)
-    for segment in range(1, SEGMENTS + 1):
-        loads.update({f"{prefix}{segment}": value for prefix, value in SEGMENT_WIRE_FF.items()})
-    loads.pop("S8")
-    lines += ["", "* wire loads", "* 0.1 fF/um of span in the floorplan, dropped once the block is drawn"]
-    lines += [f"cw_{net.lower()} {net} VSS {value}f" for net, value in loads.items()]
-
     lines += ["", ".ends weat_dac"]
     return "\n".join(lines) + "\n"
 
 
 def parse(text):
-    """Cells, switches, units and wire loads of weat_dac. Any other line is an error."""
+    """Cells, switches and units of weat_dac. Any other line is an error."""
     body = re.search(r"^\.subckt weat_dac (.*?)$(.*?)^\.ends", text, re.MULTILINE | re.DOTALL)
     if not body:
         raise NetlistError("no weat_dac subcircuit")
     if body[1].split() != PORTS.split():
         raise NetlistError(f"ports {body[1]!r}")
-    parts = {"cells": [], "switches": [], "units": [], "loads": {}}
+    parts = {"cells": [], "switches": [], "units": []}
     for line in body[2].splitlines():
         words = line.split()
         if not words or words[0].startswith("*"):
@@ -135,8 +120,6 @@ def parse(text):
             parts["switches"].append((words[1], words[2], words[3]))
         elif " ".join(words[5:]) == UNIT and words[2:5] == ["NDAC", "VSS", "VSS"]:
             parts["units"].append(words[1])
-        elif words[0].startswith("cw_") and len(words) == 4 and words[2] == "VSS":
-            parts["loads"][words[1]] = words[3]
         else:
             raise NetlistError(f"unknown line {line!r}")
     return parts
@@ -197,11 +180,6 @@ def check(text):
     high = sorted({net for _, cell_inputs, _ in parts["cells"] for net in cell_inputs if off[net]})
     if high:
         raise NetlistError(f"cell inputs high in Off: {high}")
-    nets = {net for kind, cell_inputs, output in parts["cells"] for net in [*cell_inputs, output]}
-    nets |= {net for switch in parts["switches"] for net in switch} | set(parts["units"]) | {"NDAC"}
-    unloaded = sorted(nets - set(parts["loads"]) - {"VSS"})
-    if unloaded:
-        raise NetlistError(f"nets without a wire load: {unloaded}")
     return parts
 
 

@@ -47,7 +47,7 @@ def garbled(old, new):
     garbled("xsbs3 LB SB3 DS3", "xsbs3 LB S3 DS3"),
     garbled("xsr LB CAL DR", "xsr LA CAL DR"),
     garbled("xinvs5 S5 VSS", "xinvs5 SB5 VSS"),
-    garbled("cw_ds9 DS9 VSS 8f\n", ""),
+    garbled("\n.ends weat_dac", "\ncw_ds9 DS9 VSS 8f\n.ends weat_dac"),
     garbled("xdec1 T6 T5 T4 T3", "xdec1 T6 T5 T4 TB0"),
     garbled("ad=0.58 as=0.58 pd=4.58 ps=4.58", "ad=0.58 as=0.58 pd=4.58"),
     dac_netlist.netlist().replace(".ends weat_dac", ""),

@@ -1,0 +1,333 @@
+"""Layout of weat_dac, drawn for this DAC alone.
+
+The unit array with its ring of dummies is at the bottom, the steering switches above it and the kit
+cells above them. Above the array the block is cut into slices of 13 sites, one for each bit, segment
+and the rounding unit, and each slice holds its own switches, inverter, decode cell and the met3
+column that gathers its unit drains from the array.
+"""
+
+import argparse
+import itertools
+import os
+import re
+import sys
+from pathlib import Path
+
+import gdstk
+
+from kit import Drawing, Row, write
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import dac_netlist  # noqa: E402
+
+KIT_CELLS = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd"
+PREFIX = "sky130_fd_sc_hd__"
+PORTS = dac_netlist.PORTS.split()
+
+UNIT_W, UNIT_L, UNIT_PITCH = 2, 10, 11.0
+SWITCH_W, SWITCH_L = 0.42, 0.15
+COLUMNS, ROWS = 8, 16
+SITE = 0.46
+SLICE = 13 * SITE
+TRACK_PITCH = 0.56
+CHANNEL_PITCH = 0.7
+
+# the two gates of a slice sit over its tap cells, clear of every cell pin's met2 drop
+GATE_OFFSETS = (0.5 * SITE, 4.5 * SITE)
+DRAIN_COLUMN = 2.5 * SITE
+
+
+def slices():
+    """(drain, switch units, inverter input and output, decode cell) of every slice, left to right."""
+    found = []
+    for bit in range(dac_netlist.BINARY_BITS):
+        on, off, drain = f"T{bit}", f"TB{bit}", f"D{bit}"
+        found.append((drain, [("LA", on, drain), ("LB", off, drain)], (on, off), None))
+    found.append(("DR", [("LB", "CAL", "DR")], None, None))
+    top_bit = f"T{dac_netlist.BINARY_BITS + dac_netlist.SEGMENT_BITS - 1}"
+    for segment in range(1, dac_netlist.SEGMENTS + 1):
+        on = f"S{segment}" if segment in dac_netlist.DECODE else top_bit
+        off, drain = f"SB{segment}", f"DS{segment}"
+        decode = None
+        if segment in dac_netlist.DECODE:
+            kind, inputs = dac_netlist.DECODE[segment]
+            decode = (kind, inputs.split() + [on])
+        found.append((drain, [("LA", on, drain), ("LB", off, drain)], (on, off), decode))
+    return found
+
+
+def unit_grid():
+    """Drain net of every unit, by (row, column); the binary units in the middle, the segments spread.
+
+    Each segment takes four units in the upper half, one in every 15 in row order, and their mirror
+    images through the centre, so each segment and the bits of 2 and 4 units share the array's
+    centroid. The single units of bit 0 and the rounding unit sit side by side at the centre.
+    """
+    grid = {}
+    middle = ROWS // 2
+    binary = {(middle - 1, 2): "D2", (middle - 1, 3): "D1", (middle - 1, 4): "D0", (middle - 1, 5): "D2",
+              (middle, 2): "D2", (middle, 3): "DR", (middle, 4): "D1", (middle, 5): "D2"}
+    grid.update(binary)
+    free = [(row, column) for row in range(middle, ROWS) for column in range(COLUMNS) if (row, column) not in grid]
+    for index, (row, column) in enumerate(free):
+        net = f"DS{1 + index % dac_netlist.SEGMENTS}"
+        grid[(row, column)] = net
+        grid[(ROWS - 1 - row, COLUMNS - 1 - column)] = net
+    return grid
+
+
+class KitCells:
+    """The kit's standard cells, their port order and one met2 drop for each signal pin."""
+
+    def __init__(self):
+        library = gdstk.read_gds(str(KIT_CELLS / "gds/sky130_fd_sc_hd.gds"))
+        self.cells = {cell.name: cell for cell in library.cells}
+        text = (KIT_CELLS / "spice/sky130_fd_sc_hd.spice").read_text()
+        self.ports = {name: ports.split() for name, ports in re.findall(r"^\.subckt (\S+) (.*)$", text, re.MULTILINE)}
+        lef = (KIT_CELLS / "lef/sky130_fd_sc_hd.lef").read_text()
+        self.widths = {name: float(width) for name, width in re.findall(r"^MACRO (\S+)\n(?:.*\n)*?\s*SIZE (\S+) BY", lef, re.MULTILINE)}
+        self.used = {}
+        self.drops = {}
+
+    def cell(self, kind):
+        name = PREFIX + kind
+        self.used[name] = self.cells[name]
+        return self.cells[name]
+
+    def width(self, kind):
+        return self.widths[PREFIX + kind]
+
+    def signal_pins(self, kind):
+        return [pin for pin in self.ports[PREFIX + kind] if pin not in ("VGND", "VNB", "VPB", "VPWR")]
+
+    def drop(self, kind):
+        """(pin, contact point, via point) for each signal pin.
+
+        The contact lands on one of the pin's access points; the via may sit a site to the side on a
+        met1 jog, because some pins of different nets share an x within 0.2 um. Via x values stay
+        0.43 um apart and met1 shapes 0.14 um apart.
+        """
+        if kind in self.drops:
+            return self.drops[kind]
+        cell, width = self.cell(kind), self.width(kind)
+        points = {}
+        for label in cell.labels:
+            if (label.layer, label.texttype) == (67, 5):
+                points.setdefault(label.text, []).append(tuple(round(value, 3) for value in label.origin))
+        pins = self.signal_pins(kind)
+        options = []
+        for pin in pins:
+            choices = []
+            for shift in (0, -SITE, SITE):
+                for x, y in sorted(points[pin], key=lambda point: abs(point[1] - 1.36)):
+                    via = (round(x + shift, 3), min(max(y, 0.56), 2.16))
+                    if 0.2 <= via[0] <= width - 0.2:
+                        choices.append(((x, y), via))
+            options.append(choices)
+        for combination in itertools.product(*options):
+            if all(clear(first, second) for first, second in itertools.combinations(combination, 2)):
+                self.drops[kind] = [(pin, *choice) for pin, choice in zip(pins, combination)]
+                return self.drops[kind]
+        raise ValueError(f"no pin drops for {kind}")
+
+
+def met1_boxes(contact, via):
+    (x, y), (vx, vy) = contact, via
+    return [(x - 0.145, y - 0.115, x + 0.145, y + 0.115), (vx - 0.13, vy - 0.16, vx + 0.13, vy + 0.16),
+            (min(x, vx) - 0.145, y - 0.115, max(x, vx) + 0.145, y + 0.115)]
+
+
+def clear(first, second):
+    if abs(first[1][0] - second[1][0]) < 0.43:
+        return False
+    for a in met1_boxes(*first):
+        for b in met1_boxes(*second):
+            if a[0] - 0.14 < b[2] and b[0] - 0.14 < a[2] and a[1] - 0.14 < b[3] and b[1] - 0.14 < a[3]:
+                return False
+    return True
+
+
+def via2(drawing, x, y):
+    drawing.square("via2", x, y, 0.2)
+    drawing.rect("met2", x - 0.185, y - 0.16, x + 0.185, y + 0.16)
+
+
+def draw_array(drawing, x0, y0, column_x, spans):
+    """Rows of units from the bottom, each with its own channel of met2 tracks above it."""
+    grid = unit_grid()
+    rows = [[None] * (COLUMNS + 2)]
+    rows += [[None] + [grid[(row, column)] for column in range(COLUMNS)] + [None] for row in range(ROWS)]
+    rows += [[None] * (COLUMNS + 2)]
+    y = y0
+    for nets in rows:
+        # dummies have every terminal on VSS, so LVS drops them
+        units = [(net, "NDAC", "VSS") if net else ("VSS", "VSS", "VSS") for net in nets]
+        terminals, top = Row(units, UNIT_W, UNIT_L, "n", UNIT_PITCH, "VSS").draw(drawing, x0, y)
+
+        # four drains run on met2 over the units and land on their drain columns, the rest above
+        drains = sorted({net for net in nets if net}, key=lambda net: column_x[net])
+        middle = terminals[0][2] + UNIT_W / 2
+        track_y = dict(zip(drains, [middle + offset for offset in (-0.84, -0.28, 0.28, 0.84)]))
+        above = [net for net in ["VSS", "NDAC"] + drains[4:] if any(term[0] == net for term in terminals)]
+        base = top + 0.5
+        track_y.update({net: base + index * TRACK_PITCH for index, net in enumerate(above)})
+        for net, x, y_term in terminals:
+            if net not in drains[:4]:
+                drawing.riser(x, y_term, track_y[net] + 0.16)
+            drawing.via1(x, track_y[net])
+        order = drains[:4] + above
+        for net in order:
+            xs = [term[1] for term in terminals if term[0] == net] + [column_x[net]]
+            drawing.rect("met2", min(xs) - 0.13, track_y[net] - 0.16, max(xs) + 0.185, track_y[net] + 0.16)
+            via2(drawing, column_x[net], track_y[net])
+            extend(spans, net, track_y[net])
+        y = base + len(above) * TRACK_PITCH + 0.5
+    return y
+
+
+def extend(spans, net, y):
+    low, high = spans.get(net, (y, y))
+    spans[net] = (min(low, y), max(high, y))
+
+
+def build(name="weat_dac"):
+    drawing = Drawing(name)
+    kit = KitCells()
+    plan = slices()
+    left = 4.0
+    slice_x = [left + index * SLICE for index in range(len(plan))]
+    column_x = {"VSS": left - 2.2, "NDAC": left - 1.4}
+    column_x.update({drain: x + DRAIN_COLUMN for (drain, *_), x in zip(plan, slice_x)})
+    spans = {}
+
+    y = draw_array(drawing, left - 0.8, 1.0, column_x, spans)
+
+    # channel below the switches: the slices' drains, then LA and LB between two VSS tracks, so that
+    # both load nodes see the same wiring
+    shield = y + 0.3
+    level = {"LB": shield + TRACK_PITCH, "LA": shield + 2 * TRACK_PITCH, "VSS": shield + 3 * TRACK_PITCH}
+    drain_y = shield + 4 * TRACK_PITCH
+    switch_y = drain_y + 0.5
+    gates, ends = [], {"LA": [], "LB": [], "VSS": [column_x["VSS"]]}
+    switch_top = switch_y
+    for (drain, units, _, _), x in zip(plan, slice_x):
+        row = Row(units, SWITCH_W, SWITCH_L, "n", GATE_OFFSETS[1] - GATE_OFFSETS[0], "VSS")
+        terminals, top = row.draw(drawing, x + GATE_OFFSETS[0] - row.pitch / 2, switch_y)
+        switch_top = max(switch_top, top)
+        sources = [column_x[drain]]
+        for index, (net, term_x, term_y) in enumerate(terminals):
+            if index % 3 == 1 and index < 3 * len(units):
+                gates.append((net, term_x, term_y))
+                continue
+            target = drain_y if net == drain else level[net]
+            drawing.riser(term_x, target - 0.16, term_y + (0.23 if net == "VSS" else 0))
+            drawing.via1(term_x, target)
+            (sources if net == drain else ends[net]).append(term_x)
+        drawing.rect("met2", min(sources) - 0.13, drain_y - 0.16, max(sources) + 0.185, drain_y + 0.16)
+        via2(drawing, column_x[drain], drain_y)
+        extend(spans, drain, drain_y)
+    for net, xs in ends.items():
+        drawing.rect("met2", min(xs) - 0.13, level[net] - 0.16, max(xs) + 0.13, level[net] + 0.16)
+        if net != "VSS":
+            drawing.label("met2", net, min(xs), level[net])
+    xs = ends["VSS"]
+    drawing.rect("met2", min(xs) - 0.13, shield - 0.16, max(xs) + 0.13, shield + 0.16)
+    for y_vss in (shield, level["VSS"]):
+        via2(drawing, column_x["VSS"], y_vss)
+        extend(spans, "VSS", y_vss)
+
+    # channel of met3 tracks between the switch gates and the kit cells; local nets alternate by slice
+    top_bit = f"T{dac_netlist.BINARY_BITS + dac_netlist.SEGMENT_BITS - 1}"
+    shared = [f"T{bit}" for bit in range(dac_netlist.BINARY_BITS, dac_netlist.BINARY_BITS + dac_netlist.SEGMENT_BITS)]
+    channel_y = switch_top + 0.6
+    track_of = {net: channel_y + (4 + index) * CHANNEL_PITCH for index, net in enumerate(shared)}
+    for index, (drain, units, inverter, _) in enumerate(plan):
+        nets = inverter or (units[0][1], None)
+        for side, net in enumerate(nets):
+            if net and net not in track_of:
+                track_of[net] = channel_y + (2 * side + index % 2) * CHANNEL_PITCH
+    stops = {}
+    for net, x, y_gate in gates:
+        drawing.riser(x, y_gate, track_of[net] + 0.16)
+        drawing.via1(x, track_of[net])
+        via2(drawing, x, track_of[net])
+        stops.setdefault(net, []).append(x)
+
+    # kit cells: a tap under each gate, the inverter and decode cell between, fill to the slice's end
+    cell_y = channel_y + 7 * CHANNEL_PITCH + 0.9
+    for (drain, units, inverter, decode), x in zip(plan, slice_x):
+        placed = [("tapvpwrvgnd_1", None)]
+        if inverter:
+            placed.append(("inv_1", list(inverter)))
+        else:
+            placed += [("fill_1", None)] * 3
+        placed.append(("tapvpwrvgnd_1", None))
+        if decode:
+            placed.append(decode)
+        site = x
+        for kind, nets in placed:
+            drawing.cell.add(gdstk.Reference(kit.cell(kind), (site, cell_y)))
+            if nets:
+                for (pin, contact, via), net in zip(kit.drop(kind), nets):
+                    draw_drop(drawing, site, cell_y, contact, via, track_of[net])
+                    stops.setdefault(net, []).append(site + via[0])
+            site += kit.width(kind)
+        while site < x + SLICE - 0.01:
+            drawing.cell.add(gdstk.Reference(kit.cell("fill_1"), (site, cell_y)))
+            site += SITE
+
+    for net, xs in stops.items():
+        y_track = track_of[net]
+
+        # two pins of one net a site apart get one met2 pad, to avoid a notch between their vias
+        xs = sorted(xs)
+        for first, second in zip(xs, xs[1:]):
+            if second - first < 0.7:
+                drawing.rect("met2", first - 0.185, y_track - 0.16, second + 0.185, y_track + 0.16)
+        # short local tracks are lengthened to the minimum met3 area
+        right = max(max(xs) + 0.2, min(xs) + 0.6)
+        drawing.rect("met3", min(xs) - 0.2, y_track - 0.17, right, y_track + 0.17)
+        if net in PORTS:
+            drawing.label("met3", net, min(xs), y_track)
+
+    # supplies: VGND joins the VSS column, VDDA is labelled on the VPWR rail
+    x_vss = column_x["VSS"]
+    drawing.rect("met1", x_vss - 0.2, cell_y - 0.24, left + 0.2, cell_y + 0.24)
+    drawing.via1(x_vss, cell_y)
+    via2(drawing, x_vss, cell_y)
+    extend(spans, "VSS", cell_y)
+    drawing.rect("met1", left - 1.0, cell_y + 2.48, left + 0.2, cell_y + 2.96)
+    drawing.label("met1", "VDDA", left - 0.5, cell_y + 2.72)
+
+    for net, (low, high) in spans.items():
+        x = column_x[net]
+        drawing.rect("met3", x - 0.2, low - 0.2, x + 0.2, high + 0.2)
+        if net in PORTS:
+            drawing.label("met3", net, x, (low + high) / 2)
+
+    # EN is unused inside the DAC, so its port is a lone pad
+    drawing.rect("met3", left - 3.8, cell_y - 0.4, left - 3.0, cell_y + 0.4)
+    drawing.label("met3", "EN", left - 3.4, cell_y)
+    return drawing.cell, list(kit.used.values())
+
+
+def draw_drop(drawing, x0, y0, contact, via, track_y):
+    """From a cell pin on li down to a met3 track: mcon, a met1 jog where needed, via1, met2, via2."""
+    (x, y), (vx, vy) = contact, via
+    drawing.square("mcon", x0 + x, y0 + y, 0.17)
+    drawing.rect("met1", x0 + min(x, vx) - 0.145, y0 + y - 0.115, x0 + max(x, vx) + 0.145, y0 + y + 0.115)
+    drawing.via1(x0 + vx, y0 + vy)
+    drawing.rect("met2", x0 + vx - 0.07, track_y, x0 + vx + 0.07, y0 + vy)
+    via2(drawing, x0 + vx, track_y)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("output", type=Path)
+    args = parser.parse_args()
+    top, cells = build()
+    write([top] + cells, args.output)
+
+
+if __name__ == "__main__":
+    main()
