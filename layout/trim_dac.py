@@ -1,9 +1,9 @@
 """Layout of weat_dac, drawn for this DAC alone.
 
 The unit array with its ring of dummies is at the bottom, the steering switches above it and the kit
-cells above them. Above the array the block is cut into slices of 13 sites, one for each bit, segment
-and the rounding unit, and each slice holds its own switches, inverter, decode cell and the met3
-column that gathers its unit drains from the array.
+cells above them. The drains of a group's units rise on met3 columns over the array and meet on one
+met2 join below the switches. Above the array the block is cut into slices of 13 sites, one for each
+bit, segment and the rounding unit, and each slice holds its own switches, inverter and decode cell.
 """
 
 import argparse
@@ -34,7 +34,12 @@ CHANNEL_PITCH = 0.7
 
 # the two gates of a slice sit over its tap cells, clear of every cell pin's met2 drop
 GATE_OFFSETS = (0.5 * SITE, 4.5 * SITE)
-DRAIN_COLUMN = 2.5 * SITE
+DRAIN_SPREAD = 9.0
+
+# drain joins and the load nodes are spaced out, because the drain nodes' wiring capacitance
+# delays the preamplifier's recovery after a full-scale code change
+JOIN_PITCH = 1.0
+WIDE_PITCH = 1.2
 
 
 def slices():
@@ -59,20 +64,22 @@ def slices():
 def unit_grid():
     """Drain net of every unit, by (row, column); the binary units in the middle, the segments spread.
 
-    Each segment takes four units in the upper half, one in every 15 in row order, and their mirror
-    images through the centre, so each segment and the bits of 2 and 4 units share the array's
-    centroid. The single units of bit 0 and the rounding unit sit side by side at the centre.
+    Each segment holds four units spread down one column and their mirror images through the centre
+    in the mirrored column, so each segment and the bits of 2 and 4 units share the array's centroid,
+    and each column of a segment's units needs only one met3 column of drain wire. The single units of
+    bit 0 and the rounding unit sit side by side at the centre.
     """
-    grid = {}
     middle = ROWS // 2
-    binary = {(middle - 1, 2): "D2", (middle - 1, 3): "D1", (middle - 1, 4): "D0", (middle - 1, 5): "D2",
-              (middle, 2): "D2", (middle, 3): "DR", (middle, 4): "D1", (middle, 5): "D2"}
-    grid.update(binary)
-    free = [(row, column) for row in range(middle, ROWS) for column in range(COLUMNS) if (row, column) not in grid]
-    for index, (row, column) in enumerate(free):
-        net = f"DS{1 + index % dac_netlist.SEGMENTS}"
-        grid[(row, column)] = net
-        grid[(ROWS - 1 - row, COLUMNS - 1 - column)] = net
+    grid = {(middle - 2, 3): "D2", (middle - 1, 3): "D1", (middle, 3): "D0", (middle + 1, 3): "D2",
+            (middle - 2, 4): "D2", (middle - 1, 4): "DR", (middle, 4): "D1", (middle + 1, 4): "D2"}
+    segment = 1
+    for column in range(COLUMNS // 2):
+        rows = [row for row in range(ROWS) if (row, column) not in grid]
+        count = len(rows) // 4
+        for index in range(count):
+            for row in rows[index::count]:
+                grid[(row, column)] = grid[(ROWS - 1 - row, COLUMNS - 1 - column)] = f"DS{segment}"
+            segment += 1
     return grid
 
 
@@ -152,9 +159,11 @@ def via2(drawing, x, y):
     drawing.rect("met2", x - 0.185, y - 0.16, x + 0.185, y + 0.16)
 
 
-def draw_array(drawing, x0, y0, column_x, spans):
-    """Rows of units from the bottom, each with its own channel of met2 tracks above it."""
-    grid = unit_grid()
+def draw_array(drawing, x0, y0, grid, column_x, spans):
+    """Rows of units from the bottom, each with a channel of VSS and NDAC above it.
+
+    Each drain lands through a via and a short met2 stub on its met3 column over the same unit column.
+    """
     rows = [[None] * (COLUMNS + 2)]
     rows += [[None] + [grid[(row, column)] for column in range(COLUMNS)] + [None] for row in range(ROWS)]
     rows += [[None] * (COLUMNS + 2)]
@@ -163,26 +172,55 @@ def draw_array(drawing, x0, y0, column_x, spans):
         # dummies have every terminal on VSS, so LVS drops them
         units = [(net, "NDAC", "VSS") if net else ("VSS", "VSS", "VSS") for net in nets]
         terminals, top = Row(units, UNIT_W, UNIT_L, "n", UNIT_PITCH, "VSS").draw(drawing, x0, y)
-
-        # four drains run on met2 over the units and land on their drain columns, the rest above
-        drains = sorted({net for net in nets if net}, key=lambda net: column_x[net])
         middle = terminals[0][2] + UNIT_W / 2
-        track_y = dict(zip(drains, [middle + offset for offset in (-0.84, -0.28, 0.28, 0.84)]))
-        above = [net for net in ["VSS", "NDAC"] + drains[4:] if any(term[0] == net for term in terminals)]
         base = top + 0.5
-        track_y.update({net: base + index * TRACK_PITCH for index, net in enumerate(above)})
-        for net, x, y_term in terminals:
-            if net not in drains[:4]:
+        track_y = {"VSS": base, "NDAC": base + TRACK_PITCH}
+        for index, (net, x, y_term) in enumerate(terminals):
+            if net in track_y:
                 drawing.riser(x, y_term, track_y[net] + 0.16)
-            drawing.via1(x, track_y[net])
-        order = drains[:4] + above
-        for net in order:
+                drawing.via1(x, track_y[net])
+                continue
+            column = (net, index // 3 - 1)
+            drawing.via1(x, middle)
+            drawing.rect("met2", min(x, column_x[column]) - 0.185, middle - 0.16, max(x, column_x[column]) + 0.185,
+                         middle + 0.16)
+            via2(drawing, column_x[column], middle)
+            extend(spans, column, middle)
+        for net in track_y:
             xs = [term[1] for term in terminals if term[0] == net] + [column_x[net]]
             drawing.rect("met2", min(xs) - 0.13, track_y[net] - 0.16, max(xs) + 0.185, track_y[net] + 0.16)
             via2(drawing, column_x[net], track_y[net])
             extend(spans, net, track_y[net])
-        y = base + len(above) * TRACK_PITCH + 0.5
+        y = base + len(track_y) * TRACK_PITCH + 0.5
     return y
+
+
+def slice_order(plan, grid):
+    """Slices from the outside in, so that each segment's slice lies between its two met3 columns."""
+    pair = {}
+    for (row, column), net in grid.items():
+        pair[net] = min(column, COLUMNS - 1 - column)
+    left, right = [], []
+    for outer in range(COLUMNS // 2 - 1):
+        found = [item for item in plan if pair[item[0]] == outer]
+        left += found[:len(found) // 2]
+        right = found[len(found) // 2:] + right
+    return left + [item for item in plan if pair[item[0]] == COLUMNS // 2 - 1] + right
+
+
+def pack(spans):
+    """Track index of each (net, left, right) span, first fit from the left, 0.6 um apart on a track."""
+    ends, found = [], {}
+    for net, low, high in sorted(spans, key=lambda span: span[1]):
+        for index, end in enumerate(ends):
+            if end + 0.6 < low:
+                break
+        else:
+            index = len(ends)
+            ends.append(None)
+        ends[index] = high
+        found[net] = index
+    return found, len(ends)
 
 
 def extend(spans, net, y):
@@ -193,48 +231,68 @@ def extend(spans, net, y):
 def build(name="weat_dac"):
     drawing = Drawing(name)
     kit = KitCells()
-    plan = slices()
+    grid = unit_grid()
+    plan = slice_order(slices(), grid)
     left = 4.0
     slice_x = [left + index * SLICE for index in range(len(plan))]
+    array_x = left - 0.8
+
+    # met3 drain columns over each unit column, one for each net in it
     column_x = {"VSS": left - 2.2, "NDAC": left - 1.4}
-    column_x.update({drain: x + DRAIN_COLUMN for (drain, *_), x in zip(plan, slice_x)})
+    for column in range(COLUMNS):
+        nets = sorted({net for (row, col), net in grid.items() if col == column})
+        centre = array_x + (column + 1.5) * UNIT_PITCH
+        for index, net in enumerate(nets):
+            column_x[(net, column)] = centre - DRAIN_SPREAD / 2 + index * DRAIN_SPREAD / (len(nets) - 1)
     spans = {}
 
-    y = draw_array(drawing, left - 0.8, 1.0, column_x, spans)
+    y = draw_array(drawing, array_x, 1.0, grid, column_x, spans)
 
-    # channel below the switches: the slices' drains, then LA and LB between two VSS tracks, so that
-    # both load nodes see the same wiring
-    shield = y + 0.3
-    level = {"LB": shield + TRACK_PITCH, "LA": shield + 2 * TRACK_PITCH, "VSS": shield + 3 * TRACK_PITCH}
-    drain_y = shield + 4 * TRACK_PITCH
-    switch_y = drain_y + 0.5
-    gates, ends = [], {"LA": [], "LB": [], "VSS": [column_x["VSS"]]}
-    switch_top = switch_y
+    # channel below the switches: the drain joins from the met3 columns to the switches, then the
+    # switch taps' VSS, LA and LB well apart and next to the switches, so that the load nodes carry
+    # little wiring. LB, which also takes the rounding switch, sits nearest, so that its shorter risers
+    # leave LA and LB within 3 fF of each other.
+    switch_x = {}
     for (drain, units, _, _), x in zip(plan, slice_x):
         row = Row(units, SWITCH_W, SWITCH_L, "n", GATE_OFFSETS[1] - GATE_OFFSETS[0], "VSS")
-        terminals, top = row.draw(drawing, x + GATE_OFFSETS[0] - row.pitch / 2, switch_y)
+        switch_x[drain] = (row, x + GATE_OFFSETS[0] - row.pitch / 2)
+    joins = []
+    for drain, (row, x0) in switch_x.items():
+        xs = [x for key, x in column_x.items() if key[0] == drain and key != drain]
+        xs += [x0 + (index + 0.5) * row.pitch - SWITCH_L / 2 - 0.145 for index in range(len(row.units))]
+        joins.append((drain, min(xs), max(xs)))
+    track, count = pack(joins)
+    join_y = {drain: y + 0.5 + index * JOIN_PITCH for drain, index in track.items()}
+    level = {"VSS": y + 0.5 + (count - 1) * JOIN_PITCH + WIDE_PITCH}
+    level.update({"LA": level["VSS"] + 2 * WIDE_PITCH, "LB": level["VSS"] + 3 * WIDE_PITCH})
+    switch_y = level["LB"] + 0.6
+
+    gates, ends = [], {"LA": [], "LB": [], "VSS": [column_x["VSS"]]}
+    switch_top = switch_y
+    for drain, (row, x0) in switch_x.items():
+        terminals, top = row.draw(drawing, x0, switch_y)
         switch_top = max(switch_top, top)
-        sources = [column_x[drain]]
+        sources = []
         for index, (net, term_x, term_y) in enumerate(terminals):
-            if index % 3 == 1 and index < 3 * len(units):
+            if index % 3 == 1 and index < 3 * len(row.units):
                 gates.append((net, term_x, term_y))
                 continue
-            target = drain_y if net == drain else level[net]
+            target = join_y[drain] if net == drain else level[net]
             drawing.riser(term_x, target - 0.16, term_y + (0.23 if net == "VSS" else 0))
             drawing.via1(term_x, target)
             (sources if net == drain else ends[net]).append(term_x)
-        drawing.rect("met2", min(sources) - 0.13, drain_y - 0.16, max(sources) + 0.185, drain_y + 0.16)
-        via2(drawing, column_x[drain], drain_y)
-        extend(spans, drain, drain_y)
+        for key, x in column_x.items():
+            if key[0] == drain and key != drain:
+                sources.append(x)
+                via2(drawing, x, join_y[drain])
+                extend(spans, key, join_y[drain])
+        drawing.rect("met2", min(sources) - 0.185, join_y[drain] - 0.16, max(sources) + 0.185, join_y[drain] + 0.16)
     for net, xs in ends.items():
         drawing.rect("met2", min(xs) - 0.13, level[net] - 0.16, max(xs) + 0.13, level[net] + 0.16)
         if net != "VSS":
             drawing.label("met2", net, min(xs), level[net])
-    xs = ends["VSS"]
-    drawing.rect("met2", min(xs) - 0.13, shield - 0.16, max(xs) + 0.13, shield + 0.16)
-    for y_vss in (shield, level["VSS"]):
-        via2(drawing, column_x["VSS"], y_vss)
-        extend(spans, "VSS", y_vss)
+    via2(drawing, column_x["VSS"], level["VSS"])
+    extend(spans, "VSS", level["VSS"])
 
     # channel of met3 tracks between the switch gates and the kit cells; local nets alternate by slice
     top_bit = f"T{dac_netlist.BINARY_BITS + dac_netlist.SEGMENT_BITS - 1}"
@@ -299,11 +357,11 @@ def build(name="weat_dac"):
     drawing.rect("met1", left - 1.0, cell_y + 2.48, left + 0.2, cell_y + 2.96)
     drawing.label("met1", "VDDA", left - 0.5, cell_y + 2.72)
 
-    for net, (low, high) in spans.items():
-        x = column_x[net]
+    for key, (low, high) in spans.items():
+        x = column_x[key]
         drawing.rect("met3", x - 0.2, low - 0.2, x + 0.2, high + 0.2)
-        if net in PORTS:
-            drawing.label("met3", net, x, (low + high) / 2)
+        if key in PORTS:
+            drawing.label("met3", key, x, (low + high) / 2)
 
     # EN is unused inside the DAC, so its port is a lone pad
     drawing.rect("met3", left - 3.8, cell_y - 0.4, left - 3.0, cell_y + 0.4)
