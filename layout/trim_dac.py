@@ -36,9 +36,8 @@ CHANNEL_PITCH = 0.7
 GATE_OFFSETS = (0.5 * SITE, 4.5 * SITE)
 DRAIN_SPREAD = 9.0
 
-# drain joins and the load nodes are spaced out, because the drain nodes' wiring capacitance
-# delays the preamplifier's recovery after a full-scale code change
-JOIN_PITCH = 1.0
+# LA and LB are kept apart from each other and from VSS, because wiring on the load nodes delays the
+# preamplifier's recovery after a full-scale code change
 WIDE_PITCH = 1.2
 
 
@@ -262,8 +261,8 @@ def build(name="weat_dac"):
         xs += [x0 + (index + 0.5) * row.pitch - SWITCH_L / 2 - 0.145 for index in range(len(row.units))]
         joins.append((drain, min(xs), max(xs)))
     track, count = pack(joins)
-    join_y = {drain: y + 0.5 + index * JOIN_PITCH for drain, index in track.items()}
-    level = {"VSS": y + 0.5 + (count - 1) * JOIN_PITCH + WIDE_PITCH}
+    join_y = {drain: y + 0.5 + index * TRACK_PITCH for drain, index in track.items()}
+    level = {"VSS": y + 0.5 + (count - 1) * TRACK_PITCH + WIDE_PITCH}
     level.update({"LA": level["VSS"] + 2 * WIDE_PITCH, "LB": level["VSS"] + 3 * WIDE_PITCH})
     switch_y = level["LB"] + 0.6
 
