@@ -84,13 +84,22 @@ model-records: model
 	done
 	$(PYTHON) scripts/model_records.py build/model doc
 
-# the committed plot of the drawn core
+# the committed plots of the drawn blocks
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-layout-png: doc/vtx_core_layout.png
+layout-png: doc/vtx_core_layout.png doc/buffer_layout.png doc/trim_dac_layout.png doc/bias_layout.png
 
 doc/vtx_core_layout.png: build/layout/weat_vtx_core.gds scripts/layout_png.py
 	$(LAYOUT_PYTHON) scripts/layout_png.py $< $@ --cell weat_vtx_core
+
+doc/buffer_layout.png: build/layout/weat_buf.gds scripts/layout_png.py
+	$(LAYOUT_PYTHON) scripts/layout_png.py $< $@ --cell weat_buf
+
+doc/trim_dac_layout.png: build/layout/weat_dac.gds scripts/layout_png.py
+	$(LAYOUT_PYTHON) scripts/layout_png.py $< $@ --cell weat_dac
+
+doc/bias_layout.png: build/layout/weat_bias.gds scripts/layout_png.py
+	$(LAYOUT_PYTHON) scripts/layout_png.py $< $@ --cell weat_bias
 
 sim: build
 	signoff sim signoff/weat.toml wake --corner $(CORNER)
