@@ -1,7 +1,6 @@
 WEAT trim dac with its bias, unit current, DNL at every carry, rounding unit and idle supply current
 .include ../circuit/bias.spice
 .include ../circuit/trim_dac.spice
-.options klu
 
 vdda vdda 0 {vdd}
 vdac vdac 0 {vdd}

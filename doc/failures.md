@@ -262,3 +262,7 @@ The first GDS of weat_bias failed one KLayout rule and none of Magic's. The 0.69
 ## Probe inside the drawn bias
 
 The start-up bench checked its PBIAS probe against the bias diode's current, which it read by a device probe inside the block (xmp2). The extraction renumbers devices, so that probe stops ngspice once weat_bias is listed with its layout. The bench now reads the current from a copy of xmp2 beside the probe, with its gate on PBIAS and its drain held at PBIAS by a unity controlled source, and at tt it reads the same 1.0041 uA and probe ratio (0.99707) as the device probe did.
+
+## KLU on the DAC's operating-point sweep
+
+Once the benches took KLU, the DAC bench's sweep over the code pairs failed its warm start at nearly every point, fell back to gmin and source stepping, and printed a DNL of 3.6 steps and a negative rounding unit with the drawn DAC. Without KLU the same deck converges in about 30 iterations a point and reads 0.0004 steps at tt, so the DAC bench keeps ngspice's default solver.
