@@ -266,3 +266,19 @@ The start-up bench checked its PBIAS probe against the bias diode's current, whi
 ## KLU on the DAC's operating-point sweep
 
 Once the benches took KLU, the DAC bench's sweep over the code pairs failed its warm start at nearly every point, fell back to gmin and source stepping, and printed a DNL of 3.6 steps and a negative rounding unit with the drawn DAC. Without KLU the same deck converges in about 30 iterations a point and reads 0.0004 steps at tt, so the DAC bench keeps ngspice's default solver.
+
+## Decode cells with one net on two pins
+
+In a221o_1 (segment 5) and a32o_1 (segment 11) one trim line drives two inputs a site apart. Their via2 pads left a 0.11 um met2 notch (met2.2), so such pads now share one met2 pad, and a short local met3 track under the 0.24 um2 minimum area is now at least 0.8 um long.
+
+## LA and LB on the drawn DAC
+
+In the DAC's first drawing LB carried 35 fF of wiring and LA 30 fF, because LB ran beside a VSS track and LA beside the drain joins, and later risers across the join channel raised them to 68 and 62 fF. LA and LB now run 1.2 um apart between the joins and the switches, LB nearest because it also takes the rounding switch, which leaves 24.9 and 22.0 fF.
+
+## A table in a B source
+
+The first operating-point DAC bench stopped with "no such function 'table'". The B sources that turn the sweep index into a code use pwl(), which ngspice's B source supports.
+
+## Drain joins of the drawn DAC and the preamplifier
+
+With the drawn DAC in place of its schematic, the preamplifier's one-clock slack fell from 221 ns to -233 ns at tt and to -425 ns at slow. Each segment's units are spread over the array, so its drain join carries 40 to 80 fF of wiring against the 8 fF estimated, and where the join must fall from LA's voltage to LB's only the segment's own 80 nA discharges it. Stubs onto met3 columns brought the slack to -139 ns (tt) and -384 ns (slow), and removing only the joins' capacitance restored +226 ns at tt, so the joins take a cascode each.
