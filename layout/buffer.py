@@ -2,8 +2,9 @@
 
 Devices sit in bands, each with a channel of met2 tracks below it and above it. Gates and long
 devices rise on met1 to the channel above, and the sources, drains and taps of short devices drop
-to the channel below, because their risers would meet the gate contact. met3 columns at the right
-join the channels and carry the port labels.
+to the channel below, because their risers would meet the gate contact. A track spans only its own
+terminals, and a met3 column beside them joins a net's tracks in different channels and carries
+its port label.
 """
 
 import argparse
@@ -15,9 +16,18 @@ import gdstk
 from kit import Drawing, Row, mim, resistor_implants, resistor_strip, write
 
 PORTS = ["VDDA", "VSS", "EN", "CAL", "FILT", "EQ", "INP", "FB", "VOUT", "SENSE", "SIGN", "PBIAS", "LA", "LB"]
-NETS = ["EN", "ENB", "CAL", "CALB", "FILT", "FILTB", "EQ", "EQB", "INP", "FB", "VDDA", "INF", "LA", "LB", "INN",
-        "VSS", "TAIL", "PGATE", "PBIAS", "CASC", "AMP", "PCASC", "NCASC", "VCP", "MILLA", "MILLR", "MILLB",
-        "VOUT", "SENSE", "SIGN", "CLAMPD", "CLAMPS"]
+# Tracks in a channel go in these groups, bottom up, and a supply track across the whole channel
+# parts any two of them. The bias lines kicked by EQ or AMP upset the mirrors for some 300 ns, and
+# SENSE beside SIGN takes the sign inverter's gain as Miller capacitance, so neither may run beside
+# the other group.
+GROUPS = [
+    ["TAIL", "PGATE", "PBIAS", "NCASC", "VCP", "PCASC"],
+    ["EN", "ENB", "CAL", "CALB", "FILT", "FILTB", "EQ", "EQB", "SIGN"],
+    ["AMP", "CASC", "CLAMPD", "CLAMPS", "SENSE", "VOUT", "MILLA", "MILLR", "MILLB", "INP", "FB"],
+    ["INF", "LA", "LB", "INN"],
+]
+SHIELDS = ["VDDA", "VSS", "VDDA", "VSS"]
+NETS = [net for group in GROUPS for net in group] + ["VDDA", "VSS"]
 
 # LA and LB, and the two gates of the pair, get tracks of one length in every channel that holds
 # either of them, and columns of one span, so that their wiring loads match. The gates sit between
@@ -26,6 +36,13 @@ NETS = ["EN", "ENB", "CAL", "CALB", "FILT", "FILTB", "EQ", "EQB", "INP", "FB", "
 GATES = ("INF", "INN")
 PAIRS = [("LA", "LB"), GATES]
 FLANKS = ["VDDA", "VSS"]
+
+# LB runs on past the pair's joint span in each channel, to make up for the Miller switches, the
+# clamp and the second stage's gates, whose wiring loads LA alone.
+TRIM = {"LB": 14.0}
+
+# LA and LB keep an empty track either side
+SPACED = {"LA", "LB"}
 
 TRACK_PITCH = 0.56
 COLUMN_PITCH = 0.8
@@ -60,12 +77,13 @@ class Quad:
     """Two rows of one pattern, the upper half a pitch to the right.
 
     The lower row's risers pass between the upper row's contacts, and its tap is left to the well.
+    The falling nets drop to the channel below instead, the upper row's between the lower row's contacts.
     """
 
     GAP = 0.5
 
-    def __init__(self, upper, lower):
-        self.upper, self.lower = upper, lower
+    def __init__(self, upper, lower, falling=()):
+        self.upper, self.lower, self.falling = upper, lower, falling
 
     @property
     def width(self):
@@ -74,7 +92,8 @@ class Quad:
     def draw(self, drawing, x0, y0):
         found, _ = self.lower.draw(drawing, x0, y0, tapped=False)
         more, top = self.upper.draw(drawing, x0 + self.lower.pitch / 2, y0 + self.lower.height + self.GAP)
-        return [(net, x, y, "up") for net, x, y in found + more], top
+        return [(net, x, y + 0.1, "down") if net in self.falling and index % 3 != 1 else (net, x, y, "up")
+                for part in (found, more) for index, (net, x, y) in enumerate(part)], top
 
 
 def capacitor(drawing, x0, y0, size, top_net, bottom_net):
@@ -188,46 +207,123 @@ class Band:
 
     def draw(self, drawing, x0, y0):
         x, terminals, top = x0, [], y0
+        last = None
         for item in self.items:
             found, item_top = item.draw(drawing, x, y0)
             terminals += found
             top = max(top, item_top)
+
+            # neighbouring n-wells closer than 1.27 um are joined
+            if pfet(item) and pfet(last) and self.gap < 1.27:
+                height = min(last.row.w, item.row.w) + 1.66
+                drawing.rect("nwell", x - self.gap - 0.2, y0 - 0.5, x - 0.2, y0 + height)
+            last = item
             x += item.width + self.gap
         return terminals, top, x - self.gap
 
 
+def pfet(item):
+    return isinstance(item, Line) and item.row.kind == "p"
+
+
 def channel_nets(terminals):
+    """Track names from the bottom up; a supply may take more than one."""
     present = {term[0] for term in terminals}
     for pair in PAIRS:
         if present & set(pair):
-            present |= set(pair) | set(FLANKS if pair == GATES else ())
-    return [net for net in NETS if net in present]
+            present |= set(pair)
+    rows = []
+    for index, group in enumerate(GROUPS):
+        members = [net for net in group if net in present]
+        if not members:
+            continue
+        if rows or GATES[0] in members:
+            rows.append(SHIELDS[index - 1])
+        rows += members
+        if GATES[0] in members:
+            rows.append(SHIELDS[index])
+    rows += [net for net in FLANKS if net in present and net not in rows]
+    spaced = []
+    for net in rows:
+        if net in SPACED and spaced and spaced[-1]:
+            spaced.append("")
+        spaced.append(net)
+        if net in SPACED:
+            spaced.append("")
+    return spaced
 
 
 def lay_tracks(drawing, terminals, base, downward):
     """met2 tracks from base (upward) for the terminals; returns the channel's far edge."""
-    nets = channel_nets(terminals)
-    track_y = {net: base + index * TRACK_PITCH for index, net in enumerate(nets)}
+    rows = channel_nets(terminals)
+    track_y = {}
+    for index, net in enumerate(rows):
+        if net:
+            track_y.setdefault(net, base + index * TRACK_PITCH)
     for net, x, y, kind in terminals:
         y_track = track_y[net]
         if kind == "met3":
             drawing.rect("met3", x - 0.2, y, x + 0.2, y_track + 0.3)
             drawing.via2(x, y_track)
+            drawing.stubs.append((x, y, y_track + 0.3))
         elif downward:
             drawing.riser(x, y_track - 0.16, y)
             drawing.via1(x, y_track)
         else:
             drawing.riser(x, y, y_track + 0.16)
             drawing.via1(x, y_track)
-    lefts = {net: min([term[1] for term in terminals if term[0] == net], default=None) for net in nets}
+    spans = {}
+    for net in track_y:
+        xs = [term[1] for term in terminals if term[0] == net]
+        spans[net] = (min(xs), max(xs)) if xs else None
     for pair in PAIRS:
-        if pair[0] in nets:
-            start = min(lefts[net] for net in pair if lefts[net] is not None)
-            for net in list(pair) + (FLANKS if pair == GATES else []):
-                lefts[net] = start if lefts[net] is None else min(lefts[net], start)
-    for net in nets:
-        drawing.tracks.append((net, track_y[net], lefts[net]))
-    return base + len(nets) * TRACK_PITCH
+        if pair[0] in track_y:
+            found = [spans[net] for net in pair if spans[net]]
+            joint = (min(span[0] for span in found), max(span[1] for span in found))
+            for net in pair:
+                spans[net] = joint
+    whole = (min(term[1] for term in terminals), max(term[1] for term in terminals))
+    for index, net in enumerate(rows):
+        if not net:
+            continue
+        span = whole if net in FLANKS else spans[net]
+        if net in TRIM:
+            span = (span[0], span[1] + TRIM[net])
+        drawing.tracks.append([net, base + index * TRACK_PITCH, *span])
+    return base + len(rows) * TRACK_PITCH
+
+
+FAST = ["AMP", "SENSE", "TAIL", "PCASC", "NCASC", "CASC", "PGATE", "MILLA", "MILLR", "MILLB"]
+
+
+def column_order(levels):
+    """Groups that need a column, the matched pairs first and then the fast nets."""
+    groups = [pair for pair in PAIRS if any(len(levels.get(net, [])) > 1 for net in pair)]
+    paired = {net for pair in PAIRS for net in pair}
+    rest = [net for net in NETS if net not in paired and len(levels.get(net, [])) > 1]
+    rest.sort(key=lambda net: FAST.index(net) if net in FAST else len(FAST))
+    return groups + [(net,) for net in rest]
+
+
+def group_of(net):
+    return next((index for index, group in enumerate(GROUPS) if net in group), None)
+
+
+def clearance(net, other):
+    """Columns of two groups keep two pitches apart."""
+    groups = {group_of(net), group_of(other)}
+    return COLUMN_PITCH if None in groups or len(groups) == 1 else 2 * COLUMN_PITCH
+
+
+def free_column(taken, middle, low, high, nets):
+    """The x nearest middle where columns of nets at the pitch clear the columns beside them."""
+    for step in range(400):
+        x = middle + (step + 1) // 2 * COLUMN_PITCH * (1 if step % 2 else -1)
+        if all(abs(x + index * COLUMN_PITCH - other) > clearance(net, owner) - 0.01
+               or top < low - 0.5 or bottom > high + 0.5
+               for index, net in enumerate(nets) for other, bottom, top, owner in taken):
+            return x
+    raise RuntimeError("no free column")
 
 
 def units(pattern, table):
@@ -272,23 +368,26 @@ def floorplan(library):
         (0.8, Band([Capacitor(38.5, "INF", "VSS"), Capacitor(35.0, "MILLR", "MILLB")], 2.5)),
         (1.0, Band([Strips()], 1.0)),
 
-        # loads and second stage, then the pair with the output cascode and its bias diode
-        (1.0, Band([Quad(*load_rows), n(diode, "DABD", 1.1, 2, 3.2), n(stage, "CCKK", 12, 1, 2.7)], 1.0)),
-        (1.6, Band([Quad(*pair_rows), p(pmos, "cc", 10, 0.5), p(pmos, "d", 2, 12, 13.7)], 2.0)),
-
-        # mirrors off PGATE, tail and load fingers interleaved in two rows, and the short pfets
-        (1.6, Band([p(mirror, "D" + "TLL" * 5 + "D", 2, 2, 3.2)], 2.0)),
-        (1.0, Band([p(mirror, "D" + "LLT" * 5 + "D", 2, 2, 3.2), p(mirror, "C", 2, 2, 3.2),
-                    p(pmos, "go", 1, 0.15), p(pmos, "s", 1, 0.35, lvt=True), p(pmos, "t", 1, 0.5),
-                    p(pmos, "h", 10, 0.5)], 2.0)),
-
-        # switches, clamps and cascode bias nfets, and the control inverters
-        (1.6, Band([n(nmos, "gso", 1, 0.15), n(nmos, "b", 0.84, 0.15), n(nmos, "ifc", 0.42, 0.15),
-                    n(nmos, "n", 0.42, 0.3), n(nmos, "mk", 8, 0.15), n(nmos, "MM", 8, 0.15),
-                    n(nmos, "eE", 4, 0.15), n(nmos, "v", 6, 0.35), n(nmos, "tlaV", 1, 0.5),
-                    n(nmos, "C", 6, 0.5), n(cascode, "DNPD", 0.5, 5, 6.0),
+        # input and bias switches, cascode bias nfets and the control inverters
+        (1.6, Band([n(nmos, "g", 1, 0.15), n(nmos, "b", 0.84, 0.15), n(nmos, "ifc", 0.42, 0.15),
+                    n(nmos, "n", 0.42, 0.3), n(nmos, "k", 8, 0.15), n(cascode, "DNPD", 0.5, 5, 6.0),
                     Cells(library, [{"A": "EN", "Y": "ENB"}, {"A": "CAL", "Y": "CALB"},
                                     {"A": "FILT", "Y": "FILTB"}, {"A": "EQ", "Y": "EQB"}])], 1.0)),
+
+        # loads and second stage, then the pair beside the devices on LA, AMP and SENSE, so that all
+        # three stay in the one channel between the two bands. The reset switches sit at the far end,
+        # away from the gates on TAIL, NCASC and VCP, because EQ kicked TAIL by 3 mV through the
+        # gate risers and LA carried the kick into AMP.
+        (1.0, Band([Quad(*load_rows), n(diode, "DABD", 1.1, 2, 3.2), n(stage, "CCKK", 12, 1, 2.7)], 1.0)),
+        (1.6, Band([Quad(*pair_rows, falling=("LA", "LB")), n(nmos, "MM", 8, 0.15), n(nmos, "l", 1, 0.5),
+                    p(pmos, "cc", 10, 0.5), p(pmos, "h", 10, 0.5), p(pmos, "s", 1, 0.35, lvt=True),
+                    n(nmos, "so", 1, 0.15), n(nmos, "C", 6, 0.5), n(nmos, "eE", 4, 0.15), n(nmos, "v", 6, 0.35),
+                    n(nmos, "m", 8, 0.15), p(pmos, "t", 1, 0.5), n(nmos, "aVt", 1, 0.5)], 1.0)),
+
+        # mirrors off PGATE, tail and load fingers interleaved in two rows, and the cascode bias diode
+        (1.6, Band([p(mirror, "D" + "TLL" * 5 + "D", 2, 2, 3.2), p(pmos, "go", 1, 0.15)], 2.0)),
+        (1.0, Band([p(mirror, "D" + "LLT" * 5 + "D", 2, 2, 3.2), p(mirror, "C", 2, 2, 3.2),
+                    p(pmos, "d", 2, 12, 13.7)], 2.0)),
     ]
 
 
@@ -307,8 +406,9 @@ def kit_cells():
 def build(name="weat_buf"):
     library = kit_cells()
     drawing = Drawing(name)
+    drawing.stubs = []
+    terminal_x = {}
     x0, y = 2.0, 1.0
-    right_edge = x0
     rising = []
     for space, band in floorplan(library):
         # drawn once aside first, to learn which nets drop into the channel below
@@ -320,32 +420,54 @@ def build(name="weat_buf"):
         base = y
         if falling:
             y = base + (len(channel_nets(falling)) - 1) * TRACK_PITCH + 0.7
-        found, top, band_right = band.draw(drawing, x0, y)
+        found, top, _ = band.draw(drawing, x0, y)
+        for term in found:
+            terminal_x.setdefault(term[0], []).append(term[1])
         if falling:
             lay_tracks(drawing, [term for term in found if term[3] == "down"], base, True)
         rising = [term for term in found if term[3] != "down"]
-        right_edge = max(right_edge, band_right)
         y = top
     lay_tracks(drawing, rising, y + 0.5, False)
 
-    # met3 columns at the right, one a net
-    column_x = {net: right_edge + 1.5 + index * COLUMN_PITCH for index, net in enumerate(NETS)}
-    spans = {}
-    for net, track_y, left in drawing.tracks:
-        x = column_x[net]
-        drawing.rect("met2", left - 0.13, track_y - 0.16, x + 0.185, track_y + 0.16)
-        drawing.square("via2", x, track_y, 0.2)
-        low, high = spans.get(net, (track_y, track_y))
-        spans[net] = (min(low, track_y), max(high, track_y))
-    for first, second in PAIRS:
-        low = min(spans[first][0], spans[second][0])
-        high = max(spans[first][1], spans[second][1])
-        spans[first] = spans[second] = (low, high)
-    for net, (low, high) in spans.items():
-        x = column_x[net]
+    # a met3 column a net, near its own terminals, joining its tracks in every channel
+    levels = {}
+    for net, track_y, left, right in drawing.tracks:
+        levels.setdefault(net, []).append(track_y)
+    taken = [(x, low - 0.3, high + 0.3, None) for x, low, high in drawing.stubs]
+    column_x = {}
+    for group in column_order(levels):
+        low = min(min(levels[net]) for net in group)
+        high = max(max(levels[net]) for net in group)
+        middle = sorted(terminal_x[group[0]])[len(terminal_x[group[0]]) // 2]
+        x = free_column(taken, middle, low, high, group)
+        for index, net in enumerate(group):
+            column_x[net] = x + index * COLUMN_PITCH
+            taken.append((column_x[net], low, high, net))
+            levels[net] = [low, high]
+
+    # tracks reach the column, a pair's to both of its columns
+    for entry in drawing.tracks:
+        net = entry[0]
+        partners = next((pair for pair in PAIRS if net in pair), (net,))
+        for other in partners:
+            if other in column_x:
+                entry[2] = min(entry[2], column_x[other])
+                entry[3] = max(entry[3], column_x[other])
+    for net, track_y, left, right in drawing.tracks:
+        drawing.rect("met2", left - 0.13, track_y - 0.16, right + 0.185, track_y + 0.16)
+        if net in column_x:
+            drawing.via2(column_x[net], track_y)
+    for net, x in column_x.items():
+        low, high = levels[net]
         drawing.rect("met3", x - 0.2, min(low - 0.2, high - 0.6), x + 0.2, max(high + 0.2, low + 0.6))
-        if net in PORTS:
-            drawing.label("met3", net, x, (low + high) / 2)
+
+    # port labels, on the column or else on the one track
+    for net in PORTS:
+        if net in column_x:
+            drawing.label("met3", net, column_x[net], sum(levels[net]) / 2)
+        else:
+            track = next(entry for entry in drawing.tracks if entry[0] == net)
+            drawing.label("met2", net, (track[2] + track[3]) / 2, track[1])
     return drawing.cell, list(library.values())
 
 
