@@ -253,7 +253,19 @@ Below 0.57 um the kit module's finger drew no gate contact, and at 0.15 um a sou
 
 ## Unequal wiring on LA and LB
 
-In the buffer's first drawing LA carried 154.6 fF and LB 148.1 fF (4.3 %), and the pair's INN gate about 7 % more than its INF gate, because each track had different neighbours in different channels. The two nets of each pair now get tracks of one length in every channel that holds either of them, between the two supplies, and columns of one span, which gives 0.6 % on LA and LB and 1.6 % on the gates.
+In the buffer's first drawing LA carried 154.6 fF and LB 148.1 fF (4.3 %), and the pair's INN gate about 7 % more than its INF gate, because each track had different neighbours in different channels. Matched tracks of one length between the two supplies brought them to 0.6 % and 1.6 %, and in the local redraw LB's track runs 14 um past the shared span to make up for the switches and gates that load LA alone, which leaves 56.5 and 56.8 fF (0.5 %), and 64.4 fF on INF's wiring against 63.7 fF on INN's.
+
+## Buffer routing across the whole block
+
+The buffer's first drawing gave every net a met2 track across its whole channel and a met3 column at the block's right edge. LA carried 100 fF, AMP 75 fF and TAIL 138 fF, and the one-clock preamplifier slack on the extracted buffer fell to -345 ns at tt and -619 ns at slow. Tracks now span only their own terminals, each column sits beside its terminals, and LA, LB, AMP and SENSE share one channel beside the pair, which gives +193 ns at tt and -80 ns at slow. At slow the remaining shortfall is LA's own wiring: with LA's extracted capacitors removed the same run reads +80 ns.
+
+## EQ beside the bias lines
+
+In an intermediate redraw of the buffer PBIAS ran 3.7 fF beside EQ, and each EQ edge moved PGATE by 5 to 7 mV, which slowed the decision at tt from 362 to 729 ns. Supply tracks now separate the bias lines, the control lines and the fast nets in every channel, and columns of different groups keep two pitches apart.
+
+## N-well gaps in the pair's band
+
+Pfet rows 1 um apart in the buffer's pair band left their n-wells 0.6 um apart, which fails nwell.2a in KLayout and Magic. The band joins the n-wells of neighbouring pfet rows.
 
 ## First drawing of the bias against both DRC decks
 
