@@ -6,8 +6,8 @@ WEAT bias with its real loads, enable step and supply ramp
 
 * bias, dac and ten buffer mirror gates, with the loads' own supply so that VDDA carries the bias alone
 .subckt bias_fixture vdda vloads en pbias ndac lb
-xbias vdda 0 en pbias nbias ndac weat_bias
-xdac vloads 0 en 0 ndac 0 0 0 0 0 0 0 la lb weat_dac
+xbias vdda 0 en pbias nbias ndac vcas weat_bias
+xdac vloads 0 en 0 ndac vcas 0 0 0 0 0 0 0 la lb weat_dac
 vla la 0 0.55
 vlb lb_source 0 0.55
 vlbsense lb_source lb 0

@@ -28,8 +28,8 @@ bt5 t5 0 v = {vdd} * (floor(v(code) / 32 + 0.008) - 2 * floor(v(code) / 64 + 0.0
 bt6 t6 0 v = {vdd} * floor(v(code) / 64 + 0.004)
 
 * the dac's kit cells on their own supply, so that its idle current is read alone
-xbias vdda 0 en pbias nbias ndac weat_bias
-xdac vdac 0 en cal ndac t0 t1 t2 t3 t4 t5 t6 la lb weat_dac
+xbias vdda 0 en pbias nbias ndac vcas weat_bias
+xdac vdac 0 en cal ndac vcas t0 t1 t2 t3 t4 t5 t6 la lb weat_dac
 
 * buffer mirror gates
 xload0 mirror pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -25,10 +25,10 @@ xt5_driver 0 0 0 vddd vddd t5 sky130_fd_sc_hd__buf_1
 xt6_driver vbench 0 0 vddd vddd t6 sky130_fd_sc_hd__buf_1
 
 * analog blocks
-xbias vdda 0 en pbias nbias ndac weat_bias
+xbias vdda 0 en pbias nbias ndac vcas weat_bias
 xvtx vdda 0 en vt weat_vtx
 xbuf vdda 0 en cal filt eq vt fb vout sense sign pbias la lb weat_buf
-xdac vdda 0 en cal ndac t0 t1 t2 t3 t4 t5 t6 la lb weat_dac
+xdac vdda 0 en cal ndac vcas t0 t1 t2 t3 t4 t5 t6 la lb weat_dac
 xsign sense 0 0 vddd vddd sign sky130_fd_sc_hd__inv_1
 xsample vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
@@ -61,7 +61,7 @@ vfilt_load filt_load_source 0 0
 xfilt_load_driver filt_load_source 0 0 vddd vddd filt_load sky130_fd_sc_hd__buf_1
 xbuf_load vdda 0 en cal filt_load eq vt_open vout_load vout_load sense_load sign_load pbias la_load lb_load weat_buf
 xsign_load sense_load 0 0 vddd vddd sign_load sky130_fd_sc_hd__inv_1
-xdac_load vdda 0 en cal ndac t0 t1 t2 t3 t4 t5 t6 la_load lb_load weat_dac
+xdac_load vdda 0 en cal ndac vcas t0 t1 t2 t3 t4 t5 t6 la_load lb_load weat_dac
 xsample_load vout_load 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 .control

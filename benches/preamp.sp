@@ -38,10 +38,10 @@ xt5_driver low_source 0 0 vddd vddd t5 sky130_fd_sc_hd__buf_1
 xt6_driver msb_source 0 0 vddd vddd t6 sky130_fd_sc_hd__buf_1
 
 * analog blocks in search mode
-xbias vdda 0 en pbias nbias ndac weat_bias
+xbias vdda 0 en pbias nbias ndac vcas weat_bias
 xvtx vdda 0 en vt weat_vtx
 xbuf vdda 0 en cal filt equalise vt vout vout sense sign pbias la lb weat_buf
-xdac vdda 0 en cal ndac t0 t1 t2 t3 t4 t5 t6 la lb weat_dac
+xdac vdda 0 en cal ndac vcas t0 t1 t2 t3 t4 t5 t6 la lb weat_dac
 xsample vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * pair copies for the saturation margin

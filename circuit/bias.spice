@@ -1,5 +1,5 @@
 * weat bias: beta multiplier, start-up, power-down and dac reference
-.subckt weat_bias VDDA VSS EN PBIAS NBIAS NDAC
+.subckt weat_bias VDDA VSS EN PBIAS NBIAS NDAC VCAS
 
 * enable complement
 xinv EN VSS VSS VDDA VDDA ENB sky130_fd_sc_hd__inv_1
@@ -35,6 +35,7 @@ xmso S ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 xmop PBIAS EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmon NBIAS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmod NDAC ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoc VCAS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * dac reference, 2 uA into 200 units for 10 nA a unit
 * The number of rows sets the unit current. Two mirror copies and 200 rows, in place of one and 100,
@@ -61,6 +62,14 @@ xref16 DREF NDAC VSS weat_dac_reference_row
 xref17 DREF NDAC VSS weat_dac_reference_row
 xref18 DREF NDAC VSS weat_dac_reference_row
 xref19 DREF NDAC VSS weat_dac_reference_row
+
+* dac cascode gate
+* One mirror copy of 1 uA into a narrow long diode in moderate inversion (gm/id about 7) puts VCAS some
+* 0.3 V above the gate-source voltage of a cascode at 80 nA in weak inversion. The joins then sit at 0.19 V
+* at -40 C, enough for the units, and at most 0.34 V at 125 C, which still leaves 0.25 V across the
+* cascodes below LA. Both gate-source voltages follow the same nfet corner.
+xmcp VCAS PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcd VCAS VCAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * fast charge of the dac gates
 * The follower charges the unit gates until the detector pulls G low, which leaves the unit current

@@ -1,10 +1,10 @@
 * weat analog: the analog blocks and the sign inverter, joined once
 .subckt weat_analog VDDA VDDD VSS EN EN_ANALOG CAL FILT EQ T0 T1 T2 T3 T4 T5 T6 VOUT SIGN
 
-xbias VDDA VSS EN PBIAS NBIAS NDAC weat_bias
+xbias VDDA VSS EN PBIAS NBIAS NDAC VCAS weat_bias
 xvtx VDDA VSS EN VT weat_vtx
 xbuf VDDA VSS EN_ANALOG CAL FILT EQ VT VOUT VOUT SENSE SIGN PBIAS LA LB weat_buf
-xdac VDDA VSS EN_ANALOG CAL NDAC T0 T1 T2 T3 T4 T5 T6 LA LB weat_dac
+xdac VDDA VSS EN_ANALOG CAL NDAC VCAS T0 T1 T2 T3 T4 T5 T6 LA LB weat_dac
 
 * sign of the preamplifier, on the logic supply
 xsign SENSE VSS VSS VDDD VDDD SIGN sky130_fd_sc_hd__inv_1
@@ -14,6 +14,7 @@ cw_vt VT VSS 10f
 cw_pbias PBIAS VSS 8f
 cw_nbias NBIAS VSS 1f
 cw_ndac NDAC VSS 6f
+cw_vcas VCAS VSS 6f
 cw_la LA VSS 5f
 cw_lb LB VSS 5f
 cw_vout VOUT VSS 5f

@@ -13,7 +13,7 @@ import gdstk
 
 from kit import Drawing, Row, guard_ring, resistor_implants, resistor_strip, write
 
-PORTS = ["VDDA", "VSS", "EN", "PBIAS", "NBIAS", "NDAC"]
+PORTS = ["VDDA", "VSS", "EN", "PBIAS", "NBIAS", "NDAC", "VCAS"]
 NETS = PORTS + ["ENB", "NR", "S", "SU1", "SU2", "G", "DREF", "ET", "EM"]
 
 TRACK_PITCH = 0.56
@@ -149,7 +149,7 @@ def floorplan(cells):
     mirror = {"A": ("EM", "EM", "VSS"), "B": ("NDAC", "EM", "VSS"), "D": ("VSS", "VSS", "VSS")}
     reference = {"U": ("DREF", "NDAC", "VSS"), "D": ("VSS", "VSS", "VSS")}
     pmos = {"A": ("NBIAS", "PBIAS", "VDDA"), "B": ("PBIAS", "PBIAS", "VDDA"), "C": ("DREF", "PBIAS", "VDDA"),
-            "E": ("ET", "PBIAS", "VDDA"), "D": ("VDDA", "VDDA", "VDDA")}
+            "E": ("ET", "PBIAS", "VDDA"), "V": ("VCAS", "PBIAS", "VDDA"), "D": ("VDDA", "VDDA", "VDDA")}
     amplifier = {"A": ("EM", "DREF", "ET"), "B": ("NDAC", "NDAC", "ET"), "D": ("VDDA", "VDDA", "VDDA")}
 
     # the reference rows first, end dummies on each, so every unit sees a unit on either side
@@ -168,12 +168,15 @@ def floorplan(cells):
         Devices(Row([("S", "NBIAS", "VSS")], 2, 0.5, "n", 1.7, "VSS")),
         Devices(Row([("PBIAS", "S", "VSS")], 0.42, 0.5, "n", 1.7, "VSS")),
         Devices(Row([("S", "ENB", "VSS"), ("G", "ENB", "VSS")], 0.42, 0.15, "n", 1.35, "VSS")),
-        Devices(Row([("NBIAS", "ENB", "VSS"), ("NDAC", "ENB", "VSS")], 1, 0.5, "n", 1.7, "VSS")),
+        Devices(Row([("NBIAS", "ENB", "VSS"), ("NDAC", "ENB", "VSS"), ("VCAS", "ENB", "VSS")], 1, 0.5, "n", 1.7,
+                    "VSS")),
+        Devices(Row([("VCAS", "VCAS", "VSS")], 0.42, 4, "n", 5.2, "VSS")),
         Inverter(cells)], 1.0)))
 
-    # pmos mirror with the diode pair at its middle, start-up chain, and the amplifier's pair ABBA
+    # pmos mirror with the diode pair at its middle and the cascode copy at its end, start-up chain, and
+    # the amplifier's pair ABBA
     bands.append((1.0, Band([
-        Devices(Row(units("DECABCD", pmos), 2, 2, "p", 3.2, "VDDA")),
+        Devices(Row(units("DVECABCD", pmos), 2, 2, "p", 3.2, "VDDA")),
         Devices(Row([("G", "PBIAS", "VDDA")], 0.42, 5, "p", 6.2, "VDDA")),
         Devices(Row([("SU1", "ENB", "VDDA")], 0.42, 1, "p", 2.2, "VDDA")),
         Devices(Row([("SU2", "NBIAS", "SU1"), ("S", "NBIAS", "SU2")], 0.42, 4, "p", 5.2, "VDDA")),

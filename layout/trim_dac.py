@@ -3,7 +3,8 @@
 The unit array with its ring of dummies is at the bottom, the steering switches above it and the kit
 cells above them. The drains of a group's units rise on met3 columns over the array and meet on one
 met2 join below the switches. Above the array the block is cut into slices of 13 sites, one for each
-bit, segment and the rounding unit, and each slice holds its own switches, inverter and decode cell.
+bit, segment and the rounding unit, and each slice holds its own cascode, switches, inverter and
+decode cell.
 """
 
 import argparse
@@ -26,6 +27,7 @@ PORTS = dac_netlist.PORTS.split()
 
 UNIT_W, UNIT_L, UNIT_PITCH = 2, 10, 11.0
 SWITCH_W, SWITCH_L = 0.42, 0.15
+CASCODE_W, CASCODE_L, CASCODE_PITCH = 1, 0.5, 2.0
 COLUMNS, ROWS = 8, 16
 SITE = 0.46
 SLICE = 13 * SITE
@@ -34,6 +36,10 @@ CHANNEL_PITCH = 0.7
 
 # the two gates of a slice sit over its tap cells, clear of every cell pin's met2 drop
 GATE_OFFSETS = (0.5 * SITE, 4.5 * SITE)
+
+# the cascode sits right of both switch sources, so their risers pass it and meet its drain on one short
+# met1 bar below it
+CASCODE_OFFSET = 3.2
 DRAIN_SPREAD = 9.0
 
 # LA and LB are kept apart from each other and from VSS, because wiring on the load nodes delays the
@@ -41,13 +47,18 @@ DRAIN_SPREAD = 9.0
 WIDE_PITCH = 1.2
 
 
+def switch_side(drain):
+    """The net between a group's cascode and its switches."""
+    return "C" + drain[1:]
+
+
 def slices():
     """(drain, switch units, inverter input and output, decode cell) of every slice, left to right."""
     found = []
     for bit in range(dac_netlist.BINARY_BITS):
         on, off, drain = f"T{bit}", f"TB{bit}", f"D{bit}"
-        found.append((drain, [("LA", on, drain), ("LB", off, drain)], (on, off), None))
-    found.append(("DR", [("LB", "CAL", "DR")], None, None))
+        found.append((drain, [("LA", on, switch_side(drain)), ("LB", off, switch_side(drain))], (on, off), None))
+    found.append(("DR", [("LB", "CAL", "CR")], None, None))
     top_bit = f"T{dac_netlist.BINARY_BITS + dac_netlist.SEGMENT_BITS - 1}"
     for segment in range(1, dac_netlist.SEGMENTS + 1):
         on = f"S{segment}" if segment in dac_netlist.DECODE else top_bit
@@ -56,7 +67,7 @@ def slices():
         if segment in dac_netlist.DECODE:
             kind, inputs = dac_netlist.DECODE[segment]
             decode = (kind, inputs.split() + [on])
-        found.append((drain, [("LA", on, drain), ("LB", off, drain)], (on, off), decode))
+        found.append((drain, [("LA", on, switch_side(drain)), ("LB", off, switch_side(drain))], (on, off), decode))
     return found
 
 
@@ -247,39 +258,64 @@ def build(name="weat_dac"):
 
     y = draw_array(drawing, array_x, 1.0, grid, column_x, spans)
 
-    # channel below the switches: the drain joins from the met3 columns to the switches, then the
-    # switch taps' VSS, LA and LB well apart and next to the switches, so that the load nodes carry
-    # little wiring. LB, which also takes the rounding switch, sits nearest, so that its shorter risers
-    # leave LA and LB within 3 fF of each other.
-    switch_x = {}
+    # channel below the switches: the drain joins from the met3 columns to the cascodes, the cascodes
+    # with VCAS above them, then the switch taps' VSS, LA and LB well apart and next to the switches, so
+    # that the load nodes carry little wiring. LB, which also takes the rounding switch, sits nearest,
+    # so that its shorter risers leave LA and LB within 3 fF of each other.
+    switch_x, cascode_x = {}, {}
     for (drain, units, _, _), x in zip(plan, slice_x):
         row = Row(units, SWITCH_W, SWITCH_L, "n", GATE_OFFSETS[1] - GATE_OFFSETS[0], "VSS")
         switch_x[drain] = (row, x + GATE_OFFSETS[0] - row.pitch / 2)
+        cascode_x[drain] = x + CASCODE_OFFSET
     joins = []
-    for drain, (row, x0) in switch_x.items():
+    for drain in switch_x:
         xs = [x for key, x in column_x.items() if key[0] == drain and key != drain]
-        xs += [x0 + (index + 0.5) * row.pitch - SWITCH_L / 2 - 0.145 for index in range(len(row.units))]
+        xs.append(cascode_x[drain] + CASCODE_L / 2 + 0.145)
         joins.append((drain, min(xs), max(xs)))
     track, count = pack(joins)
     join_y = {drain: y + 0.5 + index * TRACK_PITCH for drain, index in track.items()}
-    level = {"VSS": y + 0.5 + (count - 1) * TRACK_PITCH + WIDE_PITCH}
+    bar_y = y + 0.5 + count * TRACK_PITCH
+    cascode_y = bar_y + 0.3
+    vcas_y = cascode_y + 1.01 + CASCODE_W + 0.45 + 0.3
+    level = {"VSS": vcas_y + WIDE_PITCH}
     level.update({"LA": level["VSS"] + 2 * WIDE_PITCH, "LB": level["VSS"] + 3 * WIDE_PITCH})
     switch_y = level["LB"] + 0.6
+
+    # cascodes: the join below at the right, the switch side at the left, the gate up to VCAS; the row's
+    # tap strip is left to the substrate
+    bars, gate_xs = {}, []
+    for drain, x in cascode_x.items():
+        row = Row([(drain, "VCAS", switch_side(drain))], CASCODE_W, CASCODE_L, "n", CASCODE_PITCH, "VSS")
+        (_, left_x, left_y), (_, gate_x, gate_y), (_, right_x, right_y) = row.draw(
+            drawing, x - CASCODE_PITCH / 2, cascode_y, tapped=False)[0]
+        drawing.riser(left_x, bar_y - 0.16, left_y)
+        bars[drain] = [left_x]
+        drawing.riser(right_x, join_y[drain] - 0.16, right_y)
+        drawing.via1(right_x, join_y[drain])
+        drawing.riser(gate_x, gate_y, vcas_y + 0.16)
+        drawing.via1(gate_x, vcas_y)
+        gate_xs.append(gate_x)
+    drawing.rect("met2", min(gate_xs) - 0.13, vcas_y - 0.16, max(gate_xs) + 0.13, vcas_y + 0.16)
+    drawing.label("met2", "VCAS", min(gate_xs), vcas_y)
 
     gates, ends = [], {"LA": [], "LB": [], "VSS": [column_x["VSS"]]}
     switch_top = switch_y
     for drain, (row, x0) in switch_x.items():
         terminals, top = row.draw(drawing, x0, switch_y)
         switch_top = max(switch_top, top)
-        sources = []
         for index, (net, term_x, term_y) in enumerate(terminals):
             if index % 3 == 1 and index < 3 * len(row.units):
                 gates.append((net, term_x, term_y))
                 continue
-            target = join_y[drain] if net == drain else level[net]
-            drawing.riser(term_x, target - 0.16, term_y + (0.23 if net == "VSS" else 0))
-            drawing.via1(term_x, target)
-            (sources if net == drain else ends[net]).append(term_x)
+            if net == switch_side(drain):
+                drawing.riser(term_x, bar_y - 0.16, term_y)
+                bars[drain].append(term_x)
+                continue
+            drawing.riser(term_x, level[net] - 0.16, term_y + (0.23 if net == "VSS" else 0))
+            drawing.via1(term_x, level[net])
+            ends[net].append(term_x)
+        drawing.rect("met1", min(bars[drain]) - 0.115, bar_y - 0.16, max(bars[drain]) + 0.115, bar_y + 0.16)
+        sources = [cascode_x[drain] + CASCODE_L / 2 + 0.145]
         for key, x in column_x.items():
             if key[0] == drain and key != drain:
                 sources.append(x)

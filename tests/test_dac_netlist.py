@@ -44,8 +44,10 @@ def garbled(old, new):
 @pytest.mark.parametrize("text", [
     garbled("xus15_7 DS15 NDAC VSS VSS", "* xus15_7 DS15 NDAC VSS VSS"),
     garbled("S2 sky130_fd_sc_hd__or3_1", "S2 sky130_fd_sc_hd__and3_1"),
-    garbled("xsbs3 LB SB3 DS3", "xsbs3 LB S3 DS3"),
-    garbled("xsr LB CAL DR", "xsr LA CAL DR"),
+    garbled("xsbs3 LB SB3 CS3", "xsbs3 LB S3 CS3"),
+    garbled("xsr LB CAL CR", "xsr LA CAL CR"),
+    garbled("xcs7 CS7 VCAS DS7", "xcs7 CS7 VCAS DS8"),
+    garbled("xc1 C1 VCAS D1", "xc1 C1 NDAC D1"),
     garbled("xinvs5 S5 VSS", "xinvs5 SB5 VSS"),
     garbled("\n.ends weat_dac", "\ncw_ds9 DS9 VSS 8f\n.ends weat_dac"),
     garbled("xdec1 T6 T5 T4 T3", "xdec1 T6 T5 T4 TB0"),
