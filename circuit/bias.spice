@@ -65,9 +65,9 @@ xref19 DREF NDAC VSS weat_dac_reference_row
 
 * dac cascode gate
 * One mirror copy of 1 uA into a narrow long diode in moderate inversion (gm/id about 7) puts VCAS some
-* 0.3 V above the gate-source voltage of a cascode at 80 nA in weak inversion. The joins then sit at 0.19 V
-* at -40 C, enough for the units, and at most 0.34 V at 125 C, which still leaves 0.25 V across the
-* cascodes below LA. Both gate-source voltages follow the same nfet corner.
+* 0.3 V above the gate-source voltage of a cascode at 80 nA in weak inversion. The segment joins then sit
+* from 0.2 V at -40 C to 0.33 V at 125 C, enough for the units, and LA at 0.6 V or more leaves at least
+* 0.27 V across their cascodes. Both gate-source voltages follow the same nfet corner.
 xmcp VCAS PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmcd VCAS VCAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

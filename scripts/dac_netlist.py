@@ -19,7 +19,7 @@ UNIT = "sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58"
 SWITCH = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
 
 # A cascode on each group holds the long drain join still while the code steers the group between LA and
-# LB, so only the short node above it swings. At 80 nA w=1 l=0.5 stays in weak inversion (gm/id about 22),
+# LB, so only the short node above it swings. At 80 nA w=1 l=0.5 stays in weak inversion (gm/id about 23),
 # so it saturates with some 0.15 V across it, and its small drain adds little to the swinging node.
 CASCODE = "sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58"
 CELL = "sky130_fd_sc_hd__{}"
