@@ -294,3 +294,11 @@ The first operating-point DAC bench stopped with "no such function 'table'". The
 ## Drain joins of the drawn DAC and the preamplifier
 
 With the drawn DAC in place of its schematic, the preamplifier's one-clock slack fell from 221 ns to -233 ns at tt and to -425 ns at slow. Each segment's units are spread over the array, so its drain join carries 40 to 80 fF of wiring against the 8 fF estimated, and where the join must fall from LA's voltage to LB's only the segment's own 80 nA discharges it. Stubs onto met3 columns brought the slack to -139 ns (tt) and -384 ns (slow), and removing only the joins' capacitance restored +226 ns at tt, so the joins take a cascode each.
+
+## Drain joins held by cascodes
+
+A cascode per DAC group (w=1 l=0.5, in weak inversion at 80 nA), its gate on VCAS from a 1 uA copy into a long diode in the bias, keeps each drain join still, so only the node of about 3 fF between the cascode and the switches swings between LA and LB. On the schematic with 80 fF on every join the one-clock slack at slow went from -238 ns without cascodes to +235 ns with them. With every block drawn and extracted, the redrawn buffer and the cascoded DAC read +211 ns at tt, +182 ns at slow and +203 ns at fast (preamp sim).
+
+## DAC units below the reference
+
+With the cascodes the units' drains sit at 0.20 to 0.33 V, while the reference rows' drains sit at NDAC (0.38 to 0.54 V), so the unit current is 2.7 % low at tt and 4.2 % low at slow and the trim step about 6 % smaller at tt. The code steps keep their ratios, since both follow the same unit. Cascoding the reference rows from VCAS as well would give both the same drain voltage, and is not done yet.
