@@ -21,12 +21,14 @@ PORTS = ["VDDA", "VSS", "EN", "CAL", "FILT", "EQ", "INP", "FB", "VOUT", "SENSE",
 # SENSE beside SIGN takes the sign inverter's gain as Miller capacitance, so neither may run beside
 # the other group.
 GROUPS = [
-    ["TAIL", "PGATE", "PBIAS", "NCASC", "VCP", "PCASC"],
+    ["PGATE", "PBIAS"],
+    ["TAIL", "NCASC", "VCP"],
+    ["PCASC"],
     ["EN", "ENB", "CAL", "CALB", "FILT", "FILTB", "EQ", "EQB", "SIGN"],
     ["AMP", "CASC", "CLAMPD", "CLAMPS", "SENSE", "VOUT", "MILLA", "MILLR", "MILLB", "INP", "FB"],
     ["INF", "LA", "LB", "INN"],
 ]
-SHIELDS = ["VDDA", "VSS", "VDDA", "VSS"]
+SHIELDS = ["VDDA", "VDDA", "VDDA", "VSS", "VDDA", "VSS"]
 NETS = [net for group in GROUPS for net in group] + ["VDDA", "VSS"]
 
 # LA and LB, and the two gates of the pair, get tracks of one length in every channel that holds
@@ -43,6 +45,12 @@ TRIM = {"LB": 14.0}
 
 # LA and LB keep an empty track either side
 SPACED = {"LA", "LB"}
+
+# The mirror gate and its bias port lie lowest in a channel, where fewer risers cross them, with
+# a supply track above, and their columns run outside the block's left edge, clear of every
+# device and of the other columns. TAIL swings with the input at start-up, and charge coupled
+# into PGATE held back the bias block's reference by some 2 %.
+EDGE = ["PGATE", "PBIAS"]
 
 TRACK_PITCH = 0.56
 COLUMN_PITCH = 0.8
@@ -435,7 +443,13 @@ def build(name="weat_buf"):
         levels.setdefault(net, []).append(track_y)
     taken = [(x, low - 0.3, high + 0.3, None) for x, low, high in drawing.stubs]
     column_x = {}
+    for index, net in enumerate(EDGE):
+        column_x[net] = x0 - 1.6 + index * COLUMN_PITCH
+        levels[net] = [min(levels[net]), max(levels[net])]
+        taken.append((column_x[net], *levels[net], net))
     for group in column_order(levels):
+        if set(group) & set(EDGE):
+            continue
         low = min(min(levels[net]) for net in group)
         high = max(max(levels[net]) for net in group)
         middle = sorted(terminal_x[group[0]])[len(terminal_x[group[0]]) // 2]
