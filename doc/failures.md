@@ -302,3 +302,7 @@ A cascode per DAC group (w=1 l=0.5, in weak inversion at 80 nA), its gate on VCA
 ## DAC units below the reference
 
 With the cascodes the units' drains sit at 0.20 to 0.33 V, while the reference rows' drains sit at NDAC (0.38 to 0.54 V), so the unit current is 2.7 % low at tt and 4.2 % low at slow and the trim step about 6 % smaller at tt. The code steps keep their ratios, since both follow the same unit. Cascoding the reference rows from VCAS as well would give both the same drain voltage, and is not done yet.
+
+## Buffer's mirror gate beside its tail
+
+In the redrawn buffer the switched mirror gate PGATE ran beside TAIL and PCASC in both mirror channels and in neighbouring met3 columns, with 12.9 fF to TAIL and 14.4 fF to PCASC. When VT reached the buffer's input after enable, TAIL followed it, and the charge coupled into PGATE and PBIAS pulled the bias block's reference current down by 1.8 %, so the bias start-up read 5.11 us at slow. PGATE and PBIAS now lie lowest in each channel under a VDDA track, and their columns run outside the block's left edge, which leaves 3.2 fF to TAIL and 5.6 fF to PCASC and gives 1.59 us at slow.
