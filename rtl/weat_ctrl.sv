@@ -1,6 +1,6 @@
 module weat_ctrl #(
     parameter int CLOCKS_PER_BIT = 1,
-    parameter int WAIT_CLOCKS = 6,
+    parameter int WAIT_CLOCKS = 7,
     parameter int SETTLE_CLOCKS = 4,
     // The buffer's input filter is released 7 clocks (3.5 us) before READY at every setting. Its longest
     // time constant, 0.88 us with res and cap high at 125 C, must pass about 4 times so that the noise

@@ -2,7 +2,7 @@
 
 module weat_ctrl_tb;
   parameter int CLOCKS_PER_BIT = 1;
-  parameter int WAIT_CLOCKS = 6;
+  parameter int WAIT_CLOCKS = 7;
   parameter int SETTLE_CLOCKS = 4;
   parameter int RELEASE_CLOCKS = 7;
 

@@ -306,3 +306,7 @@ With the cascodes the units' drains sit at 0.20 to 0.33 V, while the reference r
 ## Buffer's mirror gate beside its tail
 
 In the redrawn buffer the switched mirror gate PGATE ran beside TAIL and PCASC in both mirror channels and in neighbouring met3 columns, with 12.9 fF to TAIL and 14.4 fF to PCASC. When VT reached the buffer's input after enable, TAIL followed it, and the charge coupled into PGATE and PBIAS pulled the bias block's reference current down by 1.8 %, so the bias start-up read 5.11 us at slow. PGATE and PBIAS now lie lowest in each channel under a VDDA track, and their columns run outside the block's left edge, which leaves 3.2 fF to TAIL and 5.6 fF to PCASC and gives 1.59 us at slow.
+
+## First trial before NDAC on the extracted bias
+
+With every block drawn, the 64 units of the first trial reached a tenth of a unit of final 2.68 us after EN at slow (bias sim), against the first trial 2.5 us after an EN raised just before a clock edge. In that wake case at slow the first decision came out wrong, the search ended on code 64 in place of 61, and the output read 0.66 mV from the extractor (wake sim, en_before_edge=1), as did the EN-pulse case at 0.59 mV. A seventh clock of wait puts the first trial 3.0 us after such an EN, and every wake row at slow is met again (0.088 mV), with READY 0.5 us later.
