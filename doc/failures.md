@@ -307,6 +307,6 @@ With the cascodes the units' drains sit at 0.20 to 0.33 V, while the reference r
 
 In the redrawn buffer the switched mirror gate PGATE ran beside TAIL and PCASC in both mirror channels and in neighbouring met3 columns, with 12.9 fF to TAIL and 14.4 fF to PCASC. When VT reached the buffer's input after enable, TAIL followed it, and the charge coupled into PGATE and PBIAS pulled the bias block's reference current down by 1.8 %, so the bias start-up read 5.11 us at slow. PGATE and PBIAS now lie lowest in each channel under a VDDA track, and their columns run outside the block's left edge, which leaves 3.2 fF to TAIL and 5.6 fF to PCASC and gives 1.59 us at slow.
 
-## First trial before NDAC on the extracted bias
+## First trial on the extracted blocks at slow
 
-With every block drawn, the 64 units of the first trial reached a tenth of a unit of final 2.68 us after EN at slow (bias sim), against the first trial 2.5 us after an EN raised just before a clock edge. In that wake case at slow the first decision came out wrong, the search ended on code 64 in place of 61, and the output read 0.66 mV from the extractor (wake sim, en_before_edge=1), as did the EN-pulse case at 0.59 mV. A seventh clock of wait puts the first trial 3.0 us after such an EN, and every wake row at slow is met again (0.088 mV), with READY 0.5 us later.
+With every block drawn, the wake case with EN raised just before a clock edge ended on code 64 in place of 61 at slow, 0.66 mV from the extractor, and the EN-pulse case read 0.59 mV (wake sim), so the first decision came out wrong. NDAC was within a tenth of a unit 2.68 us after EN (bias sim) against the first trial at 3.5 us, and VT settled as on the schematic (within 0.2 mV 6.32 us after EN against 6.28 us, startup sim), so the first trial sees VT still rising through the extracted input paths, as in "Extractor still slewing in the one-clock search". The share of each input path was not isolated. A seventh clock of wait puts the first trial 4.0 us after such an EN, and every wake row at slow is met again (0.088 mV), with READY 0.5 us later.
