@@ -11,7 +11,7 @@ from pathlib import Path
 
 import gdstk
 
-from kit import Drawing, Row, guard_ring, resistor_implants, resistor_strip, write
+from kit import Drawing, Row, guard_ring, ring_tie, resistor_implants, resistor_strip, write
 
 PORTS = ["VDDA", "VSS", "EN", "PBIAS", "NBIAS", "NDAC", "VCAS"]
 NETS = PORTS + ["ENB", "NR", "S", "SU1", "SU2", "G", "DREF", "ET", "EM"]
@@ -228,12 +228,7 @@ def build(name="weat_bias"):
     ring_right = column_x[joined[-1]] + 1.5
     guard_ring(drawing, 0.5, 0.5, ring_right, top + 0.41)
     x_vss = column_x["VSS"]
-    drawing.square("mcon", x_vss, 0.705, 0.17)
-    drawing.rect("met1", x_vss - 0.145, 0.55, x_vss + 0.145, 0.86)
-    drawing.rect("met1", x_vss - 0.13, 0.55, x_vss + 0.13, 1.2)
-    drawing.via1(x_vss, 1.2)
-    drawing.square("via2", x_vss, 1.2, 0.2)
-    drawing.rect("met2", x_vss - 0.185, 1.04, x_vss + 0.185, 1.36)
+    ring_tie(drawing, x_vss, 0.5)
     spans["VSS"] = (1.2, spans["VSS"][1])
 
     # a column at least 0.8 um long meets met3's minimum area

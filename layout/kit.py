@@ -238,6 +238,17 @@ def guard_ring(drawing, x0, y0, x1, y1):
             drawing.square("licon", x0 + 0.3 + index * 0.34, y_side + 0.205, 0.17)
 
 
+def ring_tie(drawing, x, y0):
+    """Contact from the bottom side of a guard ring at y0 up to a via2 on a met2 pad; returns the pad's height."""
+    drawing.square("mcon", x, y0 + 0.205, 0.17)
+    drawing.rect("met1", x - 0.145, y0 + 0.05, x + 0.145, y0 + 0.36)
+    drawing.rect("met1", x - 0.13, y0 + 0.05, x + 0.13, y0 + 0.7)
+    drawing.via1(x, y0 + 0.7)
+    drawing.square("via2", x, y0 + 0.7, 0.2)
+    drawing.rect("met2", x - 0.185, y0 + 0.54, x + 0.185, y0 + 0.86)
+    return y0 + 0.7
+
+
 def write(cells, output):
     """Write cells into one GDS library in um."""
     library = gdstk.Library("weat", unit=1e-6, precision=1e-9)

@@ -7,7 +7,7 @@ net's met2 track, and met3 columns at the right join the bands and carry the por
 import argparse
 from pathlib import Path
 
-from kit import Drawing, Row, guard_ring, isolated_well, resistor_implants, resistor_strip, write
+from kit import Drawing, Row, guard_ring, ring_tie, isolated_well, resistor_implants, resistor_strip, write
 
 PORTS = ["VDDA", "VSS", "VT", "H2", "FB", "X", "PG", "GON", "V2"]
 NETS = PORTS + ["H1", "XD", "TAIL"]
@@ -189,12 +189,7 @@ def build(name="weat_vtx_core"):
     ring_right = column_x[NETS[-1]] + 1.5
     guard_ring(drawing, 0.5, 0.5, ring_right, top + 0.41)
     x_vss = column_x["VSS"]
-    drawing.square("mcon", x_vss, 0.705, 0.17)
-    drawing.rect("met1", x_vss - 0.145, 0.55, x_vss + 0.145, 0.86)
-    drawing.rect("met1", x_vss - 0.13, 0.55, x_vss + 0.13, 1.2)
-    drawing.via1(x_vss, 1.2)
-    drawing.square("via2", x_vss, 1.2, 0.2)
-    drawing.rect("met2", x_vss - 0.185, 1.04, x_vss + 0.185, 1.36)
+    ring_tie(drawing, x_vss, 0.5)
     low, high = spans["VSS"]
     spans["VSS"] = (1.2, high)
 
