@@ -139,7 +139,7 @@ wake-two-clock: build
 plots: build
 	signoff sim signoff/weat.toml wake --corner tt --out build/plots/wake | tee build/plots/wake.log
 	$(PYTHON) scripts/wake_plot.py build/plots/wake/spec/wake/tt/wake_waveform.txt doc/wake_transient.png \
-	  --title "wake-up at tt, default setting, extracted core (signoff sim wake --corner tt)"
+	  --title "wake-up at tt, default setting, drawn blocks extracted (signoff sim wake --corner tt)"
 
 # every part runs; the target fails at the end if any part failed
 test: build

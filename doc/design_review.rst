@@ -172,15 +172,15 @@ The plan was reviewed before design work, and a second reading of the plan and t
    * - R24
      - Probes of devices inside a drawn block stop ngspice once the block is listed with its layout.
      - high
-     - Benches read nets and bench-side device copies. The buffer, DAC and bias are not drawn yet, so loop, preamp and startup still probe their devices.
-     - signoff run of each new configuration
-     - not built; the extractor core's benches already use a bench-side reference copy
+     - Benches read nets and bench-side device copies: loop and preamp read the pair's vdsat from copies driven by the pair's own terminal voltages, startup reads the bias current from a copy of the bias diode beside the PBIAS probe, and the DAC bench is one operating-point sweep over the 18 code pairs of every distinct step.
+     - signoff run of each new configuration; the CI time printed
+     - every bench of weat.toml runs on the extracted buffer, DAC, bias and core; each block's configuration runs once with --only spec (weat_buf 67 s, weat_dac 57 s and weat_bias 353 s as first drawn)
    * - R25
      - A configuration that lists only its own drawn block runs the other drawn blocks bare.
      - medium
-     - Each configuration lists every drawn block that its benches instantiate. Only the core is drawn, and signoff/weat.toml lists it with its layout.
-     - every configuration's run
-     - not built beyond the core
+     - Each configuration lists every drawn block that its benches instantiate, with its layout: weat_buf, weat_dac and weat_bias list each other and the core, and weat.toml lists all four. weat_vtx_drive and the inter-block wiring stay schematic until the macro is drawn.
+     - every configuration's run; the preamp slack on the extracted blocks
+     - all five configurations in the CI run below
    * - R26
      - One conversion carried 0.58 mV rms of noise at tt (0.65 K), nearly all the extractor's white floor passed at the buffer's full bandwidth.
      - high
@@ -202,7 +202,7 @@ The plan was reviewed before design work, and a second reading of the plan and t
    * - R29
      - At one clock a bit the filter must be released while VT is still settling.
      - high
-     - The release is a count of the logic (RELEASE_CLOCKS, 7 clocks, 3.5 us before READY), four of the longest time constants (0.88 us) over the passive corners. At one clock a bit 6 clocks of wait put the release 5.5 us after EN, once VT at slow is within about 1.5 mV of final, because with 4 the filter copy still read 1.56 mV at READY.
+     - The release is a count of the logic (RELEASE_CLOCKS, 7 clocks, 3.5 us before READY), four of the longest time constants (0.88 us) over the passive corners. At one clock a bit 7 clocks of wait put the release 6.0 us after EN, once VT at slow is within about 1 mV of final, because with 4 the filter copy still read 1.56 mV at READY, and with 6 the first trial on the extracted blocks still met VT rising at slow.
      - wake rows at three corners with the filter; startup bench with its filter copy; logic bench
      - filter copy 0.034 mV from final at READY at slow (startup sim); ready_settled 0.002 mV (tt), 0.016 mV (slow), 0.002 mV (fast), wake sim
    * - R30
@@ -226,6 +226,6 @@ The plan was reviewed before design work, and a second reading of the plan and t
    * - R33
      - A planted circuit fault that patches a drawn block's schematic alone never reaches the simulated extraction.
      - high
-     - Part of drawing the buffer, which is not built yet. Both buffer faults still patch a schematic that every bench simulates.
-     - signoff run --only faults once the buffer is drawn
-     - not built
+     - Both buffer faults patch circuit/buffer.spice and layout/buffer.py together, with `make layout` (and `make layout model` for the cascode fault) as their build, so LVS still matches and the extraction carries the slip.
+     - signoff run's faults check on weat.toml
+     - run in CI

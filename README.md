@@ -24,7 +24,7 @@ WEAT is an on-die temperature sensor for a SKY130 microcontroller, delivered as 
 
 ## Operation
 
-EN high starts the bias and the extractor at once. The logic sees EN through a two-flop synchroniser, waits 6 clocks, and then runs the search for 7 clocks (one clock a bit) with CAL high: the Miller and sample capacitors are switched out, both buffer inputs sit on VT, and a kit inverter on VDDD reads the sign of the open-loop output. For the clock's high phase after each new trial code, EQ holds the buffer's output at the inverter's own trip, so that each trial starts clean. An input low-pass between VT and the buffer's pair is bypassed until FILT rises, 7 clocks before READY. CAL then falls, the loop closes onto the sample capacitor, and READY rises after 4 more clocks, 9.0 to 9.5 us after EN with a 2 MHz clock. EN low turns every current off, pulls VOUT to VSS and clears the logic at once. Two clocks a bit (8 of wait, 6 of settle, READY after 15 us) remains the co-simulated view's alternative setting.
+EN high starts the bias and the extractor at once. The logic sees EN through a two-flop synchroniser, waits 7 clocks, and then runs the search for 7 clocks (one clock a bit) with CAL high: the Miller and sample capacitors are switched out, both buffer inputs sit on VT, and a kit inverter on VDDD reads the sign of the open-loop output. For the clock's high phase after each new trial code, EQ holds the buffer's output at the inverter's own trip, so that each trial starts clean. An input low-pass between VT and the buffer's pair is bypassed until FILT rises, 7 clocks before READY. CAL then falls, the loop closes onto the sample capacitor, and READY rises after 4 more clocks, 9.5 to 10.0 us after EN with a 2 MHz clock. EN low turns every current off, pulls VOUT to VSS and clears the logic at once. Two clocks a bit (8 of wait, 6 of settle, READY after 15 us) remains the co-simulated view's alternative setting.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -54,51 +54,65 @@ The SPICE subcircuits are written by hand except weat_dac, which scripts/dac_net
 
 ## Results
 
-weat_vtx_core is drawn, and every bench simulates its extracted netlist (capacitance only). The other blocks are schematics with estimated wire loads. Every figure below comes from the clean-clone CI run of commit 3466306 (`signoff run` on both configurations, tt, slow and fast, with each row's mismatch samples), which ended in SIGNOFF PASS for both, unless its run says `sim` (`signoff sim signoff/weat.toml BENCH --corner C` on the same design).
+weat_vtx_core, weat_buf, weat_dac and weat_bias are drawn. Every bench of signoff/weat.toml simulates their extracted netlists (capacitance only), while weat_vtx_drive, the kit cells and weat_analog's estimated wiring between the blocks are simulated from their schematics. Every figure below comes from the clean-clone CI run of commit 4a970e6 (`signoff run` on every configuration, tt, slow and fast, with each row's mismatch samples), which ended in SIGNOFF PASS for all five, on that view. The extracted core alone (weat_vtx_core.toml) and each block's own row (weat_buf.toml, weat_dac.toml, weat_bias.toml) run on the same extractions.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | Extractor core deviation from line, -40 to 125 C | 2 K | 0.294 K (tt), 0.324 K (slow), 0.278 K (fast) | core, CI |
-| Extractor core slope | reported | -0.879 (tt), -0.865 (slow), -0.885 (fast) mV/K | core, CI |
-| Enable to 0.2 mV of final | 20 us, stretch 10 us | 7.46 us (tt), 7.78 us (slow), 7.49 us (fast) | wake, CI |
-| READY after EN | reported | 9.01 us (EN 10 ns before an edge), 9.40 us (EN 0.4 us before an edge) | wake, CI |
-| Wake-up current, tt | 60 uA | 46.4 uA | wake, CI |
-| Output against extractor | 0.5 mV | 0.108 mV (tt), 0.072 mV (slow), 0.017 mV (fast) | wake, CI |
-| Output at READY against final | 0.2 mV | 0.002 mV (tt), 0.016 mV (slow), 0.002 mV (fast) | wake, CI |
-| Output with 0.75 of the trim range on LA | 0.5 mV | 0.125 mV at worst (fast, +0.75) | wake, CI |
-| Output with EN 10 ns before a clock edge | 0.5 mV; 0.2 mV at READY | 0.151 mV; 0.104 mV at READY (slow, the worst) | wake en_before_edge=1, CI |
-| READY after an EN pulse in the search | 9 to 20 us (default), 14 to 20 us (two clocks a bit) | 9.10 us, 14.85 us | wake pulse=1, CI |
-| Offset after trim | 0.5 mV | 0.122 mV (tt), 0.098 mV (slow), 0.147 mV (fast) | trim, CI 30 samples |
-| Offset before trim, sigma | reported | 1.92 mV (tt), 1.96 mV (slow), 1.89 mV (fast) | trim, CI 30 samples |
-| DAC code step, share of nominal | 0.5 to 1.5 | 0.76 to 1.16 (tt), 0.71 to 1.21 (slow), 0.79 to 1.10 (fast) | trim, CI 30 samples |
-| Deviation from line, -40 to 125 C | 2 K, stretch 1 K | 0.49 K (tt), 0.46 K (slow), 0.41 K (fast) | temp, CI 10 samples |
-| Supply shift, 1.62 to 1.98 V | 3 K | 1.07 K (tt), 1.17 K (slow), 0.95 K (fast) | supply, CI |
-| Power-down current, VDDA | 1 uA | 0.301 uA (fast) | pd, CI |
-| Logic leakage, VDDD | reported | 0.122 uA (fast) | pd, CI |
-| Buffer phase margin, 2 pF | 45 deg | 73.8 (tt), 76.1 (slow), 70.5 (fast) | loop, CI |
-| Buffer gain margin | 10 dB | 25.3 dB (fast) | loop, CI |
+| Enable to 0.2 mV of final | 20 us, stretch 10 us | 8.00 us (tt), 8.61 us (slow), 8.02 us (fast) | wake, CI |
+| READY after EN | reported | 9.51 us (EN 10 ns before an edge), 9.90 us (EN 0.4 us before an edge), tt | wake, CI |
+| Wake-up current, tt | 60 uA | 47.5 uA | wake, CI |
+| Output against extractor | 0.5 mV | 0.112 mV (tt), 0.088 mV (slow), 0.110 mV (fast) | wake, CI |
+| Output at READY against final | 0.2 mV | 0.014 mV (tt), 0.047 mV (slow), 0.009 mV (fast) | wake, CI |
+| Output with 0.75 of the trim range on LA | 0.5 mV | 0.092 mV at worst (slow) | wake, CI |
+| Output with EN 10 ns before a clock edge | 0.5 mV; 0.2 mV at READY | 0.111 mV; 0.039 mV at READY (worst of each) | wake en_before_edge=1, CI |
+| READY after an EN pulse in the search | 9.5 to 20 us (default), 14 to 20 us (two clocks a bit) | 9.60 us, 14.85 us | wake pulse=1, CI |
+| Offset after trim | 0.5 mV | 0.119 mV (tt), 0.115 mV (slow), 0.143 mV (fast) | trim, CI 30 samples |
+| Offset before trim, sigma | reported | 1.52 mV (tt), 1.53 mV (slow), 1.50 mV (fast) | trim, CI 30 samples |
+| DAC code step, share of nominal | 0.5 to 1.5 | 0.66 to 1.21 (tt), 0.59 to 1.27 (slow), 0.72 to 1.14 (fast) | trim, CI 30 samples |
+| DAC step error, drawn DAC and bias | 0.5 step | 0.21 (tt), 0.26 (slow), 0.15 (fast), worst of 10 samples | dac, weat_dac.toml, CI |
+| Deviation from line, -40 to 125 C | 2 K, stretch 1 K | 0.43 K (tt), 0.46 K (slow), 0.48 K (fast), worst of 10 samples | temp, CI |
+| Supply shift, 1.62 to 1.98 V | 3 K | 0.97 K (tt), 1.08 K (slow), 0.85 K (fast) | supply, CI |
+| Power-down current, VDDA | 1 uA | 0.302 uA (fast) | pd, CI |
+| Logic leakage, VDDD | reported | 0.131 uA (fast) | pd, CI |
+| Buffer phase margin, 2 pF | 45 deg | 75.0 (tt), 76.9 (slow), 71.8 (fast) | loop, CI (weat.toml and weat_buf.toml) |
+| Buffer gain margin | 10 dB | 24.6 dB (fast) | loop, CI |
 | Buffer open-loop gain | 80 dB | 81.1 dB (fast) | loop, CI |
-| Input pair saturation margin | 0 mV | 186 mV (fast) | loop, CI |
+| Input pair saturation margin | 0 mV | 185 mV (fast) | loop, CI |
 | Extractor phase margin, filter capacitor on VT | 45 deg | 60.6 (tt), 67.4 (slow), 58.3 (fast) | loop, CI |
-| Bias start-up | 5 us | 0.88 us (tt), 0.95 us (slow), 0.85 us (fast) | startup, CI |
-| Extractor start-up | 10 us | 4.69 us (tt), 5.67 us (slow), 2.86 us (fast) | startup, CI |
-| Preamplifier slack, one clock a bit (the default) | 0 ns | 221 ns (tt), 80 ns (slow), 215 ns (fast) | preamp, CI |
-| Noise of one conversion | 0.25 K | 0.195 K (tt), 0.169 K (slow), 0.234 K (fast) | noise, CI |
-| Supply ripple passed at 1 MHz | reported | -14.5 dB (tt), -16.6 dB (slow), -12.8 dB (fast) | ripple, CI |
-| Energy from VDDA, EN to READY | reported | 0.77 nJ (tt), 0.50 nJ (slow), 1.07 nJ (fast) | wake, CI |
-| Model against transistors, Vout over temperature | 0.3 mV | 0.013 mV (tt), 0.247 mV (slow), 0.006 mV (fast) | model, CI |
-| Logic testbench, failed checks | 0 | 0 of 13575 (default), 0 of 25103 (two clocks a bit) | logic, CI |
+| Bias start-up | 5 us | 1.28 us (tt), 1.70 us (slow), 1.21 us (fast) | startup, CI (weat.toml and weat_bias.toml) |
+| Extractor start-up | 10 us | 4.72 us (tt), 5.69 us (slow), 2.89 us (fast) | startup, CI |
+| Preamplifier slack, one clock a bit (the default) | 0 ns | 209 ns (tt), 181 ns (slow), 201 ns (fast) | preamp, CI |
+| Noise of one conversion | 0.25 K | 0.191 K (tt), 0.166 K (slow), 0.228 K (fast) | noise, CI |
+| Supply ripple passed at 1 MHz | reported | -15.2 dB (tt), -17.5 dB (slow), -13.4 dB (fast) | ripple, CI |
+| Energy from VDDA, EN to READY | reported | 0.83 nJ (tt), 0.47 nJ (slow), 1.18 nJ (fast) | wake, CI |
+| Model against transistors, Vout over temperature | 0.3 mV | 0.018 mV (tt), 0.242 mV (slow), 0.014 mV (fast) | model, CI |
+| Logic testbench, failed checks | 0 | 0 at both settings | logic, CI |
 | Unknown outputs after reset | 0 | 0 | logic, CI |
 | Routing violations | 0 | 0 | flow, CI |
 | Worst slack, 5 % derate | 0 ns | 0.59 ns (slow), 0.11 ns (fast) | flow, CI |
 
-The noise row is a project row. The noise and its bands come from .noise at the trimmed closed loop, so they are estimates, integrated from 0.1 Hz (the datasheet, "The reading"). The crossings of process, supply, temperature and passives are in doc/crossings.md (`make crossings`).
+The noise row is a project row. The noise and its bands come from .noise at the trimmed closed loop, so they are estimates, integrated from 0.1 Hz (the datasheet, "The reading"). The crossings of process, supply, temperature and passives are in doc/crossings.md (`make crossings`). They were run before the buffer, DAC and bias were drawn, and have not been rerun on their extractions.
 
 ## Layout
 
-weat_vtx_core is drawn by layout/vtx_core.py with gdstk (`make layout` writes build/layout/weat_vtx_core.gds). Each matched group lies in a row whose pattern is symmetric about its middle, with a dummy at each end. The stacked 4K diode, the K diode and the offset generator sit in isolated p-wells in deep n-well with their bodies on V2, VT and GON, and the feedback resistor is fourteen res_high_po strips of 41.67 um in two parallel chains of seven, between dummy strips. Every group is repeated four times with the same pattern, so each keeps its common centroid. A p-tap ring surrounds the core, and the ports are labelled on met3 columns at its right edge. It measures 83.6 by 230.3 um.
+Four of the five analog leaves are drawn, each by a short gdstk script of its own in layout/, which does that block's placement and wiring. layout/kit.py holds the kit's device geometry (a MOS finger with its contacts, taps, vias, a poly resistor strip, a MIM plate and an isolated p-well), and every script imports it. `make layout` writes each block's GDS into build/layout/, and `make layout-png` renders the plots in doc/. weat_vtx_drive, the inter-block wiring and the macro are not drawn yet, and weat_analog keeps its estimated wire loads between the blocks.
 
-signoff/weat_vtx_core.toml signs the core off on its own: DRC in KLayout's deck and Magic's rules, LVS with Magic and netgen, extraction, and the core bench on the extracted netlist. doc/vtx_core_layout.png is made from the GDS by scripts/layout_png.py (`make layout-png`).
+| Block | Script | Size | Matching |
+|---|---|---|---|
+| weat_vtx_core | layout/vtx_core.py | 83.6 by 230.3 um | every group in rows symmetric about their middle, repeated four times, dummies at each end; the stacked 4K diode, the K diode and the offset generator in isolated p-wells; the feedback resistor as fourteen strips between dummy strips |
+| weat_buf | layout/buffer.py | 96.5 by 159.5 um | the pair and the mirror loads in fingers, ABBA in two rows that cross, dummies at each end; LA, LB, AMP and SENSE in one channel beside the pair; PGATE and PBIAS under supply tracks, apart from TAIL and PCASC |
+| weat_dac | layout/trim_dac.py | 117.6 by 130.2 um | 127 units in one array in a ring of dummy units, each segment's units spread symmetrically about the centre, the binary bits at the centre; a cascode beside each switch pair; the decode cells placed from the kit's standard-cell GDS |
+| weat_bias | layout/bias.py | 146.9 by 192.7 um | the 1:4 pair in common centroid, the resistor as matched strips with dummy strips, the 200 reference units in rows of the DAC's unit geometry |
+
+Each drawn leaf has a configuration of its own, signoff/NAME.toml, which includes its locked limits file unchanged: DRC in KLayout's deck and Magic's rules, LVS with Magic and netgen (with the kit cells inside), extraction of capacitance only, and its one row on the extracted block. It lists every other drawn block that its bench instantiates with its layout, so that no drawn block runs without its wiring.
+
+| Configuration | Bench | Row |
+|---|---|---|
+| weat_vtx_core | core | deviation of the extracted core from its best-fit line, 2 K |
+| weat_buf | loop | buffer phase margin, 45 deg |
+| weat_dac | dac, operating points at the 18 code pairs of every distinct step, 10 samples | dac_drawn_step, 0.5 step |
+| weat_bias | startup | bias start-up, 5 us |
 
 ## Model, logic and flow
 
@@ -112,17 +126,17 @@ The datasheet is doc/datasheet.md.
 
 The wake benches run the logic as its synthesised gate-level netlist in Icarus inside ngspice (d_cosim, build/logic/weat_ctrl_cosim.spice), because the kit's flop netlists lose state bits in a transient. The power-down bench runs the same netlist typed out as kit-cell transistors (build/logic/weat_ctrl.spice) for the logic's leakage. Every other bench has no logic, and drives the trim bits and CAL through kit buffers.
 
-A wake run at one clock a bit takes about 2 minutes of one core, a noise run about 1 minute, a temperature sample about 1.5 minutes and a trim sample about 35 s. The clean-clone CI run of commit 3466306 took 1583 s of wall time and 171 CPU-minutes on 8 cores (user time, `time bash .ci/run`), with the machine to itself. The run of commit a5743fe, which changed documents only, took 1876 s and 202 CPU-minutes, also with nothing else of the project running, so the same work varies by about a fifth from run to run on this machine. Both are over the aim of about 150 CPU-minutes, and the second is over the 30 minutes of wall time. By the run folders' times, the trim bench's 90 samples took about 56 CPU-minutes, the temperature bench's 30 samples 45 and the 14 wake runs 28. Skipping the plain Newton start that every operating point of the search decks failed took about a quarter off a temperature sample (temp sim at tt, 113 s before and 81 s after, with the same figures). The trim bench's own deck does not take the option, because two thirds of its operating points converge without gmin stepping (18 of 27 in a sample at tt).
+Every bench but the noise and DAC benches solves with KLU, which printed the same figures at tt with a seventh to a quarter less CPU time (a trim, temperature and wake run each, side by side with the default solver; ngspice has no noise analysis with KLU, and KLU broke the DAC bench's operating-point sweep). The clean-clone CI run of commit 4a970e6, with every drawn block extracted, took 1693 s of wall time and 169 CPU-minutes on 8 cores (user time, `time bash .ci/run`), with no other simulation running. It is inside the 30 minutes of wall time and over the aim of about 150 CPU-minutes. The spec check of weat.toml took 1166 s of it, against 1553 s in the run of commit 3466306 before KLU, when only the core was drawn. The earlier runs of the same work on this machine varied by about a fifth.
 
 ## Sign-off and tests
 
-The project needs `signoff`, the sign-off command installed on the build machine, together with ngspice, Yosys, Icarus Verilog, Magic, netgen, KLayout, OpenVAF, OpenROAD and the OpenROAD flow scripts in $FLOW_HOME. `signoff run signoff/weat.toml` simulates every bench at the typical, slow and fast corners and holds each figure to the specification's limits. signoff/weat_vtx_core.toml checks the drawn core: DRC, LVS, extraction and its own row. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which also lists what is not built yet.
+The project needs `signoff`, the sign-off command installed on the build machine, together with ngspice, Yosys, Icarus Verilog, Magic, netgen, KLayout, OpenVAF, OpenROAD and the OpenROAD flow scripts in $FLOW_HOME. `signoff run signoff/weat.toml` simulates every bench at the typical, slow and fast corners and holds each figure to the specification's limits. signoff/weat_vtx_core.toml, weat_buf.toml, weat_dac.toml and weat_bias.toml check the drawn blocks (DRC, LVS, extraction and each one's own row). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which also lists what is not built yet.
 
 | Command | Does |
 |---|---|
 | `make sim` | builds the logic and runs the whole wake-up at typical, printing its figures |
-| `make layout` | draws the extractor core into build/layout/weat_vtx_core.gds |
-| `make layout-png` | renders doc/vtx_core_layout.png from that GDS |
+| `make layout` | draws every drawn block into build/layout/ |
+| `make layout-png` | renders each drawn block's plot in doc/ from its GDS |
 | `make crossings` | runs each block bench once at the specification's crossings, outside CI |
 | `make model` | compiles the Verilog-A model |
 | `make model-records` | fits the model at three corners and writes doc/model_records.md and its plots, outside CI |

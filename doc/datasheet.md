@@ -2,7 +2,7 @@
 
 WEAT puts the threshold voltage of a local nfet_01v8 on the sample capacitor of the MCU's ADC. The threshold falls by about 0.9 mV/K and is linear in temperature to within about 1 K from -40 to 125 C, so firmware reads the die temperature with one ADC conversion. A threshold-voltage extractor biases a reference device so that its threshold appears at node VT. A two-stage Miller buffer copies VT onto VOUT, and its offset is trimmed at every wake-up by a successive-approximation search that uses the buffer itself as the preamplifier. No separate comparator offset enters the result.
 
-The sensor draws no current between readings. Firmware raises EN, waits for READY (9.5 us at most with a 2 MHz clock, or a fixed 20 us), converts VOUT and the supply, and lowers EN again.
+The sensor draws no current between readings. Firmware raises EN, waits for READY (10.0 us at most with a 2 MHz clock, or a fixed 20 us), converts VOUT and the supply, and lowers EN again.
 
 ## Ports
 
@@ -36,14 +36,14 @@ EN is asynchronous, so the times below run from the earliest phase of EN, just b
 
 | Setting | Clocks a bit | Wait clocks | Settle clocks | First trial after EN | READY after EN | Status |
 |---|---|---|---|---|---|---|
-| default | 1 | 6 | 4 | 3.5 us | 9.0 to 9.5 us | product setting |
+| default | 1 | 7 | 4 | 4.0 us | 9.5 to 10.0 us | product setting |
 | two-clock | 2 | 8 | 6 | 4.5 us | 14.5 to 15.0 us | the co-simulated view's alternative netlist |
 
-The times follow (wait + 1) clock periods to the first trial and (wait + 1 + 7 x bits + settle) to READY, and the wake bench reads READY 9.01 us after an EN raised 10 ns before an edge and 9.40 us after one raised 0.4 us before it (`signoff sim signoff/weat.toml wake --corner tt`, extracted core). The settings are the parameters CLOCKS_PER_BIT, WAIT_CLOCKS and SETTLE_CLOCKS of rtl/weat_ctrl.sv. The wait covers the extractor, which at the slow corner charges the bypassed filter capacitor for some 5 us (VT within 0.2 mV of final 6.28 us after EN, startup bench), and the DAC reference, whose 64 units lie within a tenth of a unit of final 1.1 to 1.6 us after EN at every corner and crossing (bias bench).
+The times follow (wait + 1) clock periods to the first trial and (wait + 1 + 7 x bits + settle) to READY, and the wake bench reads READY 9.51 us after an EN raised 10 ns before an edge and 9.90 us after one raised 0.4 us before it (wake bench at tt, CI run of commit 4a970e6, every drawn block extracted). The settings are the parameters CLOCKS_PER_BIT, WAIT_CLOCKS and SETTLE_CLOCKS of rtl/weat_ctrl.sv. The wait covers the extractor, which at the slow corner charges the bypassed filter capacitor for some 5 us (VT within 0.2 mV of final 6.28 us after EN, startup bench), and the DAC reference, whose 64 units lie within a tenth of a unit of final 2.68 us after EN at slow with every block extracted (bias sim). The seventh clock of wait is there because at slow, with EN just before an edge, a first trial at 3.5 us still met VT rising through the extracted input paths (doc/failures.md).
 
 ![Wake-up at tt](wake_transient.png)
 
-The plot is made by `make plots` from a wake run at tt (extracted core). VOUT follows the extractor as the loop starts, is held while CAL is high, and settles onto VT within 0.2 mV (grey band) 7.5 us after EN. The short step of VT 5.9 us after EN is the bypass switch's charge as FILT rises, while CAL still holds the buffer in the search.
+The plot is made by `make plots` from a wake run at tt (every drawn block extracted). VOUT follows the extractor as the loop starts, is held while CAL is high, and settles onto VT within 0.2 mV (grey band) 8.0 us after EN. The short step of VT 6.4 us after EN is the bypass switch's charge as FILT rises, while CAL still holds the buffer in the search.
 
 ## Output and temperature
 
@@ -71,19 +71,19 @@ Both plots come from the Verilog-A model fitted at each corner by the model benc
 
 ## The reading
 
-One ADC conversion of VOUT carries the extractor's noise as filtered by the buffer's input low-pass, the buffer's own noise and the kT/C of the filter capacitor. The figures below are estimates from .noise at the trimmed closed loop, which is the state in which the ADC samples, integrated from 0.1 Hz to 100 MHz. ngspice has no periodic noise analysis, so the clocked search is not part of them, and flicker below 0.1 Hz (about 0.05 mV a decade by the plan's estimate) is not included. They come from the noise bench (`signoff sim signoff/weat.toml noise --corner C`, extracted core, other blocks as schematics), in kelvin by each corner's slope at the trimmed code.
+One ADC conversion of VOUT carries the extractor's noise as filtered by the buffer's input low-pass, the buffer's own noise and the kT/C of the filter capacitor. The figures below are estimates from .noise at the trimmed closed loop, which is the state in which the ADC samples, integrated from 0.1 Hz to 100 MHz. ngspice has no periodic noise analysis, so the clocked search is not part of them, and flicker below 0.1 Hz (about 0.05 mV a decade by the plan's estimate) is not included. They come from the noise bench in the CI run of commit 4a970e6 (every drawn block extracted), in kelvin by each corner's slope at the trimmed code.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| One conversion, 0.1 Hz to 100 MHz | 0.173 mV (0.195 K) | 0.148 mV (0.169 K) | 0.208 mV (0.234 K) |
+| One conversion, 0.1 Hz to 100 MHz | 0.168 mV (0.191 K) | 0.145 mV (0.166 K) | 0.203 mV (0.228 K) |
 | of which 0.1 Hz to 1 kHz | 0.051 mV | 0.052 mV | 0.053 mV |
 | of which 1 to 100 kHz | 0.070 mV | 0.067 mV | 0.076 mV |
-| of which 0.1 to 10 MHz | 0.122 mV | 0.103 mV | 0.150 mV |
-| Filter time constant | 0.72 us | 0.85 us | 0.60 us |
-| Noise held by the filter at its release, left at READY | 1.3 uV | 2.4 uV | 0.6 uV |
-| Slope at the trimmed code | -0.885 mV/K | -0.871 mV/K | -0.891 mV/K |
+| of which 0.1 to 10 MHz | 0.118 mV | 0.100 mV | 0.145 mV |
+| Filter time constant | 0.75 us | 0.89 us | 0.64 us |
+| Noise held by the filter at its release, left at READY | 1.6 uV | 2.8 uV | 0.9 uV |
+| Slope at the trimmed code | -0.883 mV/K | -0.870 mV/K | -0.889 mV/K |
 
-The filter is released 3.5 us before READY, so the noise that it holds at the release (0.15 to 0.21 mV) has decayed by more than four time constants when the ADC samples, and the bench adds what is left in quadrature. The project row reading_noise holds one conversion to 0.25 K at every corner. The ADC's own kT/C on its 2 pF sample capacitor, 0.045 mV (0.05 K), belongs to the ADC and is not included.
+The filter is released 3.5 us before READY, so the noise that it holds at the release (0.14 to 0.21 mV) has decayed by more than four time constants when the ADC samples, and the bench adds what is left in quadrature. The project row reading_noise holds one conversion to 0.25 K at every corner. The ADC's own kT/C on its 2 pF sample capacitor, 0.045 mV (0.05 K), belongs to the ADC and is not included.
 
 ### Repeatability between wake-ups
 
@@ -91,13 +91,13 @@ The trim is searched afresh at every wake-up. A part whose offset lies close to 
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Preamplifier noise, input-referred | 84 uV | 82 uV | 89 uV |
-| Quarter step | 61 uV | 52 uV | 73 uV |
-| Toggle of a part on a boundary, half a step | 0.138 K | 0.118 K | 0.164 K |
-| Toggle, rms over parts spread evenly between boundaries | 0.114 K | 0.102 K | 0.131 K |
-| One conversion with the toggle, rms over parts | 0.226 K | 0.198 K | 0.268 K |
+| Preamplifier noise, input-referred | 80 uV | 78 uV | 87 uV |
+| Quarter step | 59 uV | 49 uV | 72 uV |
+| Toggle of a part on a boundary, half a step | 0.134 K | 0.113 K | 0.163 K |
+| Toggle, rms over parts spread evenly between boundaries | 0.111 K | 0.098 K | 0.130 K |
+| One conversion with the toggle, rms over parts | 0.221 K | 0.193 K | 0.262 K |
 
-A reading repeated in a new wake-up therefore spreads by about 0.27 K rms at fast, more than one conversion within a wake-up. The one-clock search doubles the decision bandwidth and the lower first-stage gain raises the second stage's share, which together added about 0.01 K to the spread at fast over the two-clock design.
+A reading repeated in a new wake-up therefore spreads by about 0.26 K rms at fast, more than one conversion within a wake-up. The one-clock search doubles the decision bandwidth and the lower first-stage gain raises the second stage's share, which together added about 0.01 K to the spread at fast over the two-clock design.
 
 ### Averaging
 
@@ -105,20 +105,20 @@ Conversions within one wake-up share their noise unless they are at least three 
 
 ### Supply rejection
 
-Ripple on VDDA and VDDD together reaches VOUT as follows (ripple bench, `signoff sim signoff/weat.toml ripple --corner C`, AC at the trimmed closed loop with the filter engaged, extracted core):
+Ripple on VDDA and VDDD together reaches VOUT as follows (ripple bench, AC at the trimmed closed loop with the filter engaged, CI run of commit 4a970e6, every drawn block extracted):
 
 | Ripple frequency | tt | slow | fast |
 |---|---|---|---|
-| 10 kHz | -38.2 dB (0.014 K/mV) | -37.4 dB (0.015 K/mV) | -37.4 dB (0.015 K/mV) |
-| 100 kHz | -19.1 dB (0.126 K/mV) | -19.1 dB (0.127 K/mV) | -18.0 dB (0.141 K/mV) |
-| 1 MHz | -14.5 dB (0.213 K/mV) | -16.6 dB (0.170 K/mV) | -12.8 dB (0.257 K/mV) |
-| 10 MHz | -32.6 dB (0.026 K/mV) | -28.3 dB (0.044 K/mV) | -34.7 dB (0.021 K/mV) |
+| 10 kHz | -38.1 dB (0.014 K/mV) | -37.3 dB (0.016 K/mV) | -37.2 dB (0.015 K/mV) |
+| 100 kHz | -19.0 dB (0.127 K/mV) | -19.0 dB (0.129 K/mV) | -18.0 dB (0.142 K/mV) |
+| 1 MHz | -15.2 dB (0.198 K/mV) | -17.5 dB (0.154 K/mV) | -13.4 dB (0.240 K/mV) |
+| 10 MHz | -25.4 dB (0.061 K/mV) | -24.5 dB (0.068 K/mV) | -25.4 dB (0.061 K/mV) |
 
-The extractor passes ripple above its own loop bandwidth, and the input low-pass divides it above 250 kHz. One millivolt of ripple between 100 kHz and 1 MHz therefore reads as 0.13 to 0.26 K. Firmware should convert with the CPU in its wait state and with switching regulators, charge pumps and busy peripherals quiet, and where a ripple of known frequency cannot be stopped, average two conversions half its period apart.
+The extractor passes ripple above its own loop bandwidth, and the input low-pass divides it above 250 kHz. One millivolt of ripple between 100 kHz and 1 MHz therefore reads as 0.13 to 0.24 K. Firmware should convert with the CPU in its wait state and with switching regulators, charge pumps and busy peripherals quiet, and where a ripple of known frequency cannot be stopped, average two conversions half its period apart.
 
 ### Energy
 
-The wake bench integrates the supply current from EN to READY. A reading draws 0.77 nJ from VDDA at tt, 0.50 nJ at slow and 1.07 nJ at fast (`signoff sim signoff/weat.toml wake --corner C`, extracted core), over the 9.4 us from EN to READY. At two clocks a bit it drew 1.22 nJ at tt. VDDD gives 35 pJ at tt and 142 pJ at fast in the same runs. Most of it is the sign inverter, which conducts at its own trip for the 250 ns of each bit-start pulse. The figure counts the kit buffers and the sign inverter only, because the co-simulated logic draws no current in the simulation.
+The wake bench integrates the supply current from EN to READY. A reading draws 0.83 nJ from VDDA at tt, 0.47 nJ at slow and 1.18 nJ at fast (wake bench, CI run of commit 4a970e6, every drawn block extracted), over the 9.9 us from EN to READY. At two clocks a bit it drew 1.22 nJ at tt, before the blocks were drawn. VDDD gave 35 pJ at tt and 142 pJ at fast in the wake runs of commit 3466306, before the blocks were drawn. Most of it is the sign inverter, which conducts at its own trip for the 250 ns of each bit-start pulse. The figure counts the kit buffers and the sign inverter only, because the co-simulated logic draws no current in the simulation.
 
 ## Blocks
 
@@ -128,7 +128,11 @@ A self-biased beta multiplier with a 1:4 nfet pair and a res_high_po source resi
 
     I = n UT ln(4) / R
 
-which gives 0.67 uA at 27 C with n = 1.3. The pair runs at a gm/ID of 14, in moderate inversion, and the bias bench reads 1.00 uA at tt (`signoff sim signoff/weat.toml bias --corner tt`, schematic), 5.3 uA from VDDA in all with the DAC reference, and 0.42 us from EN to within 1 % of final. A start-up kicker leaves the zero-current state, and a separate reference branch of 200 unit rows gives the DAC its 10.1 nA unit current. The rows' drains reach their gates (NDAC) through 100 kohm, and a small error amplifier drives NDAC until the two agree, which settles the last percent that the fast-charge follower leaves. The 64 units of the first trial lie within a tenth of a unit of final 1.40 us after EN at tt and 1.59 us at slow.
+which gives 0.67 uA at 27 C with n = 1.3. The pair runs at a gm/ID of 14, in moderate inversion, and the bias bench reads 1.00 uA at tt, 6.3 uA from VDDA in all with the DAC reference and the cascode bias, and 1.00 us from EN to within 1 % of final (`signoff sim signoff/weat.toml bias --corner tt`, every drawn block extracted). A start-up kicker leaves the zero-current state, and a separate reference branch of 200 unit rows gives the DAC its unit current, 9.86 nA at tt. The rows' drains reach their gates (NDAC) through 100 kohm, and a small error amplifier drives NDAC until the two agree, which settles the last percent that the fast-charge follower leaves. The 64 units of the first trial lie within a tenth of a unit of final 2.15 us after EN at tt and 2.68 us at slow. A 1 uA copy into a long diode gives VCAS, the gate of the DAC's cascodes, about 0.85 V at every corner, and a switch holds it at VSS while EN is low.
+
+The bias is drawn by layout/bias.py, 146.9 by 192.7 um (28394 um2). The 1:4 pair is in common centroid, the source resistor is four 0.69 um strips between dummy strips, and the 200 reference units lie in rows of the DAC's unit geometry.
+
+![The drawn bias](bias_layout.png)
 
 ### Extractor (weat_vtx around weat_vtx_core)
 
@@ -148,7 +152,18 @@ A pfet_01v8_lvt pair (gm/ID 16 at 5 uA, 90 um2 a device) drives a cascoded secon
 
     f_u = gm1 / (2 pi Cc)
 
-about 5 MHz, and the loop bench on the 2 pF sample capacitor reads a phase margin of 70.5 deg and an open-loop gain of 81.1 dB at fast (`signoff sim signoff/weat.toml loop --corner fast`, extracted core). A low-pass of about 203 kohm (four res_high_po strips) and a 3 pF MIM sits between INP and the pair's gate, with a corner near 250 kHz, so that the extractor's white noise above it does not reach VOUT. A switch bypasses the resistor while FILT is low, so that VT settles at its own speed, and half-size dummies on both sides of it and of the INN switch take back their channel charge when FILT rises and when CAL falls. During the search CAL switches both capacitors out, so the buffer runs open loop as the preamplifier, and it must read a quarter step within one 500 ns bit. Its memory of the previous trial is cleared by EQ, which for the first 250 ns of the bit joins SENSE to the sign inverter's output and so holds AMP at the inverter's own trip, while LA recovers by itself. The first stage's gain is held low enough for LA's time constant to allow that, and a wide clamp keeps AMP low enough during an overdrive that the load PMOS do not kick the bias line. The preamp bench, a quarter step after an opposite full-scale code, leaves 221 ns at tt, 80 ns at slow and 215 ns at fast, less the flop's setup (`signoff sim signoff/weat.toml preamp --corner C`, extracted core).
+about 5 MHz, and the loop bench on the 2 pF sample capacitor reads a phase margin of 71.8 deg and an open-loop gain of 81.1 dB at fast (loop bench, CI run of commit 4a970e6, every drawn block extracted). A low-pass of about 203 kohm (four res_high_po strips) and a 3 pF MIM sits between INP and the pair's gate, with a corner near 250 kHz, so that the extractor's white noise above it does not reach VOUT. A switch bypasses the resistor while FILT is low, so that VT settles at its own speed, and half-size dummies on both sides of it and of the INN switch take back their channel charge when FILT rises and when CAL falls. During the search CAL switches both capacitors out, so the buffer runs open loop as the preamplifier, and it must read a quarter step within one 500 ns bit. Its memory of the previous trial is cleared by EQ, which for the first 250 ns of the bit joins SENSE to the sign inverter's output and so holds AMP at the inverter's own trip, while LA recovers by itself. The first stage's gain is held low enough for LA's time constant to allow that, and a wide clamp keeps AMP low enough during an overdrive that the load PMOS do not kick the bias line. The preamp bench, a quarter step after an opposite full-scale code, leaves 209 ns at tt, 181 ns at slow and 201 ns at fast, less the flop's setup (preamp bench, CI run of commit 4a970e6, every drawn block extracted).
+
+The buffer is drawn by layout/buffer.py, 96.5 by 159.5 um (15401 um2). The pair and the mirror loads are split into fingers, interleaved ABBA in two rows that cross, with dummies at each end, and LA, LB, AMP and SENSE share one short channel beside the pair, because their wiring sets the preamplifier's speed. PGATE and PBIAS run under supply tracks, apart from TAIL and PCASC, so that VT's rise after enable does not pull the bias current. The wiring of each matched pair is held equal, because a difference turns into offset during the search and its recovery. Read from the extraction (sum of the extracted capacitors on each net inside weat_buf, CI run of commit 4a970e6):
+
+| Net | Extracted wiring |
+|---|---|
+| LA | 56.1 fF |
+| LB | 55.9 fF |
+| INF, the pair's gate behind the filter | 64.1 fF (196.9 fF with the filter MIM's own 132.8 fF) |
+| INN, the pair's feedback gate | 63.6 fF |
+
+![The drawn buffer](buffer_layout.png)
 
 ### Trim DAC (weat_dac)
 
@@ -156,7 +171,13 @@ Each DAC unit of 10 nA steered from one side of the first-stage load to the othe
 
     step = 2 Iu / gm1
 
-which is 0.25 mV nominally and 0.24 mV by the model bench's fit at tt, over a range of about plus or minus 16 mV. The top four bits are thermometer-decoded into 15 segments and the low three are binary, so every code step stayed within 0.5 and 1.5 of the nominal step in each of 30 mismatch samples at each corner (trim bench, CI). One extra unit is steered during the search only, which lowers the trial point by half a step so that the search rounds.
+which is 0.25 mV nominally and 0.24 mV by the model bench's fit at tt, over a range of about plus or minus 16 mV. The top four bits are thermometer-decoded into 15 segments and the low three are binary, so every code step stayed within 0.59 and 1.27 of the nominal step in each of 30 mismatch samples at each corner (trim bench), and the drawn DAC's worst step error over 10 samples is 0.21 step at tt, 0.26 at slow and 0.15 at fast (dac bench in weat_dac.toml), both in the CI run of commit 4a970e6. One extra unit is steered during the search only, which lowers the trial point by half a step so that the search rounds.
+
+Each bit's and segment's drain join reaches its LA and LB switches through a cascode (w=1 l=0.5, in weak inversion), whose gate is VCAS. The units of a segment are spread over the array, so each join carries 40 to 80 fF of wiring, and without the cascode the join had to swing between LA's and LB's voltages on the segment's own 80 nA at every trial, which cost the preamplifier about 450 ns at slow. With the cascode only a node of about 3 fF swings. The units' drains then sit at 0.20 to 0.33 V, below the reference rows' drains at NDAC, which leaves the unit current 2.7 % below the reference at tt and 4.2 % at slow, and the trim range near plus or minus 15 mV.
+
+The DAC is drawn by layout/trim_dac.py, 117.6 by 130.2 um (15323 um2). Its 127 units form one array inside a ring of dummy units, each segment's units spread symmetrically about the centre and the binary bits at the centre. The switches, their cascodes and the kit's inverters and decode cells, placed from the kit's standard-cell GDS, lie in rows above the array.
+
+![The drawn trim DAC](trim_dac_layout.png)
 
 ### Logic (weat_ctrl)
 
@@ -164,38 +185,40 @@ rtl/weat_ctrl.sv holds the synchroniser, the wake sequence, the search, the filt
 
 ## Results
 
-Each figure names its run. `sim` is `signoff sim signoff/weat.toml BENCH --corner C`, and `CI` is the sign-off run (`signoff run`, tt, slow and fast, with the row's mismatch samples) of a clean clone of commit 3466306, made on 25 December 2026, which ended in SIGNOFF PASS for both configurations. The view is the extracted core with the other blocks as schematics unless it says model.
+Each figure names its run. `sim` is `signoff sim signoff/weat.toml BENCH --corner C`, and `CI` is the sign-off run (`signoff run` on every configuration, tt, slow and fast, with the row's mismatch samples) of a clean clone of commit 4a970e6, made on 25 December 2026, which ended in SIGNOFF PASS for all five configurations. In the view, "drawn blocks extracted" means the extractions of weat_vtx_core, weat_buf, weat_dac and weat_bias, with weat_vtx_drive, the kit cells and the estimated wiring between the blocks as schematics.
 
 | Row | Limit | Figure | View | Run |
 |---|---|---|---|---|
-| Enable to 0.2 mV of final | 20 us, stretch 10 us | 7.46 us (tt), 7.78 us (worst, slow) | extracted core | wake, CI |
-| Offset after trim | 0.5 mV | 0.147 mV (worst of 30 samples, fast) | extracted core | trim, CI |
-| Offset before trim, sigma | reported | 1.92 mV (tt), 1.96 mV (slow), 1.89 mV (fast) | extracted core | trim, CI 30 samples |
-| Deviation from line, -40 to 125 C | 2 K, stretch 1 K | 0.49 K (worst of 10 samples, tt), 0.46 K (slow), 0.41 K (fast) | extracted core | temp, CI 10 samples |
-| Supply shift, 1.62 to 1.98 V | 3 K | 1.17 K (slow) | extracted core | supply, CI |
-| Wake-up current, tt | 60 uA | 46.4 uA | extracted core | wake, CI |
-| Power-down current, VDDA | 1 uA | 0.301 uA (fast, 1.98 V, 125 C) | extracted core | pd, CI |
-| Logic leakage, VDDD | reported | 0.122 uA (fast) | extracted core | pd, CI |
-| Output against the extractor | 0.5 mV | 0.108 mV (worst, tt) | extracted core | wake, CI |
-| Output at READY against final | 0.2 mV | 0.016 mV (worst, slow) | extracted core | wake, CI |
-| Output with EN 10 ns before a clock edge | 0.5 mV; 0.2 mV at READY | 0.151 mV; 0.104 mV (worst, slow) | extracted core | wake, CI |
-| Buffer phase margin, 2 pF | 45 deg | 73.8 deg (tt), 70.5 deg (worst, fast) | extracted core | loop, CI |
-| Buffer gain margin | 10 dB | 25.3 dB (worst, fast) | extracted core | loop, CI |
-| Buffer open-loop gain | 80 dB | 81.1 dB (worst, fast) | extracted core | loop, CI |
-| Extractor phase margin, filter capacitor on VT | 45 deg | 60.6 deg (tt), 58.3 deg (worst, fast) | extracted core | loop, CI |
-| Bias start-up | 5 us | 0.88 us (tt), 0.95 us (worst, slow) | extracted core | startup, CI |
-| Extractor start-up | 10 us | 4.69 us (tt), 5.67 us (worst, slow) | extracted core | startup, CI |
-| Preamplifier slack, one clock a bit | 0 ns | 221 ns (tt), 80 ns (worst, slow) | extracted core | preamp, CI |
-| DAC code step, share of nominal | 0.5 to 1.5 | 0.71 to 1.21 over 30 samples at three corners | extracted core | trim, CI |
-| Model against transistors, Vout over temperature | 0.3 mV | 0.013 mV (tt), 0.247 mV (slow), 0.006 mV (fast) | model and extracted core | model, CI |
-| Noise of one conversion | 0.25 K | 0.195 K (tt), 0.169 K (slow), 0.234 K (fast) | extracted core | noise, CI |
-| Energy from VDDA, EN to READY | reported | 0.77 nJ (tt), 0.50 nJ (slow), 1.07 nJ (fast) | extracted core | wake, CI |
+| Enable to 0.2 mV of final | 20 us, stretch 10 us | 8.00 us (tt), 8.61 us (worst, slow) | drawn blocks extracted | wake, CI |
+| Offset after trim | 0.5 mV | 0.143 mV (worst of 30 samples, fast) | drawn blocks extracted | trim, CI |
+| Offset before trim, sigma | reported | 1.52 mV (tt), 1.53 mV (slow), 1.50 mV (fast) | drawn blocks extracted | trim, CI 30 samples |
+| Deviation from line, -40 to 125 C | 2 K, stretch 1 K | 0.43 K (tt), 0.46 K (slow), 0.48 K (worst of 10 samples, fast) | drawn blocks extracted | temp, CI 10 samples |
+| Supply shift, 1.62 to 1.98 V | 3 K | 1.08 K (slow) | drawn blocks extracted | supply, CI |
+| Wake-up current, tt | 60 uA | 47.5 uA | drawn blocks extracted | wake, CI |
+| Power-down current, VDDA | 1 uA | 0.302 uA (fast, 1.98 V, 125 C) | drawn blocks extracted | pd, CI |
+| Logic leakage, VDDD | reported | 0.131 uA (fast) | drawn blocks extracted | pd, CI |
+| Output against the extractor | 0.5 mV | 0.112 mV (worst, tt) | drawn blocks extracted | wake, CI |
+| Output at READY against final | 0.2 mV | 0.047 mV (worst, slow) | drawn blocks extracted | wake, CI |
+| Output with EN 10 ns before a clock edge | 0.5 mV; 0.2 mV at READY | 0.111 mV (worst, tt); 0.039 mV (worst, slow) | drawn blocks extracted | wake, CI |
+| Buffer phase margin, 2 pF | 45 deg | 75.0 deg (tt), 71.8 deg (worst, fast) | drawn blocks extracted | loop, CI |
+| Buffer gain margin | 10 dB | 24.6 dB (worst, fast) | drawn blocks extracted | loop, CI |
+| Buffer open-loop gain | 80 dB | 81.1 dB (worst, fast) | drawn blocks extracted | loop, CI |
+| Extractor phase margin, filter capacitor on VT | 45 deg | 60.6 deg (tt), 58.3 deg (worst, fast) | drawn blocks extracted | loop, CI |
+| Bias start-up | 5 us | 1.28 us (tt), 1.70 us (worst, slow) | drawn blocks extracted | startup, CI |
+| Extractor start-up | 10 us | 4.72 us (tt), 5.69 us (worst, slow) | drawn blocks extracted | startup, CI |
+| Preamplifier slack, one clock a bit | 0 ns | 209 ns (tt), 181 ns (worst, slow) | drawn blocks extracted | preamp, CI |
+| DAC code step, share of nominal | 0.5 to 1.5 | 0.59 to 1.27 over 30 samples at three corners | drawn blocks extracted | trim, CI |
+| DAC step error | 0.5 step | 0.26 step (worst of 10 samples, slow) | drawn DAC and bias extracted | dac, CI (weat_dac.toml) |
+| Extractor core deviation from line | 2 K | 0.324 K (worst, slow) | extracted core alone | core, CI (weat_vtx_core.toml) |
+| Model against transistors, Vout over temperature | 0.3 mV | 0.018 mV (tt), 0.242 mV (slow), 0.014 mV (fast) | model and drawn blocks extracted | model, CI |
+| Noise of one conversion | 0.25 K | 0.191 K (tt), 0.166 K (slow), 0.228 K (fast) | drawn blocks extracted | noise, CI |
+| Energy from VDDA, EN to READY | reported | 0.83 nJ (tt), 0.47 nJ (slow), 1.18 nJ (fast) | drawn blocks extracted | wake, CI |
 | Logic testbench, failed checks | 0 | 0 | RTL | logic, CI |
 | Unknown outputs after reset | 0 | 0 | gate-level netlist | logic, CI |
 | Routing violations | 0 | 0 | routed logic | flow, CI |
 | Worst slack with 5 % derate | 0 ns | 0.59 ns (slow), 0.11 ns (fast) | routed logic | flow, CI |
 
-At slow the model's rounding lands one code away from the transistors' at one of the twelve temperatures, which is what brings its agreement to 0.247 mV there. The transistors' search ended on code 61 and the model's rounding on 62 at the sixth temperature, so that point lies near the boundary between the two codes.
+At slow the model's rounding lands one code away from the transistors' at one of the twelve temperatures (code_misses = 1 in the model bench's output, CI run of commit 4a970e6), which is what brings its agreement to 0.242 mV there, so that point lies near the boundary between two codes.
 
 The noise row is a project row of signoff/weat.toml. The supply rejection of the section on the reading comes from sim runs of the ripple bench on the same design, which the CI run also prints as reported rows.
 
@@ -205,7 +228,7 @@ The two-clock setting (two clocks a bit, 8 clocks of wait and 6 of settle) was t
 
 ## Unmet rows
 
-The binding rows, the stretch rows and the project row on the reading's noise are met at tt, slow and fast. No row is claimed out of reach, and signoff/pending lists every open item, which are the blocks not drawn yet.
+The binding rows, the stretch rows, the project row on the reading's noise and each drawn block's own row are met at tt, slow and fast, on the drawn blocks' extractions. No row is claimed out of reach. signoff/pending lists every open item, which are the extractor's drive and the assembled macro, not drawn yet. The budget of about 150 CPU-minutes for CI is missed (169 CPU-minutes in the CI run of commit 4a970e6), and the crossings of doc/crossings.md have not been rerun on the extractions.
 
 ## Model
 
