@@ -33,15 +33,15 @@ xsign sense 0 0 vddd vddd sign sky130_fd_sc_hd__inv_1
 xsample vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * pair copies for the saturation margin
-* Each copy takes its four terminal voltages from the pair's own nets through ideal sources, so it
-* carries the pair's current and loads nothing.
+* Each copy is the pair's finger, eight times, and takes its four terminal voltages from the pair's own nets
+* through ideal sources, so it carries the pair's current and loads nothing.
 ecopy_tail copy_tail 0 xbuf.tail 0 1
 ecopy_la copy_la 0 la 0 1
 ecopy_lb copy_lb 0 lb 0 1
 ecopy_inf copy_inf 0 xbuf.inf 0 1
 ecopy_inn copy_inn 0 xbuf.inn 0 1
-xpair_copy_p copy_la copy_inf copy_tail vdda sky130_fd_pr__pfet_01v8_lvt w=60 l=1.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
-xpair_copy_n copy_lb copy_inn copy_tail vdda sky130_fd_pr__pfet_01v8_lvt w=60 l=1.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xpair_copy_p copy_la copy_inf copy_tail vdda sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1.5 m=8 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xpair_copy_n copy_lb copy_inn copy_tail vdda sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1.5 m=8 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
 * buffer loop broken at fb
 lbreak vout fb 1e12
