@@ -126,7 +126,7 @@ The datasheet is doc/datasheet.md.
 
 The wake benches run the logic as its synthesised gate-level netlist in Icarus inside ngspice (d_cosim, build/logic/weat_ctrl_cosim.spice), because the kit's flop netlists lose state bits in a transient. The power-down bench runs the same netlist typed out as kit-cell transistors (build/logic/weat_ctrl.spice) for the logic's leakage. Every other bench has no logic, and drives the trim bits and CAL through kit buffers.
 
-Every bench but the noise and DAC benches solves with KLU, which printed the same figures at tt with a seventh to a quarter less CPU time (a trim, temperature and wake run each, side by side with the default solver; ngspice has no noise analysis with KLU, and KLU broke the DAC bench's operating-point sweep). The clean-clone CI run of commit 4a970e6, with every drawn block extracted, took 1693 s of wall time and 169 CPU-minutes on 8 cores (user time, `time bash .ci/run`), with no other simulation running. It is inside the 30 minutes of wall time and over the aim of about 150 CPU-minutes. The spec check of weat.toml took 1166 s of it, against 1553 s in the run of commit 3466306 before KLU, when only the core was drawn. The earlier runs of the same work on this machine varied by about a fifth.
+Every bench but the noise and DAC benches solves with KLU, which printed the same figures at tt with a seventh to a quarter less CPU time (a trim, temperature and wake run each, side by side with the default solver; ngspice has no noise analysis with KLU, and KLU broke the DAC bench's operating-point sweep). The clean-clone CI run of commit 4a970e6, with every drawn block extracted, took 1693 s of wall time and 169 CPU-minutes on 8 cores (user time, `time bash .ci/run`), with no other simulation running. It is inside the 30 minutes of wall time and over the aim of about 150 CPU-minutes. The spec check of weat.toml took 1166 s of it, against 1553 s in the run of commit 3466306 before KLU, when only the core was drawn. The clean-clone CI run of commit 2a8c0fd, which changed only the bench copies of the input pair after it, also ended in SIGNOFF PASS for all five configurations and took 2170 s and 217 CPU-minutes, over both aims, with the weat.toml spec check at 1464 s. The same work therefore varies by more than a quarter from run to run on this machine.
 
 ## Sign-off and tests
 
