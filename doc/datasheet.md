@@ -228,7 +228,7 @@ The two-clock setting (two clocks a bit, 8 clocks of wait and 6 of settle) was t
 
 ## Unmet rows
 
-The binding rows, the stretch rows, the project row on the reading's noise and each drawn block's own row are met at tt, slow and fast, on the drawn blocks' extractions. No row is claimed out of reach. signoff/pending lists every open item, which are the extractor's drive and the assembled macro, not drawn yet. The budget of about 150 CPU-minutes for CI is missed (169 CPU-minutes in the CI run of commit 4a970e6), and the crossings of doc/crossings.md have not been rerun on the extractions.
+The binding rows, the stretch rows, the project row on the reading's noise and each drawn block's own row are met at tt, slow and fast, on the drawn blocks' extractions. No row is claimed out of reach. signoff/pending lists every open item, which are the extractor's drive and the assembled macro, not drawn yet. The budget of about 150 CPU-minutes for CI is missed (169 CPU-minutes in the CI run of commit 4a970e6 and 217 in that of commit 2a8c0fd), and the crossings of doc/crossings.md have not been rerun on the extractions.
 
 ## Model
 
