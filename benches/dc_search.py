@@ -53,16 +53,26 @@ def circuit(netlist, injected=False):
     return text + spice.kit_cells(text)
 
 
+# a bench copy of a DAC unit on NDAC reads this run's unit current
+UNIT_COPY = ["xunit_copy unit_drain xanalog.ndac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+             "vunit_copy unit_supply unit_drain 0", "vunit_supply unit_supply 0 0.6"]
+
+
 def set_code(code, vdd):
     return [f"alter vt{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(BITS)]
+
+
+def search_state(temp, vdd, code=0, filt=True):
+    """Control lines that set the corner and hold the buffer in the search at code, the filter engaged or bypassed."""
+    return [f"option temp={temp}", f"alter vdda dc={vdd}", f"alter vddd dc={vdd}", f"alter ven dc={vdd}",
+            f"alter vcal dc={vdd}", f"alter vfilt dc={vdd if filt else 0}", *set_code(code, vdd)]
 
 
 def point(index, temp, vdd, codes=(), injected=None):
     """Control lines of one search at temp and vdd, then the closed loop at the found code and at codes."""
     tag = f"p{index}"
     lines = [f"alter iinjected dc={injected}"] if injected is not None else []
-    lines += [f"option temp={temp}", f"alter vdda dc={vdd}", f"alter vddd dc={vdd}", f"alter ven dc={vdd}",
-             f"alter vcal dc={vdd}", f"alter vfilt dc={vdd}", *set_code(0, vdd)]
+    lines += search_state(temp, vdd)
     for bit in reversed(range(BITS)):
         lines += [f"alter vt{bit} dc={vdd}", "op",
                   f"if v(sign) < {vdd / 2}", f"alter vt{bit} dc=0", f"echo {tag}_b{bit} = 0",

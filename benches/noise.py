@@ -13,10 +13,6 @@ BANDS = {"band_low": (0.1, 1e3), "band_mid": (1e3, 100e3), "band_high": (100e3, 
 PARAMS = dc_search.ROOT / "build" / "logic" / "weat_ctrl_params.spice"
 FILTERED = "xanalog.xbuf.inf"
 
-# a bench copy of a DAC unit on NDAC reads this run's unit current
-UNIT_COPY = ["xunit_copy unit_drain xanalog.ndac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-             "vunit_copy unit_supply unit_drain 0", "vunit_supply unit_supply 0 0.6"]
-
 
 def logic_params(path=PARAMS):
     """The logic's timing parameters as build/logic/weat_ctrl_params.spice gives them."""
@@ -99,7 +95,7 @@ def deck(env, control_lines, title):
     circuit += f"iprobe 0 {FILTERED} dc 0 ac 0\n"
     if "ac 1" not in circuit:
         raise dc_search.BenchError("the circuit has no injected current on LA")
-    return (f"* {title}\n" + env["header"] + "\n" + circuit + "\n".join(UNIT_COPY)
+    return (f"* {title}\n" + env["header"] + "\n" + circuit + "\n".join(dc_search.UNIT_COPY)
             + "\n.control\n" + "\n".join(control_lines) + "\n.endc\n.end\n")
 
 
