@@ -14,7 +14,8 @@ BOUND = 1e-6
 HALVINGS = 16
 
 WAKE = dc_search.ROOT / "benches" / "wake.sp"
-LA = "xtop.xanalog.la"
+VT = "xtop.xanalog.vt"
+GATES = ("xtop.xanalog.xbuf.inf", "xtop.xanalog.xbuf.inn")
 
 
 def balance():
@@ -100,11 +101,17 @@ def wake_circuit(netlist):
 
 
 def wake_control():
-    """Run, then the output against the extractor from READY on, and the code."""
+    """Run, then VT and the pair's gates at the first decision, the output against the extractor from READY on, and the code."""
     lines = ["run", "let t_end = time[length(time) - 1] - 1n",
              "meas tran logic_supply find v(vddd) at=1u", "let half = logic_supply / 2",
+             "meas tran t_search when v(xtop.cal)=half rise=1",
+             "meas tran t_decision when v(clk)=half rise=1 td=$&t_search",
+             f"meas tran vt_final find v({VT}) at=$&t_end", f"meas tran vt_decision find v({VT}) at=$&t_decision",
+             f"let gates = v({GATES[0]}) - v({GATES[1]})", "meas tran gates_decision find gates at=$&t_decision",
+             "let vt_short_mv = (vt_final - vt_decision) * 1e3", "let gates_uv = gates_decision * 1e6",
+             "print vt_short_mv gates_uv",
              "meas tran t_ready when v(ready)=half rise=1",
-             "let difference = abs(v(vout) - v(xtop.xanalog.vt))",
+             f"let difference = abs(v(vout) - v({VT}))",
              "meas tran worst_error max difference from=$&t_ready to=$&t_end",
              "let vout_error_mv = worst_error * 1e3", "print vout_error_mv",
              "let code = 0"]
@@ -117,7 +124,7 @@ def wake_control():
 def wake_deck(env, offset_share):
     """EN 10 ns before a clock edge, the test current as a share of the full range, and 2 us past READY."""
     overrides = [".param en_before_edge=1", f".param offset_share={offset_share:.9g}",
-                 ".param stop_at={edge_at + wake_length + 2u}"]
+                 ".param stop_at={edge_at + wake_length + 2u}", f".save v(xtop.cal) v(clk) {' '.join(f'v({gate})' for gate in GATES)}"]
     return ("* weat first trial in the wake-up\n" + env["header"] + "\n" + wake_circuit(env["netlist"])
             + "\n".join(overrides) + "\n.control\n" + "\n".join(wake_control()) + "\n.endc\n.end\n")
 
@@ -138,8 +145,9 @@ def bench():
     current = test_current(trip_current, unit, keep_below, steps)
     found = spice.values(spice.run(wake_deck(env, current / (FULL_SCALE * unit)), env["folder"], "wake"))
     code = dc_search.one_number(found, "code")
-    return {"trip_na": 1e9 * trip_current, "step_na": 2e9 * unit, "test_na": 1e9 * current, "code": code,
-            "first_decision_ok": decision(code, steps > 0),
+    return {"trip_na": 1e9 * trip_current, "step_na": 2e9 * unit, "test_na": 1e9 * current,
+            "vt_short_mv": dc_search.one_number(found, "vt_short_mv"), "gates_uv": dc_search.one_number(found, "gates_uv"),
+            "code": code, "first_decision_ok": decision(code, steps > 0),
             "vout_error_mv": dc_search.one_number(found, "vout_error_mv")}
 
 

@@ -11,7 +11,7 @@ LOWEST = 0.1
 HIGHEST = 100e6
 BANDS = {"band_low": (0.1, 1e3), "band_mid": (1e3, 100e3), "band_high": (100e3, 10e6)}
 PARAMS = dc_search.ROOT / "build" / "logic" / "weat_ctrl_params.spice"
-FILTERED = "xanalog.xbuf.inf"
+FILTERED = "xanalog.xbuf.lowpass"
 
 
 def logic_params(path=PARAMS):

@@ -7,23 +7,19 @@ xinvcal CAL VSS VSS VDDA VDDA CALB sky130_fd_sc_hd__inv_1
 xinvfilt FILT VSS VSS VDDA VDDA FILTB sky130_fd_sc_hd__inv_1
 xinveq EQ VSS VSS VDDA VDDA EQB sky130_fd_sc_hd__inv_1
 
-* local bias gate
-* PBIAS reaches the mirrors through a switch, so an idle buffer neither loads nor drags the bias block
-xmgaten PBIAS EN PGATE VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmgatep PGATE ENB PBIAS VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmgateoff PGATE EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
 * tail, 10 uA
-xmtail1 TAIL PGATE VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmtail2 TAIL PGATE VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmtail3 TAIL PGATE VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmtail4 TAIL PGATE VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmtail5 TAIL PGATE VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmtail6 TAIL PGATE VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmtail7 TAIL PGATE VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmtail8 TAIL PGATE VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmtail9 TAIL PGATE VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmtail10 TAIL PGATE VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The mirrors take PBIAS itself, with no enable switch, and so start with the bias. A mirror gate parked
+* at VDDA and joined to PBIAS at enable throws the running bias back toward zero current.
+xmtail1 TAIL PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtail2 TAIL PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtail3 TAIL PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtail4 TAIL PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtail5 TAIL PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtail6 TAIL PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtail7 TAIL PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtail8 TAIL PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtail9 TAIL PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtail10 TAIL PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input low-pass, 250 kHz at tt
 * The time constant spans 0.48 to 0.88 us over the passive corners and temperature, and the logic
@@ -31,16 +27,25 @@ xmtail10 TAIL PGATE VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd
 xrfilt1 INP FILTR1 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 xrfilt2 FILTR1 FILTR2 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 xrfilt3 FILTR2 FILTR3 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-xrfilt4 FILTR3 INF VSS sky130_fd_pr__res_high_po w=0.35 l=50
-xcfilt INF VSS sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5
+xrfilt4 FILTR3 LOWPASS VSS sky130_fd_pr__res_high_po w=0.35 l=50
+xcfilt LOWPASS VSS sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5
 
 * filter bypass while the extractor settles
 * A few kohm even at slow and -40 C, so VT sees the capacitor within 10 ns, and no DC current to drop a
 * voltage. The half-size dummies take back the channel charge at the release, because VT alone is a
 * small node and jumped by some 14 mV at slow without them.
-xmbypass INP FILTB INF VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmbypass INP FILTB LOWPASS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xmbypassdummyin INP FILT INP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmbypassdummyout INF FILT INF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmbypassdummyout LOWPASS FILT LOWPASS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* pair gates, each behind a matched switch from the filter node
+* In the search both gates reach the filter node through equal switches into equal loads, so they agree
+* while VT still rises in the first trial. The INF switch is on while the buffer is enabled, and its gate
+* sits at the same logic level as CAL.
+xmgateinf INF EN LOWPASS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmincal INN CAL LOWPASS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* half the gate of the INN switch, to take back the charge that it leaves on the filter capacitor as CAL falls
+xmincaldummy LOWPASS CALB LOWPASS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair, n-well on VDDA
 * gm/id 16 at 5 uA, 90 um2 each, drawn as eight fingers in common centroid
@@ -80,31 +85,31 @@ xmcs2 CASC LA VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 
 * cascode
 xmcasc1 AMP NCASC CASC VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmcasc2 AMP NCASC CASC VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmload21 PCASC PGATE VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmload22 PCASC PGATE VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmload23 PCASC PGATE VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmload24 PCASC PGATE VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmload25 PCASC PGATE VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmload26 PCASC PGATE VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmload27 PCASC PGATE VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmload28 PCASC PGATE VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmload29 PCASC PGATE VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmload210 PCASC PGATE VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmload211 PCASC PGATE VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmload212 PCASC PGATE VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmload213 PCASC PGATE VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmload214 PCASC PGATE VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmload215 PCASC PGATE VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmload216 PCASC PGATE VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmload217 PCASC PGATE VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmload218 PCASC PGATE VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmload219 PCASC PGATE VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmload220 PCASC PGATE VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmload21 PCASC PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmload22 PCASC PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmload23 PCASC PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmload24 PCASC PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmload25 PCASC PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmload26 PCASC PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmload27 PCASC PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmload28 PCASC PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmload29 PCASC PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmload210 PCASC PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmload211 PCASC PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmload212 PCASC PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmload213 PCASC PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmload214 PCASC PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmload215 PCASC PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmload216 PCASC PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmload217 PCASC PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmload218 PCASC PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmload219 PCASC PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmload220 PCASC PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpcasc1 AMP VCP PCASC VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmpcasc2 AMP VCP PCASC VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * cascode bias, 1 uA each
-xmcbp NCASC PGATE VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcbp NCASC PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmcbn NCASC NCASC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmcpn VCP NCASC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * long diode leaves 0.2 V across the load at the slow corner
@@ -120,10 +125,6 @@ xmmillb2 MILLB CALB LA VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd
 
 * inverting input, fed from the sense of VOUT
 xminfb INN CALB FB VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* Minimum width, and twice minimum length so that the dummy can be half its gate. The dummy takes back
-* the half of the channel charge that the switch leaves on the filter capacitor as CAL falls.
-xmincal INN CAL INF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmincaldummy INF CALB INF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * output switch
 xmout VOUT CALB AMP VSS sky130_fd_pr__nfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -146,13 +147,18 @@ xmtripn SENSE EQ SIGN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 xmtripp SENSE EQB SIGN VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * la floor
-* a follower from the pair's common source stops LA about 0.2 V under its trip level after an overdrive
-* and is off at the operating point
-xmlaclamp VDDA TAIL LA VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* A follower from the pair's common source stops LA a few hundred millivolts under its trip level
+* after an overdrive. Its leak at the operating point follows VT through TAIL, so it shifts a first
+* trial taken while VT still rises. Four minimum devices leak 0.9 nA there at slow, where one w=1 l=0.5
+* leaked 5 nA, a third of a step.
+xmlaclamp1 VDDA TAIL LA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmlaclamp2 VDDA TAIL LA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmlaclamp3 VDDA TAIL LA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmlaclamp4 VDDA TAIL LA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * amp clamps for the search, off near the trip point
 * The high clamp is wide to keep AMP low enough for the load PMOS to stay near saturation at slow. With
-* w=2 they came out of triode as AMP was reset and kicked 14 mV onto PGATE, which took some 300 ns to
+* w=2 they came out of triode as AMP was reset and kicked 14 mV onto PBIAS, which took some 300 ns to
 * recover. Both clamps are cut off by CAL in the closed loop, so the wide one adds no leakage on AMP there.
 xmclampen CLAMPD CAL VDDA VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmclamplo CLAMPD NCASC AMP VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58

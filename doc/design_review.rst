@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, and a second reading of the plan and the specification added three cases (C1 to C3). The first whole circuit was reviewed again (R10 to R15), and so was the plan as changed after it (R16 to R20). The plan for the fast wake-up and the drawn macro (R21 to R25), the finished design's reading (R26, R27), the plan for the reading (R28 to R32) and the planted faults against the drawn blocks (R33) came last. Each finding below has its fix, or the reason for none, and the test or run that covers it. Figures come from the schematic at the typical corner unless a row says otherwise. The status says what has been run so far.
+The plan was reviewed before design work, and a second reading of the plan and the specification added three cases (C1 to C3). The first whole circuit was reviewed again (R10 to R15), and so was the plan as changed after it (R16 to R20). The plan for the fast wake-up and the drawn macro (R21 to R25), the finished design's reading (R26, R27), the plan for the reading (R28 to R32) the planted faults against the drawn blocks (R33) and the first trial while VT still rises (R34) came last. Each finding below has its fix, or the reason for none, and the test or run that covers it. Figures come from the schematic at the typical corner unless a row says otherwise. The status says what has been run so far.
 
 .. list-table::
    :header-rows: 1
@@ -208,7 +208,7 @@ The plan was reviewed before design work, and a second reading of the plan and t
    * - R30
      - The INN-to-INP switch dumps its channel charge on the filter capacitor when CAL falls.
      - medium
-     - A minimum-width switch at twice minimum length beside a half-length dummy driven by CALB, and half-size dummies on both sides of the bypass switch. The extractor's loop and start-up benches run with the bypassed capacitor on VT.
+     - A switch at twice minimum length beside a half-length dummy driven by CALB, and half-size dummies on both sides of the bypass switch. The extractor's loop and start-up benches run with the bypassed capacitor on VT.
      - wake function and ready_settled; loop and startup with FILT low
      - run in CI
    * - R31
@@ -228,4 +228,10 @@ The plan was reviewed before design work, and a second reading of the plan and t
      - high
      - Both buffer faults patch circuit/buffer.spice and layout/buffer.py together, with `make layout` (and `make layout model` for the cascode fault) as their build, so LVS still matches and the extraction carries the slip.
      - signoff run's faults check on weat.toml
+     - run in CI
+   * - R34
+     - At slow VT rises through the first trial, and INN's lag, the bias thrown back at enable and the clamp's leak misread a quarter step.
+     - high
+     - Matched gate switches, mirrors on PBIAS, smaller clamp.
+     - first_trial rows
      - run in CI

@@ -21,11 +21,11 @@ PORTS = ["VDDA", "VSS", "EN", "CAL", "FILT", "EQ", "INP", "FB", "VOUT", "SENSE",
 # SENSE beside SIGN takes the sign inverter's gain as Miller capacitance, so neither may run beside
 # the other group.
 GROUPS = [
-    ["PGATE", "PBIAS"],
+    ["PBIAS"],
     ["TAIL", "NCASC", "VCP"],
     ["PCASC"],
     ["EN", "ENB", "CAL", "CALB", "FILT", "FILTB", "EQ", "EQB", "SIGN"],
-    ["AMP", "CASC", "CLAMPD", "CLAMPS", "SENSE", "VOUT", "MILLA", "MILLR", "MILLB", "INP", "FB"],
+    ["AMP", "CASC", "CLAMPD", "CLAMPS", "SENSE", "VOUT", "MILLA", "MILLR", "MILLB", "INP", "LOWPASS", "FB"],
     ["INF", "LA", "LB", "INN"],
 ]
 SHIELDS = ["VDDA", "VDDA", "VDDA", "VSS", "VDDA", "VSS"]
@@ -46,11 +46,11 @@ TRIM = {"LB": 14.0}
 # LA and LB keep an empty track either side
 SPACED = {"LA", "LB"}
 
-# The mirror gate and its bias port lie lowest in a channel, where fewer risers cross them, with
-# a supply track above, and their columns run outside the block's left edge, clear of every
-# device and of the other columns. TAIL swings with the input at start-up, and charge coupled
-# into PGATE held back the bias block's reference by some 2 %.
-EDGE = ["PGATE", "PBIAS"]
+# The mirror gate lies lowest in a channel, where fewer risers cross it, with a supply track above,
+# and its column runs outside the block's left edge, clear of every device and of the other
+# columns. TAIL swings with the input at start-up, and charge coupled into the mirror gate held
+# back the bias block's reference by some 2 %.
+EDGE = ["PBIAS"]
 
 TRACK_PITCH = 0.56
 COLUMN_PITCH = 0.8
@@ -131,7 +131,7 @@ class Capacitor:
 
 
 class Strips:
-    """The input filter's four strips in series from INP to INF, and the Miller nulling strip beside them."""
+    """The input filter's four strips in series from INP to LOWPASS, and the Miller nulling strip beside them."""
 
     LENGTH = 50.0
     NULLING = 8.0
@@ -156,7 +156,7 @@ class Strips:
 
         # the input end steps past the right joint to rise
         drawing.rect("met1", right + 2.0, centers[0] - 0.125, right + 2.72, centers[0] + 0.125)
-        terminals = [("INP", right + 2.6, centers[0], "up"), ("INF", right + 1.2, centers[-1], "up")]
+        terminals = [("INP", right + 2.6, centers[0], "up"), ("LOWPASS", right + 1.2, centers[-1], "up")]
 
         # nulling strip, twice as wide
         start = right + 8.0
@@ -301,7 +301,7 @@ def lay_tracks(drawing, terminals, base, downward):
     return base + len(rows) * TRACK_PITCH
 
 
-FAST = ["AMP", "SENSE", "TAIL", "PCASC", "NCASC", "CASC", "PGATE", "MILLA", "MILLR", "MILLB"]
+FAST = ["AMP", "SENSE", "TAIL", "PCASC", "NCASC", "CASC", "MILLA", "MILLR", "MILLB"]
 
 
 def column_order(levels):
@@ -345,7 +345,7 @@ def floorplan(library):
     diode = {"A": ("LA", "LA", "VSS"), "B": ("LB", "LB", "VSS"), "D": ("VSS", "VSS", "VSS")}
     stage = {"C": ("CASC", "LA", "VSS"), "K": ("AMP", "NCASC", "CASC")}
     cascode = {"N": ("NCASC", "NCASC", "VSS"), "P": ("VCP", "NCASC", "VSS"), "D": ("VSS", "VSS", "VSS")}
-    mirror = {"T": ("TAIL", "PGATE", "VDDA"), "L": ("PCASC", "PGATE", "VDDA"), "C": ("NCASC", "PGATE", "VDDA"),
+    mirror = {"T": ("TAIL", "PBIAS", "VDDA"), "L": ("PCASC", "PBIAS", "VDDA"), "C": ("NCASC", "PBIAS", "VDDA"),
               "D": ("VDDA", "VDDA", "VDDA")}
 
     def n(table, pattern, w, l, pitch=None):
@@ -354,14 +354,15 @@ def floorplan(library):
     def p(table, pattern, w, l, pitch=None, lvt=False):
         return Line(Row(units(pattern, table), w, l, "p", pitch or l + 1.0, "VDDA", lvt=lvt))
 
-    nmos = {"g": ("PBIAS", "EN", "PGATE"), "s": ("SENSE", "CAL", "AMP"), "o": ("SENSE", "CALB", "VSS"),
-            "b": ("INP", "FILTB", "INF"), "i": ("INP", "FILT", "INP"), "f": ("INF", "FILT", "INF"),
-            "c": ("INF", "CALB", "INF"), "n": ("INN", "CAL", "INF"), "m": ("MILLA", "CALB", "AMP"),
+    nmos = {"s": ("SENSE", "CAL", "AMP"), "o": ("SENSE", "CALB", "VSS"),
+            "b": ("INP", "FILTB", "LOWPASS"), "i": ("INP", "FILT", "INP"), "f": ("LOWPASS", "FILT", "LOWPASS"),
+            "c": ("LOWPASS", "CALB", "LOWPASS"), "n": ("INN", "CAL", "LOWPASS"), "j": ("INF", "EN", "LOWPASS"),
+            "m": ("MILLA", "CALB", "AMP"),
             "k": ("INN", "CALB", "FB"), "M": ("MILLB", "CALB", "LA"), "e": ("CLAMPD", "CAL", "VDDA"),
             "E": ("CLAMPS", "CAL", "VSS"), "v": ("VOUT", "CALB", "AMP"), "t": ("SENSE", "EQ", "SIGN"),
             "l": ("VDDA", "TAIL", "LA"), "a": ("AMP", "ENB", "VSS"), "V": ("VOUT", "ENB", "VSS"),
             "C": ("CLAMPD", "NCASC", "AMP")}
-    pmos = {"g": ("PGATE", "ENB", "PBIAS"), "o": ("PGATE", "EN", "VDDA"), "s": ("SENSE", "CALB", "AMP"),
+    pmos = {"s": ("SENSE", "CALB", "AMP"),
             "t": ("SENSE", "EQB", "SIGN"), "h": ("CLAMPS", "VCP", "AMP"), "c": ("AMP", "VCP", "PCASC"),
             "d": ("VCP", "VCP", "VDDA")}
 
@@ -373,12 +374,12 @@ def floorplan(library):
 
     return [
         # filter and Miller capacitors, then the strips
-        (0.8, Band([Capacitor(38.5, "INF", "VSS"), Capacitor(35.0, "MILLR", "MILLB")], 2.5)),
+        (0.8, Band([Capacitor(38.5, "LOWPASS", "VSS"), Capacitor(35.0, "MILLR", "MILLB")], 2.5)),
         (1.0, Band([Strips()], 1.0)),
 
-        # input and bias switches, cascode bias nfets and the control inverters
-        (1.6, Band([n(nmos, "g", 1, 0.15), n(nmos, "b", 0.84, 0.15), n(nmos, "ifc", 0.42, 0.15),
-                    n(nmos, "n", 0.42, 0.3), n(nmos, "k", 8, 0.15), n(cascode, "DNPD", 0.5, 5, 6.0),
+        # input switches, the matched gate switches side by side, cascode bias nfets and the control inverters
+        (1.6, Band([n(nmos, "b", 0.84, 0.15), n(nmos, "if", 0.42, 0.15), n(nmos, "c", 2, 0.15),
+                    n(nmos, "jn", 2, 0.3), n(nmos, "k", 8, 0.15), n(cascode, "DNPD", 0.5, 5, 6.0),
                     Cells(library, [{"A": "EN", "Y": "ENB"}, {"A": "CAL", "Y": "CALB"},
                                     {"A": "FILT", "Y": "FILTB"}, {"A": "EQ", "Y": "EQB"}])], 1.0)),
 
@@ -387,13 +388,13 @@ def floorplan(library):
         # away from the gates on TAIL, NCASC and VCP, because EQ kicked TAIL by 3 mV through the
         # gate risers and LA carried the kick into AMP.
         (1.0, Band([Quad(*load_rows), n(diode, "DABD", 1.1, 2, 3.2), n(stage, "CCKK", 12, 1, 2.7)], 1.0)),
-        (1.6, Band([Quad(*pair_rows, falling=("LA", "LB")), n(nmos, "MM", 8, 0.15), n(nmos, "l", 1, 0.5),
+        (1.6, Band([Quad(*pair_rows, falling=("LA", "LB")), n(nmos, "MM", 8, 0.15), n(nmos, "llll", 0.42, 0.15),
                     p(pmos, "cc", 10, 0.5), p(pmos, "h", 10, 0.5), p(pmos, "s", 1, 0.35, lvt=True),
                     n(nmos, "so", 1, 0.15), n(nmos, "C", 6, 0.5), n(nmos, "eE", 4, 0.15), n(nmos, "v", 6, 0.35),
                     n(nmos, "m", 8, 0.15), p(pmos, "t", 1, 0.5), n(nmos, "aVt", 1, 0.5)], 1.0)),
 
-        # mirrors off PGATE, tail and load fingers interleaved in two rows, and the cascode bias diode
-        (1.6, Band([p(mirror, "D" + "TLL" * 5 + "D", 2, 2, 3.2), p(pmos, "go", 1, 0.15)], 2.0)),
+        # mirrors off PBIAS, tail and load fingers interleaved in two rows, and the cascode bias diode
+        (1.6, Band([p(mirror, "D" + "TLL" * 5 + "D", 2, 2, 3.2)], 2.0)),
         (1.0, Band([p(mirror, "D" + "LLT" * 5 + "D", 2, 2, 3.2), p(mirror, "C", 2, 2, 3.2),
                     p(pmos, "d", 2, 12, 13.7)], 2.0)),
     ]

@@ -310,3 +310,11 @@ In the redrawn buffer the switched mirror gate PGATE ran beside TAIL and PCASC i
 ## First trial on the extracted blocks at slow
 
 With every block drawn, the wake case with EN raised just before a clock edge ended on code 64 in place of 61 at slow, 0.66 mV from the extractor, and the EN-pulse case read 0.59 mV (wake sim), so the first decision came out wrong. NDAC was within a tenth of a unit 2.68 us after EN (bias sim) against the first trial at 3.5 us, and VT settled as on the schematic (within 0.2 mV 6.32 us after EN against 6.28 us, startup sim), so the first trial sees VT still rising through the extracted input paths, as in "Extractor still slewing in the one-clock search". The share of each input path was not isolated. A seventh clock of wait puts the first trial 4.0 us after such an EN, and every wake row at slow is met again (0.088 mV), with READY 0.5 us later.
+
+## First trial while VT still rises
+
+The first-trial bench (a whole wake-up with EN 10 ns before a clock edge and a test current on LA a set number of steps from the first trial's trip at DC) read a quarter step on the keep side wrong at slow. It ended on code 63, 0.147 mV from the extractor, while tt and fast read every case right (first_trial sim). At slow the first decision comes while VT is still some 150 mV below its final value and rising at 0.3 to 0.5 V/us. Three faults turned that rise into an input.
+
+- INN followed INF through the minimum-width CAL switch into eight gates of the pair and lagged it by 0.5 to 0.7 mV, about three steps toward dropping the MSB. Both gates now reach the filter node (LOWPASS) through equal switches, w=2 l=0.3, the one to INF on while the buffer is enabled. They agree within 6 uV at the first decision at slow. With this alone the quarter step was still read wrong (code 63, first_trial sim with the schematic buffer).
+- The buffer's mirror gate sat at VDDA while EN_ANALOG was low and was joined to PBIAS two clocks after EN. Its charge threw the running bias back to near zero current, PBIAS crept back for some 3 us at slow and was still moving by 50 mV during the first trial. The mirrors now take PBIAS directly. The pull-up that parked the gate also leaked into PBIAS at fast and held the bias about 6 % low, so the unit current at fast rose from 13.7 to 14.5 nA.
+- The LA clamp (w=1 l=0.5) leaked 5 nA into LA at the operating point at slow, a third of a step. Its gate is TAIL, which follows VT, so the leak was absent while VT was low and the first trial saw a different offset from the later ones. With the first two faults mended the quarter step read right on the schematic buffer but wrong on its extraction. Four minimum devices in parallel leak 0.9 nA and read every case right at tt, slow and fast on the extraction. They hold LA less firmly after an overdrive, and the one-clock preamplifier slack at slow fell from 181 to 130 ns (one minimum device gave 52 ns, three gave 121 ns, preamp sim).
