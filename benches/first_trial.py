@@ -2,6 +2,8 @@
 
 import os
 import re
+import shutil
+from pathlib import Path
 
 import dc_search
 import spice
@@ -75,7 +77,24 @@ def test_current(trip_current, unit, keep_below, steps):
     return trip_current + toward_keep * steps * 2 * unit
 
 
-def wake_circuit(netlist):
+def run_files(text, folder):
+    """text with each file that it names under $ROOT copied into the run folder and named from there.
+
+    ngspice folds a deck to lower case, quoted paths included, so a path through a folder whose name holds a
+    capital would not be found.
+    """
+    def copy(match):
+        source = dc_search.ROOT / match[1]
+        if not source.is_file():
+            raise dc_search.BenchError(f"{source} is missing; make build writes it")
+        target = Path(folder) / source.name.lower()
+        shutil.copyfile(source, target)
+        return f"./{target.name}"
+
+    return re.sub(r"\$ROOT/([^\s\"\]]+)", copy, text)
+
+
+def wake_circuit(netlist, folder):
     """benches/wake.sp up to its control lines, with the cells of netlist in place of their schematics."""
     text = WAKE.read_text()
     body, found, _ = text.partition("\n.control")
@@ -95,7 +114,7 @@ def wake_circuit(netlist):
             raise dc_search.BenchError(f"wake.sp includes {include[1]}: {error}") from error
         names = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", included, re.MULTILINE | re.IGNORECASE)}
         if not names or not names <= defined:
-            parts.append(included.replace("$ROOT", str(dc_search.ROOT)))
+            parts.append(run_files(included, folder))
     text = "\n".join(parts + lines) + "\n"
     return text + spice.kit_cells(text)
 
@@ -125,7 +144,7 @@ def wake_deck(env, offset_share):
     """EN 10 ns before a clock edge, the test current as a share of the full range, and 2 us past READY."""
     overrides = [".param en_before_edge=1", f".param offset_share={offset_share:.9g}",
                  ".param stop_at={edge_at + wake_length + 2u}", f".save v(xtop.cal) v(clk) {' '.join(f'v({gate})' for gate in GATES)}"]
-    return ("* weat first trial in the wake-up\n" + env["header"] + "\n" + wake_circuit(env["netlist"])
+    return ("* weat first trial in the wake-up\n" + env["header"] + "\n" + wake_circuit(env["netlist"], env["folder"])
             + "\n".join(overrides) + "\n.control\n" + "\n".join(wake_control()) + "\n.endc\n.end\n")
 
 

@@ -387,15 +387,15 @@ def floorplan(library):
         # three stay in the one channel between the two bands. The reset switches sit at the far end,
         # away from the gates on TAIL, NCASC and VCP, because EQ kicked TAIL by 3 mV through the
         # gate risers and LA carried the kick into AMP.
-        (1.0, Band([Quad(*load_rows), n(diode, "DABD", 1.1, 2, 3.2), n(stage, "CCKK", 12, 1, 2.7)], 1.0)),
+        (1.0, Band([Quad(*load_rows), n(diode, "DABD", 1.1, 2, 3.2), n(stage, "CCKK", 13, 1, 2.7)], 1.0)),
         (1.6, Band([Quad(*pair_rows, falling=("LA", "LB")), n(nmos, "MM", 8, 0.15), n(nmos, "llll", 0.42, 0.15),
                     p(pmos, "cc", 10, 0.5), p(pmos, "h", 10, 0.5), p(pmos, "s", 1, 0.35, lvt=True),
                     n(nmos, "so", 1, 0.15), n(nmos, "C", 6, 0.5), n(nmos, "eE", 4, 0.15), n(nmos, "v", 6, 0.35),
                     n(nmos, "m", 8, 0.15), p(pmos, "t", 1, 0.5), n(nmos, "aVt", 1, 0.5)], 1.0)),
 
-        # mirrors off PBIAS, tail and load fingers interleaved in two rows, and the cascode bias diode
-        (1.6, Band([p(mirror, "D" + "TLL" * 5 + "D", 2, 2, 3.2)], 2.0)),
-        (1.0, Band([p(mirror, "D" + "LLT" * 5 + "D", 2, 2, 3.2), p(mirror, "C", 2, 2, 3.2),
+        # mirrors off PBIAS, tail and load fingers interleaved in two rows with a dummy at each centre, and the cascode bias diode
+        (1.6, Band([p(mirror, "DTLLTLLTDLTLLTLLD", 2, 2, 3.2)], 2.0)),
+        (1.0, Band([p(mirror, "DLLTLLTLDTLLTLLTD", 2, 2, 3.2), p(mirror, "C", 2, 2, 3.2),
                     p(pmos, "d", 2, 12, 13.7)], 2.0)),
     ]
 

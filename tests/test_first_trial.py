@@ -75,18 +75,27 @@ def test_trip_control_bisects_the_first_trial():
 NETLIST = "\n".join(f".subckt {name} a b\n.ends {name}" for name in ("weat_bias", "weat_vtx_core", "weat_buf", "weat_dac"))
 
 
-def test_wake_circuit_takes_the_drawn_cells_from_the_netlist():
-    text = first_trial.wake_circuit(NETLIST)
+def test_wake_circuit_takes_the_drawn_cells_from_the_netlist(tmp_path):
+    text = first_trial.wake_circuit(NETLIST, tmp_path)
     for name in ("weat_top", "weat_analog", "weat_vtx", "weat_ctrl"):
         assert f".subckt {name} " in text.lower()
     assert "xmincal" not in text.lower()
-    assert "$ROOT" not in text and str(ROOT / "build" / "logic" / "weat_ctrl.vvp") in text
     assert ".control" not in text and ".include" not in text.lower()
     assert ".subckt sky130_fd_sc_hd__buf_2" in text
 
 
-def test_wake_deck_overrides_come_after_the_bench_own():
-    env = {"header": "* header", "netlist": NETLIST}
+def test_run_files_are_copied_under_lower_case_names(tmp_path):
+    folder = tmp_path / "Run"
+    folder.mkdir()
+    text = first_trial.run_files('sim_args=["$ROOT/build/logic/weat_ctrl.vvp"]', folder)
+    assert text == 'sim_args=["./weat_ctrl.vvp"]'
+    assert (folder / "weat_ctrl.vvp").read_bytes() == (ROOT / "build" / "logic" / "weat_ctrl.vvp").read_bytes()
+    with pytest.raises(dc_search.BenchError):
+        first_trial.run_files("$ROOT/build/no_such_file.vvp", folder)
+
+
+def test_wake_deck_overrides_come_after_the_bench_own(tmp_path):
+    env = {"header": "* header", "netlist": NETLIST, "folder": tmp_path}
     text = first_trial.wake_deck(env, 0.0123)
     assert text.rindex(".param offset_share=0.0123") > text.index(".param offset_share=0\n")
     assert text.rindex(".param en_before_edge=1") > text.index(".param en_before_edge=0\n")
