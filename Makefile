@@ -137,6 +137,7 @@ wake-two-clock: build
 
 # the wake-up plot of the datasheet, from a run at tt; outside CI
 plots: build
+	mkdir -p build/plots
 	signoff sim signoff/weat.toml wake --corner tt --out build/plots/wake | tee build/plots/wake.log
 	$(PYTHON) scripts/wake_plot.py build/plots/wake/spec/wake/tt/wake_waveform.txt doc/wake_transient.png \
 	  --title "wake-up at tt, default setting, drawn blocks extracted (signoff sim wake --corner tt)"

@@ -11,7 +11,7 @@ import spice
 FIRST_CODE = 64
 FULL_SCALE = 127
 
-# the trip is bracketed by 1 uA either way, about 70 steps at every corner, beyond the trim range
+# the trip is bracketed by 1 uA either way, 34 steps at fast and 69 at slow, far beyond a nominal part's trip
 BOUND = 1e-6
 HALVINGS = 16
 

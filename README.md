@@ -45,7 +45,7 @@ EN high starts the bias and the extractor at once. The logic sees EN through a t
 | weat_bias | circuit/bias.spice | beta multiplier on res_high_po with start-up and power-down, and the DAC reference |
 | weat_vtx | circuit/vtx.spice | extractor output stage, compensation, start-up and power-down |
 | weat_vtx_core | circuit/vtx_core.spice, layout/vtx_core.py | extracting block, offset generator and current feedback mirror, 16 units a group, drawn in common centroid |
-| weat_buf | circuit/buffer.spice | input low-pass with its bypass, pfet_01v8_lvt pair, switched Miller capacitor, search and output switches, feedback taken from FB |
+| weat_buf | circuit/buffer.spice | input low-pass with its bypass, matched switches from the filter node to the pair's gates, pfet_01v8_lvt pair, switched Miller capacitor, search and output switches, feedback taken from FB |
 | weat_dac | circuit/trim_dac.spice | 7-bit current-steering trim DAC, 4 thermometer and 3 binary bits, with the rounding unit (typed out by scripts/dac_netlist.py) |
 | weat_ctrl | rtl/weat_ctrl.sv | synchroniser, wake sequence, search, bit-start pulse, filter release and READY |
 | model | model/weat.va | Verilog-A model of VOUT(T, VDD), the trim residual and settling, compiled by OpenVAF |
@@ -54,45 +54,48 @@ The SPICE subcircuits are written by hand except weat_dac, which scripts/dac_net
 
 ## Results
 
-weat_vtx_core, weat_buf, weat_dac and weat_bias are drawn. Every bench of signoff/weat.toml simulates their extracted netlists (capacitance only), while weat_vtx_drive, the kit cells and weat_analog's estimated wiring between the blocks are simulated from their schematics. Every figure below comes from the clean-clone CI run of commit 4a970e6 (`signoff run` on every configuration, tt, slow and fast, with each row's mismatch samples), which ended in SIGNOFF PASS for all five, on that view. The extracted core alone (weat_vtx_core.toml) and each block's own row (weat_buf.toml, weat_dac.toml, weat_bias.toml) run on the same extractions.
+weat_vtx_core, weat_buf, weat_dac and weat_bias are drawn. Every bench of signoff/weat.toml simulates their extracted netlists (capacitance only), while weat_vtx_drive, the kit cells and weat_analog's estimated wiring between the blocks are simulated from their schematics. Every figure below comes from the clean-clone CI run of commit bebc3d4 (`signoff run` on every configuration, tt, slow and fast, with each row's mismatch samples), which ended in SIGNOFF PASS for all five, on that view. The extracted core alone (weat_vtx_core.toml) and each block's own row (weat_buf.toml, weat_dac.toml, weat_bias.toml) run on the same extractions.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | Extractor core deviation from line, -40 to 125 C | 2 K | 0.294 K (tt), 0.324 K (slow), 0.278 K (fast) | core, CI |
-| Enable to 0.2 mV of final | 20 us, stretch 10 us | 8.00 us (tt), 8.61 us (slow), 8.02 us (fast) | wake, CI |
+| Enable to 0.2 mV of final | 20 us, stretch 10 us | 8.41 us (tt), 8.74 us (slow), 8.16 us (fast) | wake, CI |
 | READY after EN | reported | 9.51 us (EN 10 ns before an edge), 9.90 us (EN 0.4 us before an edge), tt | wake, CI |
-| Wake-up current, tt | 60 uA | 47.5 uA | wake, CI |
-| Output against extractor | 0.5 mV | 0.112 mV (tt), 0.088 mV (slow), 0.110 mV (fast) | wake, CI |
-| Output at READY against final | 0.2 mV | 0.014 mV (tt), 0.047 mV (slow), 0.009 mV (fast) | wake, CI |
-| Output with 0.75 of the trim range on LA | 0.5 mV | 0.092 mV at worst (slow) | wake, CI |
-| Output with EN 10 ns before a clock edge | 0.5 mV; 0.2 mV at READY | 0.111 mV; 0.039 mV at READY (worst of each) | wake en_before_edge=1, CI |
+| Wake-up current, tt | 60 uA | 47.8 uA | wake, CI |
+| Output against extractor | 0.5 mV | 0.139 mV (tt), 0.032 mV (slow), 0.020 mV (fast) | wake, CI |
+| Output at READY against final | 0.2 mV | 0.028 mV (tt), 0.057 mV (slow), 0.017 mV (fast) | wake, CI |
+| Output with 0.75 of the trim range on LA | 0.5 mV | 0.155 mV at worst (slow) | wake, CI |
+| Output with EN 10 ns before a clock edge | 0.5 mV; 0.2 mV at READY | 0.138 mV; 0.094 mV at READY (worst of each) | wake en_before_edge=1, CI |
 | READY after an EN pulse in the search | 9.5 to 20 us (default), 14 to 20 us (two clocks a bit) | 9.60 us, 14.85 us | wake pulse=1, CI |
-| Offset after trim | 0.5 mV | 0.119 mV (tt), 0.115 mV (slow), 0.143 mV (fast) | trim, CI 30 samples |
-| Offset before trim, sigma | reported | 1.52 mV (tt), 1.53 mV (slow), 1.50 mV (fast) | trim, CI 30 samples |
-| DAC code step, share of nominal | 0.5 to 1.5 | 0.66 to 1.21 (tt), 0.59 to 1.27 (slow), 0.72 to 1.14 (fast) | trim, CI 30 samples |
+| First decision, a quarter step and three steps either side of its trip at DC, EN 10 ns before an edge | right | right in all 12 cases at three corners | first_trial, CI |
+| Output after those wake-ups | 0.5 mV | 0.120 mV at worst (slow) | first_trial, CI |
+| VT below its final value at the first decision | reported | 1.0 mV (tt), 153 mV (slow), 0.2 mV above it (fast) | first_trial, CI |
+| Offset after trim, search decided at DC | 0.5 mV | 0.114 mV (tt), 0.106 mV (slow), 0.184 mV (fast) | trim, CI 30 samples |
+| Offset before trim, sigma | reported | 1.68 mV (tt), 1.73 mV (slow), 1.60 mV (fast) | trim, CI 30 samples |
+| DAC code step, share of nominal | 0.5 to 1.5 | 0.71 to 1.17 (tt), 0.65 to 1.22 (slow), 0.74 to 1.12 (fast) | trim, CI 30 samples |
 | DAC step error, drawn DAC and bias | 0.5 step | 0.21 (tt), 0.26 (slow), 0.15 (fast), worst of 10 samples | dac, weat_dac.toml, CI |
-| Deviation from line, -40 to 125 C | 2 K, stretch 1 K | 0.43 K (tt), 0.46 K (slow), 0.48 K (fast), worst of 10 samples | temp, CI |
-| Supply shift, 1.62 to 1.98 V | 3 K | 0.97 K (tt), 1.08 K (slow), 0.85 K (fast) | supply, CI |
+| Deviation from line, -40 to 125 C | 2 K, stretch 1 K | 0.55 K (tt), 0.52 K (slow), 0.49 K (fast), worst of 10 samples | temp, CI |
+| Supply shift, 1.62 to 1.98 V | 3 K | 1.04 K (tt), 1.12 K (slow), 0.87 K (fast) | supply, CI |
 | Power-down current, VDDA | 1 uA | 0.302 uA (fast) | pd, CI |
 | Logic leakage, VDDD | reported | 0.131 uA (fast) | pd, CI |
-| Buffer phase margin, 2 pF | 45 deg | 75.0 (tt), 76.9 (slow), 71.8 (fast) | loop, CI (weat.toml and weat_buf.toml) |
-| Buffer gain margin | 10 dB | 24.6 dB (fast) | loop, CI |
+| Buffer phase margin, 2 pF | 45 deg | 73.3 (tt), 74.9 (slow), 71.4 (fast) | loop, CI (weat.toml and weat_buf.toml) |
+| Buffer gain margin | 10 dB | 24.1 dB (fast) | loop, CI |
 | Buffer open-loop gain | 80 dB | 81.1 dB (fast) | loop, CI |
-| Input pair saturation margin | 0 mV | 185 mV (fast) | loop, CI |
+| Input pair saturation margin | 0 mV | 174 mV (fast) | loop, CI |
 | Extractor phase margin, filter capacitor on VT | 45 deg | 60.6 (tt), 67.4 (slow), 58.3 (fast) | loop, CI |
-| Bias start-up | 5 us | 1.28 us (tt), 1.70 us (slow), 1.21 us (fast) | startup, CI (weat.toml and weat_bias.toml) |
+| Bias start-up | 5 us | 1.21 us (tt), 1.68 us (slow), 1.08 us (fast) | startup, CI (weat.toml and weat_bias.toml) |
 | Extractor start-up | 10 us | 4.72 us (tt), 5.69 us (slow), 2.89 us (fast) | startup, CI |
-| Preamplifier slack, one clock a bit (the default) | 0 ns | 209 ns (tt), 181 ns (slow), 201 ns (fast) | preamp, CI |
-| Noise of one conversion | 0.25 K | 0.191 K (tt), 0.166 K (slow), 0.228 K (fast) | noise, CI |
-| Supply ripple passed at 1 MHz | reported | -15.2 dB (tt), -17.5 dB (slow), -13.4 dB (fast) | ripple, CI |
-| Energy from VDDA, EN to READY | reported | 0.83 nJ (tt), 0.47 nJ (slow), 1.18 nJ (fast) | wake, CI |
-| Model against transistors, Vout over temperature | 0.3 mV | 0.018 mV (tt), 0.242 mV (slow), 0.014 mV (fast) | model, CI |
+| Preamplifier slack, one clock a bit (the default) | 0 ns | 214 ns (tt), 37 ns (slow), 209 ns (fast) | preamp, CI |
+| Noise of one conversion | 0.25 K | 0.191 K (tt), 0.167 K (slow), 0.229 K (fast) | noise, CI |
+| Supply ripple passed at 1 MHz | reported | -15.2 dB (tt), -17.4 dB (slow), -13.4 dB (fast) | ripple, CI |
+| Energy from VDDA, EN to READY | reported | 0.88 nJ (tt), 0.60 nJ (slow), 1.29 nJ (fast) | wake, CI |
+| Model against transistors, Vout over temperature | 0.3 mV | 0.187 mV (tt), 0.190 mV (slow), 0.199 mV (fast) | model, CI |
 | Logic testbench, failed checks | 0 | 0 at both settings | logic, CI |
 | Unknown outputs after reset | 0 | 0 | logic, CI |
 | Routing violations | 0 | 0 | flow, CI |
 | Worst slack, 5 % derate | 0 ns | 0.59 ns (slow), 0.11 ns (fast) | flow, CI |
 
-The noise row is a project row. The noise and its bands come from .noise at the trimmed closed loop, so they are estimates, integrated from 0.1 Hz (the datasheet, "The reading"). The crossings of process, supply, temperature and passives are in doc/crossings.md (`make crossings`). They were run before the buffer, DAC and bias were drawn, and have not been rerun on their extractions.
+The noise row is a project row. The noise and its bands come from .noise at the trimmed closed loop, so they are estimates, integrated from 0.1 Hz (the datasheet, "The reading"). The trim, temperature and supply benches decide the search by operating points with VT settled, so their offsets after trim are those of the search decided at DC. The search in time is judged by the wake and first-trial rows. The crossings of process, supply, temperature and passives are in doc/crossings.md (`make crossings`). They were run before the buffer, DAC and bias were drawn, and have not been rerun on their extractions.
 
 ## Layout
 
@@ -101,7 +104,7 @@ Four of the five analog leaves are drawn, each by a short gdstk script of its ow
 | Block | Script | Size | Matching |
 |---|---|---|---|
 | weat_vtx_core | layout/vtx_core.py | 83.6 by 230.3 um | every group in rows symmetric about their middle, repeated four times, dummies at each end; the stacked 4K diode, the K diode and the offset generator in isolated p-wells; the feedback resistor as fourteen strips between dummy strips |
-| weat_buf | layout/buffer.py | 96.5 by 159.5 um | the pair and the mirror loads in fingers, ABBA in two rows that cross, dummies at each end; LA, LB, AMP and SENSE in one channel beside the pair; PGATE and PBIAS under supply tracks, apart from TAIL and PCASC |
+| weat_buf | layout/buffer.py | 99.7 by 153.0 um | the pair and the mirror loads in fingers, ABBA in two rows that cross, dummies at each end; the two gate switches side by side; LA, LB, AMP and SENSE in one channel beside the pair; PBIAS under supply tracks, apart from TAIL and PCASC |
 | weat_dac | layout/trim_dac.py | 117.6 by 130.2 um | 127 units in one array in a ring of dummy units, each segment's units spread symmetrically about the centre, the binary bits at the centre; a cascode beside each switch pair; the decode cells placed from the kit's standard-cell GDS |
 | weat_bias | layout/bias.py | 146.9 by 192.7 um | the 1:4 pair in common centroid, the resistor as matched strips with dummy strips, the 200 reference units in rows of the DAC's unit geometry |
 
@@ -126,7 +129,7 @@ The datasheet is doc/datasheet.md.
 
 The wake benches run the logic as its synthesised gate-level netlist in Icarus inside ngspice (d_cosim, build/logic/weat_ctrl_cosim.spice), because the kit's flop netlists lose state bits in a transient. The power-down bench runs the same netlist typed out as kit-cell transistors (build/logic/weat_ctrl.spice) for the logic's leakage. Every other bench has no logic, and drives the trim bits and CAL through kit buffers.
 
-Every bench but the noise and DAC benches solves with KLU, which printed the same figures at tt with a seventh to a quarter less CPU time (a trim, temperature and wake run each, side by side with the default solver; ngspice has no noise analysis with KLU, and KLU broke the DAC bench's operating-point sweep). The clean-clone CI run of commit 4a970e6, with every drawn block extracted, took 1693 s of wall time and 169 CPU-minutes on 8 cores (user time, `time bash .ci/run`), with no other simulation running. It is inside the 30 minutes of wall time and over the aim of about 150 CPU-minutes. The spec check of weat.toml took 1166 s of it, against 1553 s in the run of commit 3466306 before KLU, when only the core was drawn. The clean-clone CI run of commit 2a8c0fd, which changed only the bench copies of the input pair after it, also ended in SIGNOFF PASS for all five configurations and took 2170 s and 217 CPU-minutes, over both aims, with the weat.toml spec check at 1464 s. The same work therefore varies by more than a quarter from run to run on this machine.
+Every bench but the noise and DAC benches solves with KLU, which printed the same figures at tt with a seventh to a quarter less CPU time (a trim, temperature and wake run each, side by side with the default solver; ngspice has no noise analysis with KLU, and KLU broke the DAC bench's operating-point sweep). The clean-clone CI run of commit bebc3d4, with every drawn block extracted, took 80 minutes of wall time and 476 CPU-minutes on 8 cores (user time, `time bash .ci/run`), over both aims of 30 minutes and about 150 CPU-minutes. The spec check of weat.toml took 3267 s of it and its planted faults 623 s, and a lower-priority run of the preamplifier's crossings shared the machine for most of that time. By the run folders' times the trim bench's 90 samples took about 128 minutes, the temperature bench's 30 about 108, the 14 wake runs 59 and the 12 first-trial runs 35. A trim sample at tt takes about 80 s of CPU on that machine, on this design and on the one before the first-trial rows alike, against about 37 s in the CI runs of commits 4a970e6 (169 CPU-minutes) and 2a8c0fd (217 CPU-minutes), so most of the rise comes from the machine.
 
 ## Sign-off and tests
 

@@ -316,7 +316,7 @@ With every block drawn, the wake case with EN raised just before a clock edge en
 The first-trial bench (a whole wake-up with EN 10 ns before a clock edge and a test current on LA a set number of steps from the first trial's trip at DC) read a quarter step on the keep side wrong at slow. It ended on code 63, 0.147 mV from the extractor, while tt and fast read every case right (first_trial sim). At slow the first decision comes while VT is still some 150 mV below its final value and rising at 0.3 to 0.5 V/us. Three faults turned that rise into an input.
 
 - INN followed INF through the minimum-width CAL switch into eight gates of the pair and lagged it by 0.5 to 0.7 mV, about three steps toward dropping the MSB. Both gates now reach the filter node (LOWPASS) through equal switches, w=2 l=0.3, the one to INF on while the buffer is enabled. They agree within 6 uV at the first decision at slow. With this alone the quarter step was still read wrong (code 63, first_trial sim with the schematic buffer).
-- The buffer's mirror gate sat at VDDA while EN_ANALOG was low and was joined to PBIAS two clocks after EN. Its charge threw the running bias back to near zero current, PBIAS crept back for some 3 us at slow and was still moving by 50 mV during the first trial. The mirrors now take PBIAS directly. The pull-up that parked the gate also leaked into PBIAS at fast and held the bias about 6 % low, so the unit current at fast rose from 13.7 to 14.5 nA.
+- The buffer's mirror gate sat at VDDA while EN_ANALOG was low and was joined to PBIAS two clocks after EN. Its charge threw the running bias back to near zero current, PBIAS crept back for some 3 us at slow and was still moving by 50 mV during the first trial. The mirrors now take PBIAS directly. The pull-up that parked the gate also leaked into PBIAS at fast and held the bias about 6 % low, so the unit current at fast rose from 13.7 to 14.5 nA. The buffer now draws its current from EN on, two clocks earlier than before. With every change of this note a reading takes 0.88 nJ from VDDA at tt, against 0.83 nJ before (wake bench in the CI runs of commits bebc3d4 and 4a970e6).
 - The LA clamp (w=1 l=0.5) leaked 5 nA into LA at the operating point at slow, a third of a step. Its gate is TAIL, which follows VT, so the leak was absent while VT was low and the first trial saw a different offset from the later ones. With the first two faults mended the quarter step read right on the schematic buffer but wrong on its extraction. Four minimum devices in parallel leak 0.9 nA and read every case right at tt, slow and fast on the extraction. They hold LA less firmly after an overdrive, and the one-clock preamplifier slack at slow fell from 181 to 130 ns (one minimum device gave 52 ns, three gave 121 ns, preamp sim).
 
 With the parked gate's pull-up gone, the bias no longer leaks at fast and runs about 6 % higher there, and the buffer's open-loop gain at fast fell from 81.1 to 78.9 dB (loop bench in the CI run of commit bb71f59). VT puts AMP as low as 0.42 V at fast, and the cascoded second stage ran short of headroom. A lower cascode bias gave 79.4 dB at best and cost gain at slow. The second stage now runs 18 uA in devices of w=26, in place of 20 uA in w=24, at lower overdrive, which gives 81.1 dB at fast (loop sim). Its current density no longer matches that of the first stage's diodes, so the systematic offset sits 2 to 7 steps from zero (preamp trip at slow and fast), well inside the trim range, and the one-clock preamplifier slack at slow fell further, to 37 ns (preamp sim).
