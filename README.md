@@ -32,7 +32,7 @@ EN high starts the bias and the extractor at once. The logic sees EN through a t
 | VDDD | supply | logic supply, equal to VDDA |
 | VSS | supply | ground |
 | EN | input | enable, VDDD level, asynchronous |
-| CLK | input | 2 MHz clock |
+| CLK | input | 2 MHz clock, 50 % duty cycle (its high phase is the bit-start pulse) |
 | VOUT | output | threshold voltage on the ADC's sample capacitor |
 | READY | output | high once VOUT has settled |
 

@@ -12,7 +12,7 @@ The sensor draws no current between readings. Firmware raises EN, waits for READ
 | VDDD | supply | logic supply, at the same voltage as VDDA |
 | VSS | supply | ground |
 | EN | input | enable, VDDD level, asynchronous; low clears the logic and turns every current off |
-| CLK | input | 2 MHz clock, VDDD level |
+| CLK | input | 2 MHz clock at VDDD level, 50 % duty cycle (its high phase is the bit-start pulse) |
 | VOUT | output | threshold voltage, for a 2 pF sample capacitor; pulled to VSS while EN is low |
 | READY | output | asserted once VOUT has settled, deasserted at once by EN low |
 
@@ -22,7 +22,7 @@ The sensor draws no current between readings. Firmware raises EN, waits for READ
 |---|---|
 | VDDA, VDDD | 1.62 to 1.98 V |
 | Junction temperature | -40 to 125 C |
-| CLK | 2 MHz |
+| CLK | 2 MHz, 50 % duty cycle (the high phase is the bit-start pulse) |
 | Load on VOUT | 2 pF ADC sample capacitor |
 | EN while the supplies ramp | low |
 
