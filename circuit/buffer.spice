@@ -146,15 +146,22 @@ xmsenseoff SENSE CALB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 xmtripn SENSE EQ SIGN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmtripp SENSE EQB SIGN VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* la floor
-* A follower from the pair's common source stops LA a few hundred millivolts under its trip level
-* after an overdrive. Its leak at the operating point follows VT through TAIL, so it shifts a first
-* trial taken while VT still rises. Four minimum devices leak 0.9 nA there at slow, where one w=1 l=0.5
-* leaked 5 nA, a third of a step.
-xmlaclamp1 VDDA TAIL LA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmlaclamp2 VDDA TAIL LA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmlaclamp3 VDDA TAIL LA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmlaclamp4 VDDA TAIL LA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* la floor, referenced to LB
+* A clamp stops LA a couple of hundred millivolts under LB after an overdrive. Its gate sits a replica
+* diode's drop above LB, so its current at balance is set by the replica and not by VT, and it draws
+* no more as VT rises through the first trial at slow. The replica's 0.08 to 0.13 uA into LB is matched
+* by a like source into LA. A clamp gated by TAIL sat only a threshold from conduction at -40 C, and
+* four of w=0.42 l=0.15 leaked up to some 1 uA across mismatch at 1.98 V, more than the trim range.
+* replica current and its match into LA, l=8 off the 1 uA mirror unit, side by side
+xmclampsrc CLAMPG PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmclampbal LA PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* replica, two fingers of 9.5 times the clamp's W/L in all, so the clamp carries 10 to 13 nA at balance
+* from -40 to 125 C and 1.62 to 1.98 V at slow, 3 to 6 % of LA's conductance
+xmclampref CLAMPG CLAMPG LB VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* clamp, l=0.5 for a small threshold spread and no drain-induced leak at 1.98 V; as wide as the
+* gain allows, since its pull sets the one-clock slack at slow (25 ns at w=0.42 and 123 ns at w=0.84,
+* each with one replica finger)
+xmclampla VDDA CLAMPG LA VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.487 as=0.487 pd=3.84 ps=3.84
 
 * amp clamps for the search, off near the trip point
 * The high clamp is wide to keep AMP low enough for the load PMOS to stay near saturation at slow. With

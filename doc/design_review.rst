@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, and a second reading of the plan and the specification added three cases (C1 to C3). The first whole circuit was reviewed again (R10 to R15), and so was the plan as changed after it (R16 to R20). The plan for the fast wake-up and the drawn macro (R21 to R25), the finished design's reading (R26, R27), the plan for the reading (R28 to R32) the planted faults against the drawn blocks (R33) and the first trial while VT still rises (R34) came last. Each finding below has its fix, or the reason for none, and the test or run that covers it. Figures come from the schematic at the typical corner unless a row says otherwise. The status says what has been run so far.
+The plan was reviewed before design work, and a second reading of the plan and the specification added three cases (C1 to C3). The first whole circuit was reviewed again (R10 to R15), and so was the plan as changed after it (R16 to R20). The plan for the fast wake-up and the drawn macro (R21 to R25), the finished design's reading (R26, R27), the plan for the reading (R28 to R32) the planted faults against the drawn blocks (R33) the first trial while VT still rises (R34) and the trim at the high supply and cold (R35) came last. Each finding below has its fix, or the reason for none, and the test or run that covers it. Figures come from the schematic at the typical corner unless a row says otherwise. The status says what has been run so far.
 
 .. list-table::
    :header-rows: 1
@@ -234,4 +234,10 @@ The plan was reviewed before design work, and a second reading of the plan and t
      - high
      - Matched gate switches, mirrors on PBIAS, smaller clamp.
      - first_trial rows
+     - run in CI
+   * - R35
+     - At 1.98 V and -40 C the LA clamp's leak across mismatch moves the offset out of the trim range.
+     - high
+     - Clamp gate a replica diode's drop above LB, l=0.5.
+     - offset_trimmed_cold_1v98 row
      - run in CI

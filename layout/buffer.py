@@ -22,7 +22,7 @@ PORTS = ["VDDA", "VSS", "EN", "CAL", "FILT", "EQ", "INP", "FB", "VOUT", "SENSE",
 # the other group.
 GROUPS = [
     ["PBIAS"],
-    ["TAIL", "NCASC", "VCP"],
+    ["TAIL", "NCASC", "VCP", "CLAMPG"],
     ["PCASC"],
     ["EN", "ENB", "CAL", "CALB", "FILT", "FILTB", "EQ", "EQB", "SIGN"],
     ["AMP", "CASC", "CLAMPD", "CLAMPS", "SENSE", "VOUT", "MILLA", "MILLR", "MILLB", "INP", "LOWPASS", "FB"],
@@ -360,11 +360,11 @@ def floorplan(library):
             "m": ("MILLA", "CALB", "AMP"),
             "k": ("INN", "CALB", "FB"), "M": ("MILLB", "CALB", "LA"), "e": ("CLAMPD", "CAL", "VDDA"),
             "E": ("CLAMPS", "CAL", "VSS"), "v": ("VOUT", "CALB", "AMP"), "t": ("SENSE", "EQ", "SIGN"),
-            "l": ("VDDA", "TAIL", "LA"), "a": ("AMP", "ENB", "VSS"), "V": ("VOUT", "ENB", "VSS"),
+            "l": ("VDDA", "CLAMPG", "LA"), "r": ("CLAMPG", "CLAMPG", "LB"), "a": ("AMP", "ENB", "VSS"), "V": ("VOUT", "ENB", "VSS"),
             "C": ("CLAMPD", "NCASC", "AMP")}
     pmos = {"s": ("SENSE", "CALB", "AMP"),
             "t": ("SENSE", "EQB", "SIGN"), "h": ("CLAMPS", "VCP", "AMP"), "c": ("AMP", "VCP", "PCASC"),
-            "d": ("VCP", "VCP", "VDDA")}
+            "d": ("VCP", "VCP", "VDDA"), "g": ("CLAMPG", "PBIAS", "VDDA"), "q": ("LA", "PBIAS", "VDDA")}
 
     # The pair and its loads cross in two rows, each device split into eight and two fingers. No
     # finger is wider than 10 um, so every diffusion lies within 15 um of its tap.
@@ -388,7 +388,7 @@ def floorplan(library):
         # away from the gates on TAIL, NCASC and VCP, because EQ kicked TAIL by 3 mV through the
         # gate risers and LA carried the kick into AMP.
         (1.0, Band([Quad(*load_rows), n(diode, "DABD", 1.1, 2, 3.2), n(stage, "CCKK", 13, 1, 2.7)], 1.0)),
-        (1.6, Band([Quad(*pair_rows, falling=("LA", "LB")), n(nmos, "MM", 8, 0.15), n(nmos, "llll", 0.42, 0.15),
+        (1.6, Band([Quad(*pair_rows, falling=("LA", "LB")), n(nmos, "MM", 8, 0.15), n(nmos, "l", 1.68, 0.5), n(nmos, "rr", 8, 0.5), p(pmos, "gq", 0.42, 8),
                     p(pmos, "cc", 10, 0.5), p(pmos, "h", 10, 0.5), p(pmos, "s", 1, 0.35, lvt=True),
                     n(nmos, "so", 1, 0.15), n(nmos, "C", 6, 0.5), n(nmos, "eE", 4, 0.15), n(nmos, "v", 6, 0.35),
                     n(nmos, "m", 8, 0.15), p(pmos, "t", 1, 0.5), n(nmos, "aVt", 1, 0.5)], 1.0)),

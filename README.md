@@ -45,7 +45,7 @@ EN high starts the bias and the extractor at once. The logic sees EN through a t
 | weat_bias | circuit/bias.spice | beta multiplier on res_high_po with start-up and power-down, and the DAC reference |
 | weat_vtx | circuit/vtx.spice | extractor output stage, compensation, start-up and power-down |
 | weat_vtx_core | circuit/vtx_core.spice, layout/vtx_core.py | extracting block, offset generator and current feedback mirror, 16 units a group, drawn in common centroid |
-| weat_buf | circuit/buffer.spice | input low-pass with its bypass, matched switches from the filter node to the pair's gates, pfet_01v8_lvt pair, switched Miller capacitor, search and output switches, feedback taken from FB |
+| weat_buf | circuit/buffer.spice | input low-pass with its bypass, matched switches from the filter node to the pair's gates, pfet_01v8_lvt pair, LA clamp referenced to LB through a replica diode, switched Miller capacitor, search and output switches, feedback taken from FB |
 | weat_dac | circuit/trim_dac.spice | 7-bit current-steering trim DAC, 4 thermometer and 3 binary bits, with the rounding unit (typed out by scripts/dac_netlist.py) |
 | weat_ctrl | rtl/weat_ctrl.sv | synchroniser, wake sequence, search, bit-start pulse, filter release and READY |
 | model | model/weat.va | Verilog-A model of VOUT(T, VDD), the trim residual and settling, compiled by OpenVAF |
@@ -71,6 +71,7 @@ weat_vtx_core, weat_buf, weat_dac and weat_bias are drawn. Every bench of signof
 | Output after those wake-ups | 0.5 mV | 0.120 mV at worst (slow) | first_trial, CI |
 | VT below its final value at the first decision | reported | 1.0 mV (tt), 153 mV (slow), 0.2 mV above it (fast) | first_trial, CI |
 | Offset after trim, search decided at DC | 0.5 mV | 0.114 mV (tt), 0.106 mV (slow), 0.184 mV (fast) | trim, CI 30 samples |
+| Offset after trim at 1.98 V and -40 C, search decided at DC | 0.5 mV | 0.094 mV (tt), 0.107 mV (fast) | trim at vdd=1.98, temp=-40, sim 30 samples |
 | Offset before trim, sigma | reported | 1.68 mV (tt), 1.73 mV (slow), 1.60 mV (fast) | trim, CI 30 samples |
 | DAC code step, share of nominal | 0.5 to 1.5 | 0.71 to 1.17 (tt), 0.65 to 1.22 (slow), 0.74 to 1.12 (fast) | trim, CI 30 samples |
 | DAC step error, drawn DAC and bias | 0.5 step | 0.21 (tt), 0.26 (slow), 0.15 (fast), worst of 10 samples | dac, weat_dac.toml, CI |
@@ -104,7 +105,7 @@ Four of the five analog leaves are drawn, each by a short gdstk script of its ow
 | Block | Script | Size | Matching |
 |---|---|---|---|
 | weat_vtx_core | layout/vtx_core.py | 83.6 by 230.3 um | every group in rows symmetric about their middle, repeated four times, dummies at each end; the stacked 4K diode, the K diode and the offset generator in isolated p-wells; the feedback resistor as fourteen strips between dummy strips |
-| weat_buf | layout/buffer.py | 99.7 by 153.0 um | the pair and the mirror loads in fingers, ABBA in two rows that cross, dummies at each end; the two gate switches side by side; LA, LB, AMP and SENSE in one channel beside the pair; PBIAS under supply tracks, apart from TAIL and PCASC |
+| weat_buf | layout/buffer.py | 121.2 by 158.6 um | the pair and the mirror loads in fingers, ABBA in two rows that cross, dummies at each end; the two gate switches side by side, and the LA clamp's two pfets; LA, LB, AMP and SENSE in one channel beside the pair; PBIAS under supply tracks, apart from TAIL and PCASC |
 | weat_dac | layout/trim_dac.py | 117.6 by 130.2 um | 127 units in one array in a ring of dummy units, each segment's units spread symmetrically about the centre, the binary bits at the centre; a cascode beside each switch pair; the decode cells placed from the kit's standard-cell GDS |
 | weat_bias | layout/bias.py | 146.9 by 192.7 um | the 1:4 pair in common centroid, the resistor as matched strips with dummy strips, the 200 reference units in rows of the DAC's unit geometry |
 

@@ -156,16 +156,16 @@ about 5 MHz, and the loop bench on the 2 pF sample capacitor reads a phase margi
 
 A low-pass of about 203 kohm (four res_high_po strips) and a 3 pF MIM sits between INP and the filter node (LOWPASS), with a corner near 250 kHz, so that the extractor's white noise above it does not reach VOUT. A switch bypasses the resistor while FILT is low, so that VT settles at its own speed, and half-size dummies on both sides of it take back its channel charge when FILT rises. Each gate of the pair reaches the filter node through a switch of its own, w=2 l=0.3. The one to INF is on while the buffer is enabled, and the one to INN only during the search, with a half-size dummy that takes back its charge when CAL falls. Both gates therefore follow the filter node through equal paths during the search and agree while VT still rises.
 
-During the search CAL switches both capacitors out, so the buffer runs open loop as the preamplifier, and it must read a quarter step within one 500 ns bit. Its memory of the previous trial is cleared by EQ, which for the first 250 ns of the bit joins SENSE to the sign inverter's output and so holds AMP at the inverter's own trip, while LA recovers by itself. The first stage's gain is held low enough for LA's time constant to allow that, and a wide clamp keeps AMP low enough during an overdrive that the load PMOS do not kick the bias line. A follower from the pair's common source stops LA a few hundred millivolts under its trip level after an overdrive. It is four minimum devices, whose leak at the operating point (0.9 nA at slow) follows VT through the common source but is too small to move a first trial taken while VT still rises. The preamp bench, a quarter step after an opposite full-scale code, leaves 214 ns at tt, 37 ns at slow and 209 ns at fast, less the flop's setup (preamp bench, CI run of commit bebc3d4, every drawn block extracted).
+During the search CAL switches both capacitors out, so the buffer runs open loop as the preamplifier, and it must read a quarter step within one 500 ns bit. Its memory of the previous trial is cleared by EQ, which for the first 250 ns of the bit joins SENSE to the sign inverter's output and so holds AMP at the inverter's own trip, while LA recovers by itself. The first stage's gain is held low enough for LA's time constant to allow that, and a wide clamp keeps AMP low enough during an overdrive that the load PMOS do not kick the bias line. A clamp from VDDA stops LA a couple of hundred millivolts under LB after an overdrive. Its gate sits a replica diode's drop above LB: a long pfet off PBIAS feeds 0.08 to 0.13 uA into the replica, whose source is LB, and a like pfet feeds the same into LA, so the two cancel. At balance the clamp carries 10 to 13 nA from -40 to 125 C and 1.62 to 1.98 V (operating points at slow, schematic), set by the replica and not by VT, so it neither moves a first trial taken while VT still rises nor grows at the high supply and cold. The clamp and the replica are l=0.5, long enough for a small threshold spread across mismatch and no drain-induced leak at 1.98 V. The preamp bench, a quarter step after an opposite full-scale code, leaves 136 ns at slow, less the flop's setup (`signoff sim signoff/weat.toml preamp --corner slow`, every drawn block extracted).
 
-The buffer is drawn by layout/buffer.py, 99.7 by 153.0 um (15255 um2). The pair and the mirror loads are split into fingers, interleaved ABBA in two rows that cross, with dummies at each end, and LA, LB, AMP and SENSE share one short channel beside the pair, because their wiring sets the preamplifier's speed. PBIAS runs under supply tracks, apart from TAIL and PCASC, so that VT's rise after enable does not pull the bias current. The two gate switches sit side by side. The wiring of each matched pair is held equal, because a difference turns into offset during the search and its recovery. Read from the extraction (sum of the extracted capacitors on each net inside weat_buf, CI run of commit bebc3d4):
+The buffer is drawn by layout/buffer.py, 121.2 by 158.6 um (19224 um2). The pair and the mirror loads are split into fingers, interleaved ABBA in two rows that cross, with dummies at each end, and LA, LB, AMP and SENSE share one short channel beside the pair, because their wiring sets the preamplifier's speed. PBIAS runs under supply tracks, apart from TAIL and PCASC, so that VT's rise after enable does not pull the bias current. The two gate switches sit side by side, and so do the clamp's two pfets. The wiring of each matched pair is held equal, because a difference turns into offset during the search and its recovery. Read from the extraction (sum of the extracted capacitors on each net inside weat_buf, in the preamp sim at slow above):
 
 | Net | Extracted wiring |
 |---|---|
-| LA | 59.6 fF |
-| LB | 57.1 fF |
-| INF, the pair's gate behind its switch | 46.8 fF |
-| INN, the pair's feedback gate | 49.6 fF |
+| LA | 70.4 fF |
+| LB | 70.7 fF |
+| INF, the pair's gate behind its switch | 47.9 fF |
+| INN, the pair's feedback gate | 52.2 fF |
 | LOWPASS, the filter node | 153.7 fF, of which 143.0 fF to VSS with the filter MIM's bottom plate |
 
 ![The drawn buffer](buffer_layout.png)
@@ -196,6 +196,7 @@ Each figure names its run. `sim` is `signoff sim signoff/weat.toml BENCH --corne
 |---|---|---|---|---|
 | Enable to 0.2 mV of final | 20 us, stretch 10 us | 8.41 us (tt), 8.74 us (worst, slow) | drawn blocks extracted | wake, CI |
 | Offset after trim, search decided at DC | 0.5 mV | 0.184 mV (worst of 30 samples, fast) | drawn blocks extracted | trim, CI |
+| Offset after trim at 1.98 V and -40 C, search decided at DC | 0.5 mV | 0.107 mV (worst of 30 samples, fast) | drawn blocks extracted | trim at vdd=1.98, temp=-40, sim |
 | Offset before trim, sigma | reported | 1.68 mV (tt), 1.73 mV (slow), 1.60 mV (fast) | drawn blocks extracted | trim, CI 30 samples |
 | Deviation from line, -40 to 125 C | 2 K, stretch 1 K | 0.55 K (worst of 10 samples, tt), 0.52 K (slow), 0.49 K (fast) | drawn blocks extracted | temp, CI 10 samples |
 | Supply shift, 1.62 to 1.98 V | 3 K | 1.12 K (slow) | drawn blocks extracted | supply, CI |
