@@ -54,49 +54,49 @@ The SPICE subcircuits are written by hand except weat_dac, which scripts/dac_net
 
 ## Results
 
-weat_vtx_core, weat_buf, weat_dac and weat_bias are drawn. Every bench of signoff/weat.toml simulates their extracted netlists (capacitance only), while weat_vtx_drive, the kit cells and weat_analog's estimated wiring between the blocks are simulated from their schematics. Every figure below comes from the clean-clone CI run of commit bebc3d4 (`signoff run` on every configuration, tt, slow and fast, with each row's mismatch samples), which ended in SIGNOFF PASS for all five, on that view. The extracted core alone (weat_vtx_core.toml) and each block's own row (weat_buf.toml, weat_dac.toml, weat_bias.toml) run on the same extractions.
+weat_vtx_core, weat_buf, weat_dac and weat_bias are drawn. Every bench of signoff/weat.toml simulates their extracted netlists (capacitance only), while weat_vtx_drive, the kit cells and weat_analog's estimated wiring between the blocks are simulated from their schematics. Every figure below comes from the clean-clone CI run of commit 4c58a46 (`signoff run` on every configuration, tt, slow and fast, with each row's mismatch samples), which ended in SIGNOFF PASS for all five, on that view. The extracted core alone (weat_vtx_core.toml) and each block's own row (weat_buf.toml, weat_dac.toml, weat_bias.toml) run on the same extractions.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | Extractor core deviation from line, -40 to 125 C | 2 K | 0.294 K (tt), 0.324 K (slow), 0.278 K (fast) | core, CI |
-| Enable to 0.2 mV of final | 20 us, stretch 10 us | 8.41 us (tt), 8.74 us (slow), 8.16 us (fast) | wake, CI |
+| Enable to 0.2 mV of final | 20 us, stretch 10 us | 8.40 us (tt), 8.77 us (slow), 8.15 us (fast) | wake, CI |
 | READY after EN | reported | 9.51 us (EN 10 ns before an edge), 9.90 us (EN 0.4 us before an edge), tt | wake, CI |
-| Wake-up current, tt | 60 uA | 47.8 uA | wake, CI |
-| Output against extractor | 0.5 mV | 0.139 mV (tt), 0.032 mV (slow), 0.020 mV (fast) | wake, CI |
-| Output at READY against final | 0.2 mV | 0.028 mV (tt), 0.057 mV (slow), 0.017 mV (fast) | wake, CI |
-| Output with 0.75 of the trim range on LA | 0.5 mV | 0.155 mV at worst (slow) | wake, CI |
-| Output with EN 10 ns before a clock edge | 0.5 mV; 0.2 mV at READY | 0.138 mV; 0.094 mV at READY (worst of each) | wake en_before_edge=1, CI |
+| Wake-up current, tt | 60 uA | 48.2 uA | wake, CI |
+| Output against extractor | 0.5 mV | 0.016 mV (tt), 0.046 mV (slow), 0.185 mV (fast) | wake, CI |
+| Output at READY against final | 0.2 mV | 0.027 mV (tt), 0.056 mV (slow), 0.016 mV (fast) | wake, CI |
+| Output with 0.75 of the trim range on LA | 0.5 mV | 0.141 mV at worst (fast) | wake, CI |
+| Output with EN 10 ns before a clock edge | 0.5 mV; 0.2 mV at READY | 0.185 mV; 0.091 mV at READY (worst of each) | wake en_before_edge=1, CI |
 | READY after an EN pulse in the search | 9.5 to 20 us (default), 14 to 20 us (two clocks a bit) | 9.60 us, 14.85 us | wake pulse=1, CI |
 | First decision, a quarter step and three steps either side of its trip at DC, EN 10 ns before an edge | right | right in all 12 cases at three corners | first_trial, CI |
-| Output after those wake-ups | 0.5 mV | 0.120 mV at worst (slow) | first_trial, CI |
+| Output after those wake-ups | 0.5 mV | 0.118 mV at worst (slow) | first_trial, CI |
 | VT below its final value at the first decision | reported | 1.0 mV (tt), 153 mV (slow), 0.2 mV above it (fast) | first_trial, CI |
-| Offset after trim, search decided at DC | 0.5 mV | 0.114 mV (tt), 0.106 mV (slow), 0.184 mV (fast) | trim, CI 30 samples |
-| Offset after trim at 1.98 V and -40 C, search decided at DC | 0.5 mV | 0.094 mV (tt), 0.107 mV (fast) | trim at vdd=1.98, temp=-40, sim 30 samples |
-| Offset before trim, sigma | reported | 1.68 mV (tt), 1.73 mV (slow), 1.60 mV (fast) | trim, CI 30 samples |
-| DAC code step, share of nominal | 0.5 to 1.5 | 0.71 to 1.17 (tt), 0.65 to 1.22 (slow), 0.74 to 1.12 (fast) | trim, CI 30 samples |
+| Offset after trim, search decided at DC | 0.5 mV | 0.129 mV (tt), 0.107 mV (slow), 0.193 mV (fast) | trim, CI 30 samples |
+| Offset after trim at 1.98 V and -40 C, search decided at DC | 0.5 mV | 0.094 mV (tt), 0.107 mV (fast) | trim at vdd=1.98, temp=-40, CI 30 samples |
+| Offset before trim, sigma | reported | 1.89 mV (tt), 1.92 mV (slow), 1.87 mV (fast) | trim, CI 30 samples |
+| DAC code step, share of nominal | 0.5 to 1.5 | 0.75 to 1.14 (tt), 0.71 to 1.18 (slow), 0.78 to 1.11 (fast) | trim, CI 30 samples |
 | DAC step error, drawn DAC and bias | 0.5 step | 0.21 (tt), 0.26 (slow), 0.15 (fast), worst of 10 samples | dac, weat_dac.toml, CI |
-| Deviation from line, -40 to 125 C | 2 K, stretch 1 K | 0.55 K (tt), 0.52 K (slow), 0.49 K (fast), worst of 10 samples | temp, CI |
-| Supply shift, 1.62 to 1.98 V | 3 K | 1.04 K (tt), 1.12 K (slow), 0.87 K (fast) | supply, CI |
+| Deviation from line, -40 to 125 C | 2 K, stretch 1 K | 0.45 K (tt), 0.52 K (slow), 0.38 K (fast), worst of 10 samples | temp, CI |
+| Supply shift, 1.62 to 1.98 V | 3 K | 1.00 K (tt), 1.09 K (slow), 0.84 K (fast) | supply, CI |
 | Power-down current, VDDA | 1 uA | 0.302 uA (fast) | pd, CI |
 | Logic leakage, VDDD | reported | 0.131 uA (fast) | pd, CI |
-| Buffer phase margin, 2 pF | 45 deg | 73.3 (tt), 74.9 (slow), 71.4 (fast) | loop, CI (weat.toml and weat_buf.toml) |
-| Buffer gain margin | 10 dB | 24.1 dB (fast) | loop, CI |
-| Buffer open-loop gain | 80 dB | 81.1 dB (fast) | loop, CI |
-| Input pair saturation margin | 0 mV | 174 mV (fast) | loop, CI |
+| Buffer phase margin, 2 pF | 45 deg | 73.0 (tt), 74.6 (slow), 71.1 (fast) | loop, CI (weat.toml and weat_buf.toml) |
+| Buffer gain margin | 10 dB | 24.3 dB (fast) | loop, CI |
+| Buffer open-loop gain | 80 dB | 80.7 dB (fast) | loop, CI |
+| Input pair saturation margin | 0 mV | 172 mV (fast) | loop, CI |
 | Extractor phase margin, filter capacitor on VT | 45 deg | 60.6 (tt), 67.4 (slow), 58.3 (fast) | loop, CI |
-| Bias start-up | 5 us | 1.21 us (tt), 1.68 us (slow), 1.08 us (fast) | startup, CI (weat.toml and weat_bias.toml) |
+| Bias start-up | 5 us | 1.27 us (tt), 1.71 us (slow), 1.14 us (fast) | startup, CI (weat.toml and weat_bias.toml) |
 | Extractor start-up | 10 us | 4.72 us (tt), 5.69 us (slow), 2.89 us (fast) | startup, CI |
-| Preamplifier slack, one clock a bit (the default) | 0 ns | 214 ns (tt), 37 ns (slow), 209 ns (fast) | preamp, CI |
-| Noise of one conversion | 0.25 K | 0.191 K (tt), 0.167 K (slow), 0.229 K (fast) | noise, CI |
-| Supply ripple passed at 1 MHz | reported | -15.2 dB (tt), -17.4 dB (slow), -13.4 dB (fast) | ripple, CI |
-| Energy from VDDA, EN to READY | reported | 0.88 nJ (tt), 0.60 nJ (slow), 1.29 nJ (fast) | wake, CI |
-| Model against transistors, Vout over temperature | 0.3 mV | 0.187 mV (tt), 0.190 mV (slow), 0.199 mV (fast) | model, CI |
+| Preamplifier slack, one clock a bit (the default) | 0 ns | 209 ns (tt), 136 ns (slow), 205 ns (fast) | preamp, CI |
+| Noise of one conversion | 0.25 K | 0.192 K (tt), 0.168 K (slow), 0.229 K (fast) | noise, CI |
+| Supply ripple passed at 1 MHz | reported | -15.1 dB (tt), -17.5 dB (slow), -13.3 dB (fast) | ripple, CI |
+| Energy from VDDA, EN to READY | reported | 0.89 nJ (tt), 0.61 nJ (slow), 1.31 nJ (fast) | wake, CI |
+| Model against transistors, Vout over temperature | 0.3 mV | 0.236 mV (tt), 0.227 mV (slow), 0.236 mV (fast) | model, CI |
 | Logic testbench, failed checks | 0 | 0 at both settings | logic, CI |
 | Unknown outputs after reset | 0 | 0 | logic, CI |
 | Routing violations | 0 | 0 | flow, CI |
 | Worst slack, 5 % derate | 0 ns | 0.59 ns (slow), 0.11 ns (fast) | flow, CI |
 
-The noise row is a project row. The noise and its bands come from .noise at the trimmed closed loop, so they are estimates, integrated from 0.1 Hz (the datasheet, "The reading"). The trim, temperature and supply benches decide the search by operating points with VT settled, so their offsets after trim are those of the search decided at DC. The search in time is judged by the wake and first-trial rows. The crossings of process, supply, temperature and passives are in doc/crossings.md (`make crossings`). They were run before the buffer, DAC and bias were drawn, and have not been rerun on their extractions.
+The noise row is a project row. The noise and its bands come from .noise at the trimmed closed loop, so they are estimates, integrated from 0.1 Hz (the datasheet, "The reading"). The trim, temperature and supply benches decide the search by operating points with VT settled, so their offsets after trim are those of the search decided at DC. The search in time is judged by the wake and first-trial rows. The crossings of process, supply, temperature and passives are in doc/crossings.md (`make crossings`). The loop and preamplifier benches were rerun there on commit 4c58a46 with every drawn block extracted, where the buffer's open-loop gain reads 80.5 dB at fast_1v62 and the one-clock slack at least 177 ns. The other benches were run before the buffer, DAC and bias were drawn, and have not been rerun on their extractions.
 
 ## Layout
 
@@ -130,7 +130,7 @@ The datasheet is doc/datasheet.md.
 
 The wake benches run the logic as its synthesised gate-level netlist in Icarus inside ngspice (d_cosim, build/logic/weat_ctrl_cosim.spice), because the kit's flop netlists lose state bits in a transient. The power-down bench runs the same netlist typed out as kit-cell transistors (build/logic/weat_ctrl.spice) for the logic's leakage. Every other bench has no logic, and drives the trim bits and CAL through kit buffers.
 
-Every bench but the noise and DAC benches solves with KLU, which printed the same figures at tt with a seventh to a quarter less CPU time (a trim, temperature and wake run each, side by side with the default solver; ngspice has no noise analysis with KLU, and KLU broke the DAC bench's operating-point sweep). The clean-clone CI run of commit bebc3d4, with every drawn block extracted, took 80 minutes of wall time and 476 CPU-minutes on 8 cores (user time, `time bash .ci/run`), over both aims of 30 minutes and about 150 CPU-minutes. The spec check of weat.toml took 3267 s of it and its planted faults 623 s, and a lower-priority run of the preamplifier's crossings shared the machine for most of that time. By the run folders' times the trim bench's 90 samples took about 128 minutes, the temperature bench's 30 about 108, the 14 wake runs 59 and the 12 first-trial runs 35. A trim sample at tt takes about 80 s of CPU on that machine, on this design and on the one before the first-trial rows alike, against about 37 s in the CI runs of commits 4a970e6 (169 CPU-minutes) and 2a8c0fd (217 CPU-minutes), so most of the rise comes from the machine.
+Every bench but the noise and DAC benches solves with KLU, which printed the same figures at tt with a seventh to a quarter less CPU time (a trim, temperature and wake run each, side by side with the default solver; ngspice has no noise analysis with KLU, and KLU broke the DAC bench's operating-point sweep). The clean-clone CI run of commit 4c58a46, with every drawn block extracted, took 60.5 minutes of wall time and 385 CPU-minutes on 8 cores (user time, `time bash .ci/run`), over both aims of 30 minutes and about 150 CPU-minutes. The spec check of weat.toml took 2775 s of it and its planted faults 337 s, and a lower-priority run of the preamplifier's and loop's crossings shared the machine for its first 43 minutes. The offset row at 1.98 V and -40 C adds 60 trim samples to the trim row's 90, and the first-trial rows twelve whole wake-ups. The CI run of commit bebc3d4, without the 60 samples, took 80 minutes and 476 CPU-minutes, and those of commits 4a970e6 and 2a8c0fd took 169 and 217 CPU-minutes, so the same work varies widely from run to run on these machines.
 
 ## Sign-off and tests
 

@@ -1,6 +1,6 @@
 # Crossings
 
-The corners of the specification pair slow transistors with the low supply and cold, and fast transistors with the high supply and hot. The crossings below take some of those settings from the other extreme. Each block bench ran once at each crossing, outside CI, with scripts/crossings.py (`make crossings`), on the extracted extractor core with the other blocks as schematics with estimated wire loads, at the one-clock default. The bias, dac, buffer, startup, loop, preamp, noise and ripple benches ran on 2026-12-25 between 08:33 and 09:00 UTC (`python3 scripts/crossings.py --jobs 2 --bench bias --bench dac --bench buffer --bench startup --bench loop --bench preamp --bench noise --bench ripple`). The buffer bench's rows come from a second run between 09:03 and 09:11 UTC (`python3 scripts/crossings.py --bench buffer`), because its first runs began before the bit-start reset switch was lengthened from 0.15 to 0.5 um. The vtx rows come from the run of 2026-12-25 between 05:18 and 05:21 UTC, because neither the extractor nor its bench has changed since. The full table with every printed figure is written to build/crossings/table.md.
+The corners of the specification pair slow transistors with the low supply and cold, and fast transistors with the high supply and hot. The crossings below take some of those settings from the other extreme. Each block bench ran once at each crossing, outside CI, with scripts/crossings.py (`make crossings`), on the extracted extractor core with the other blocks as schematics with estimated wire loads, at the one-clock default. The bias, dac, buffer, startup, loop, preamp, noise and ripple benches ran on 2026-12-25 between 08:33 and 09:00 UTC (`python3 scripts/crossings.py --jobs 2 --bench bias --bench dac --bench buffer --bench startup --bench loop --bench preamp --bench noise --bench ripple`). The buffer bench's rows come from a second run between 09:03 and 09:11 UTC (`python3 scripts/crossings.py --bench buffer`), because its first runs began before the bit-start reset switch was lengthened from 0.15 to 0.5 um. The vtx rows come from the run of 2026-12-25 between 05:18 and 05:21 UTC, because neither the extractor nor its bench has changed since. The loop and preamp rows come instead from a run on commit 4c58a46 with every drawn block extracted (weat_vtx_core, weat_buf, weat_dac and weat_bias), on 2026-12-26 between 16:30 and 16:43 UTC (`python3 scripts/crossings.py --jobs 2 --bench preamp --bench loop`), because the buffer has changed since; the other rows are from the earlier design and view. The full table with every printed figure is written to build/crossings/table.md.
 
 | Crossing | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -34,13 +34,13 @@ The corners of the specification pair slow transistors with the low supply and c
 | startup | vt_fine_us | 5.60 | 3.95 | 4.30 | 5.43 | 6.76 | 3.89 |
 | startup | filter_error_mv | -0.0037 | -0.0051 | -0.0003 | -0.0090 | 0.0413 | -0.0003 |
 | startup | state_ok | 1 | 1 | 1 | 1 | 1 | 1 |
-| loop | pair_sat_mv | 668 | 131 | 603 | 191 | 289 | 455 |
-| loop | buffer_a0_db | 88.8 | 80.5 | 93.4 | 82.1 | 87.5 | 90.0 |
-| loop | buffer_pm_deg | 75.2 | 70.6 | 74.5 | 72.7 | 73.8 | 71.4 |
-| loop | buffer_gm_db | 27.6 | 25.1 | 27.6 | 25.8 | 28.4 | 25.1 |
-| loop | vtx_pm_deg | 66.4 | 58.4 | 65.8 | 61.0 | 62.1 | 60.9 |
-| preamp | decision_slack_1clk_ns | 218 | 221 | 218 | 152 | 144 | 214 |
-| preamp | decision_slack_2clk_ns | 718 | 721 | 718 | 652 | 644 | 714 |
+| loop | pair_sat_mv | 669 | 117 | 603 | 182 | 285 | 456 |
+| loop | buffer_a0_db | 91.3 | 80.5 | 95.4 | 84.1 | 89.3 | 92.5 |
+| loop | buffer_pm_deg | 74.2 | 71.1 | 72.5 | 73.6 | 72.8 | 70.6 |
+| loop | buffer_gm_db | 25.4 | 24.2 | 24.2 | 25.8 | 25.7 | 22.9 |
+| loop | vtx_pm_deg | 66.3 | 58.4 | 65.9 | 60.9 | 62.1 | 60.9 |
+| preamp | decision_slack_1clk_ns | 183 | 209 | 225 | 177 | 203 | 209 |
+| preamp | decision_slack_2clk_ns | 683 | 709 | 725 | 677 | 703 | 709 |
 | noise | reading_k | 0.171 | 0.233 | 0.192 | 0.204 | 0.220 | 0.177 |
 | noise | filter_tau_us | 0.85 | 0.60 | 0.52 | 1.00 | 0.95 | 0.54 |
 | noise | residual_uv | 2.4 | 0.6 | 0.2 | 5.7 | 4.7 | 0.3 |
@@ -52,13 +52,13 @@ The corners of the specification pair slow transistors with the low supply and c
 | ripple | ripple_1m_db | -16.5 | -12.8 | -14.6 | -16.8 | -16.3 | -13.8 |
 | ripple | ripple_10m_db | -30.8 | -33.1 | -32.9 | -28.6 | -29.6 | -34.7 |
 
-Every block works at every crossing, and every row that these benches print holds there, including the preamplifier's slack at one clock a bit and the reading's noise row. The ripple rows are reported without a limit (the crossing script lists them among the rows not met, because they are only measured).
+Every block works at every crossing in the run that gave its rows, and every row that these benches print holds there, including the preamplifier's slack at one clock a bit and the reading's noise row. The ripple rows are reported without a limit (the crossing script lists them among the rows not met, because they are only measured).
 
 ## Thin figures
 
-- The buffer's open-loop gain reads 80.5 dB at fast_1v62 against 80 dB, because the first stage's gain was lowered for the one-clock preamplifier. The loop bench at the fast corner reads 81.1 dB.
-- The preamplifier's slack at one clock a bit is least at slow_hot (144 ns) among the crossings, and 80 ns at the slow corner itself. No mismatch has been run at the crossings.
-- The input pair keeps 131 mV of saturation margin at fast_1v62.
+- The buffer's open-loop gain reads 80.5 dB at fast_1v62 against 80 dB, because the first stage's gain was lowered for the one-clock preamplifier and the LA clamp's conductance takes a little more. The loop bench at the fast corner reads 80.7 dB (CI run of commit 4c58a46).
+- The preamplifier's slack at one clock a bit is least at fast_rc_high (177 ns) among the crossings, and 136 ns at the slow corner itself (CI run of commit 4c58a46). No mismatch has been run at the crossings.
+- The input pair keeps 117 mV of saturation margin at fast_1v62.
 - The 64 units of the DAC's first trial are within a tenth of a unit of final 1.55 us after EN at slow_1v98, against the first trial at 3.5 us.
 - The extractor reaches 0.2 mV of final 6.76 us after EN at slow_hot, and the startup bench's copy of the input filter is 0.041 mV from final at READY (9.0 us) there, against 0.2 mV.
 - The extractor's phase margin is least at fast_1v62 (58.0 deg in its own bench, 58.4 deg in the loop bench), against 45 deg.

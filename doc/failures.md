@@ -323,8 +323,8 @@ With the parked gate's pull-up gone, the bias no longer leaks at fast and runs a
 
 ## LA clamp's leak across mismatch at the high supply and cold
 
-The trim bench at 1.98 V and -40 C (the row offset_trimmed_cold_1v98, 30 samples with typical and fast transistors) left one sample at tt with 0.869 mV after trim, its offset before trim at -12.4 mV, while fast kept all 30 within 0.096 mV but needed codes up to 122 (trim sim on the design before this note). The LA clamp was four nfets of w=0.42 l=0.15 from VDDA to LA with their gates on TAIL, and TAIL follows VT, which is highest at -40 C. There the clamp stood some 0.66 V gate to source, about a threshold, and at 1.98 V the short channel's drain-induced lowering added to it. Across 300 mismatch instances of one such device at tt, 1.98 V and -40 C, its leak had a median of 6.4 nA and reached 0.42 uA at the 99th percentile and 0.88 uA at worst, against 0.25 nA median at the slow corner's 1.62 V. A leak of that size shifts the offset by more than half the trim range.
+The trim bench at 1.98 V and -40 C (the row offset_trimmed_cold_1v98, 30 samples with typical and fast transistors) left one sample at tt with 0.869 mV after trim, its offset before trim at -12.4 mV, while fast kept all 30 within 0.096 mV but needed codes up to 122 (trim sim on the design before this note). The LA clamp was four nfets of w=0.42 l=0.15 from VDDA to LA with their gates on TAIL, and TAIL follows VT, which is highest at -40 C. There the clamp stood some 0.66 V gate to source, about a threshold, and at 1.98 V the short channel's drain-induced lowering added to it. Across 300 mismatch instances of one such device at tt, 1.98 V and -40 C (a deck of lone devices run outside the project's benches), its leak had a median of 6.4 nA and reached 0.42 uA at the 99th percentile and 0.88 uA at worst, against 0.25 nA median at the slow corner's 1.62 V. A leak of that size shifts the offset by more than half the trim range.
 
-A clamp gated by TAIL cannot both leak little and pull hard: its leak follows VT, which rises through the first trial at slow, so it must stay near 1 nA there, and a device long enough for a small threshold spread (l=0.5) leaks 3 to 7 nA at that gate voltage. The clamp's gate now sits a replica diode's drop above LB. A long pfet off PBIAS feeds 0.08 to 0.13 uA into the replica (two fingers of w=8 l=0.5, source on LB), a like pfet feeds the same into LA, and the clamp (w=1.68 l=0.5) carries 10 to 13 nA at balance from -40 to 125 C and 1.62 to 1.98 V, whatever VT does, and pulls hard once LA falls below LB. Its size was set by the one-clock preamplifier slack at slow on the extraction: 25 ns with a clamp of w=0.42 and one replica finger, 123 ns with w=0.84 and one finger, and 136 ns as built, against 37 ns with the four minimum clamps (preamp sim). The clamp's conductance at balance cost the buffer 0.35 dB of open-loop gain at fast (80.75 dB, loop sim), and LA carries 70.4 fF of extracted wiring, against 59.6 fF before.
+A clamp gated by TAIL cannot both leak little and pull hard: its leak follows VT, which rises through the first trial at slow, so it must stay near 1 nA there, and a device long enough for a small threshold spread (l=0.5) leaks 3 to 7 nA at that gate voltage. The clamp's gate now sits a replica diode's drop above LB. A long pfet off PBIAS feeds 0.08 to 0.13 uA into the replica (two fingers of w=8 l=0.5, source on LB), a like pfet feeds the same into LA, and the clamp (w=1.68 l=0.5) carries 10 to 13 nA at balance from -40 to 125 C and 1.62 to 1.98 V with slow transistors (operating points of the trim bench's deck with the buffer's schematic, outside the project's benches), whatever VT does, and pulls hard once LA falls below LB. Its size was set by the one-clock preamplifier slack at slow on the extraction: 25 ns with a clamp of w=0.42 and one replica finger, 123 ns with w=0.84 and one finger, and 136 ns as built, against 37 ns with the four minimum clamps (preamp sim). The clamp's conductance at balance cost the buffer 0.35 dB of open-loop gain at fast (80.75 dB, loop sim), and LA carries 70.4 fF of extracted wiring, against 59.6 fF before.
 
-With it every one of the 30 samples at 1.98 V and -40 C trims within 0.094 mV at tt and 0.107 mV at fast, with offsets before trim from -5.3 to +1.8 mV and codes from 54 to 90 (trim sim), and the first trial reads every case right at slow and at ss, 1.62 V, 125 C (first_trial sim).
+With it every one of the 30 samples at 1.98 V and -40 C trims within 0.094 mV at tt and 0.107 mV at fast, with offsets before trim from -5.3 to +1.8 mV and codes from 54 to 90 (trim sim), and the first trial reads every case right at slow and at ss, 1.62 V, 125 C (first_trial sim). The offset before trim reads a sigma of 1.87 to 1.92 mV over the trim row's 30 samples, against 1.60 to 1.73 mV before (CI runs of commits 4c58a46 and bebc3d4). The added devices change every sample's draws, and the two pfets of 0.12 uA differ by 4.3 nA sigma over 200 instances at tt (a lone-device deck like the one above), a fifth of a step, so the rise has not been traced to one device.
