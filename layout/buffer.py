@@ -40,7 +40,8 @@ PAIRS = [("LA", "LB"), GATES]
 FLANKS = ["VDDA", "VSS"]
 
 # LB runs on past the pair's joint span in each channel, to make up for the Miller switches, the
-# clamp and the second stage's gates, whose wiring loads LA alone.
+# clamp, its matched source and the second stage's gates, whose wiring loads LA alone. The clamp's
+# replica on LB makes up the rest: the extraction reads 70.4 fF on LA and 70.7 fF on LB.
 TRIM = {"LB": 14.0}
 
 # LA and LB keep an empty track either side
@@ -388,7 +389,10 @@ def floorplan(library):
         # away from the gates on TAIL, NCASC and VCP, because EQ kicked TAIL by 3 mV through the
         # gate risers and LA carried the kick into AMP.
         (1.0, Band([Quad(*load_rows), n(diode, "DABD", 1.1, 2, 3.2), n(stage, "CCKK", 13, 1, 2.7)], 1.0)),
-        (1.6, Band([Quad(*pair_rows, falling=("LA", "LB")), n(nmos, "MM", 8, 0.15), n(nmos, "l", 1.68, 0.5), n(nmos, "rr", 8, 0.5), p(pmos, "gq", 0.42, 8),
+        # The LA clamp, its replica on LB and the replica's two matched sources sit beside the Miller
+        # switches, in the same channel as LA and LB.
+        (1.6, Band([Quad(*pair_rows, falling=("LA", "LB")), n(nmos, "MM", 8, 0.15),
+                    n(nmos, "l", 1.68, 0.5), n(nmos, "rr", 8, 0.5), p(pmos, "gq", 0.42, 8),
                     p(pmos, "cc", 10, 0.5), p(pmos, "h", 10, 0.5), p(pmos, "s", 1, 0.35, lvt=True),
                     n(nmos, "so", 1, 0.15), n(nmos, "C", 6, 0.5), n(nmos, "eE", 4, 0.15), n(nmos, "v", 6, 0.35),
                     n(nmos, "m", 8, 0.15), p(pmos, "t", 1, 0.5), n(nmos, "aVt", 1, 0.5)], 1.0)),
